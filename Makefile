@@ -1,0 +1,47 @@
+# tally-bus: `make` builds the library, `make test` runs the tests.
+SHELL := /bin/bash
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR := /tmp
+PY311 ?= $(shell p=$$(pyenv root 2>/dev/null)/versions/3.11.7/bin/python; [ -x $$p ] && echo $$p || command -v python3.11)
+PY312 ?= $(shell pyenv root 2>/dev/null)/versions/3.12.1/bin/python
+VENV := .venv
+PY := $(VENV)/bin/python
+TB := $(VENV)/bin/tallybus
+PEXVENV := .venv-pex
+JOBS ?= $(shell nproc)
+
+.PHONY: all venv pexvenv rules template kitcheck verilog test clean
+all: venv rules template kitcheck verilog
+
+$(VENV)/.done: pyproject.toml
+	rm -rf $(VENV)
+	$(PY311) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	touch $@
+venv: $(VENV)/.done
+
+# klayout-pex needs Python 3.12; it lives in a venv of its own.
+$(PEXVENV)/.done:
+	rm -rf $(PEXVENV)
+	$(PY312) -m venv $(PEXVENV)
+	$(PEXVENV)/bin/pip install -q uv
+	$(PEXVENV)/bin/uv pip install -q --python $(PEXVENV)/bin/python klayout-pex
+	touch $@
+pexvenv: $(PEXVENV)/.done
+
+rules: venv
+	$(TB) rules --check-claims
+template: venv
+	$(TB) template
+kitcheck: venv
+	$(TB) kitcheck
+verilog: venv
+	$(TB) verilog
+
+test: all
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

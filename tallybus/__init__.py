@@ -1,0 +1,1 @@
+"""tally-bus: solver-generated standard cells for IHP SG13G2."""

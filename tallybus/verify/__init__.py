@@ -1,0 +1,1 @@
+"""Checks: DRC, LVS, PEX, XOR against the kit."""

@@ -11,12 +11,14 @@ TB := $(VENV)/bin/tallybus
 PEXVENV := .venv-pex
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv pexvenv rules template kitcheck verilog test clean
-all: venv rules template kitcheck verilog
+.PHONY: all venv pexvenv test clean
+# Each stage adds itself to LIBRARY (built by `make`) and CHECKS (run by `make test`) in mk/<stage>.mk.
+LIBRARY :=
+CHECKS :=
+all: venv library
 
 $(VENV)/.done: pyproject.toml
-	rm -rf $(VENV)
-	$(PY311) -m venv $(VENV)
+	[ -x $(PY) ] || $(PY311) -m venv $(VENV)
 	$(PY) -m pip install -q --upgrade pip
 	$(PY) -m pip install -q -e .
 	touch $@
@@ -27,20 +29,17 @@ $(PEXVENV)/.done:
 	rm -rf $(PEXVENV)
 	$(PY312) -m venv $(PEXVENV)
 	$(PEXVENV)/bin/pip install -q uv
-	$(PEXVENV)/bin/uv pip install -q --python $(PEXVENV)/bin/python klayout-pex
+	$(PEXVENV)/bin/uv pip install -q --python $(PEXVENV)/bin/python klayout-pex==0.6.12
 	touch $@
 pexvenv: $(PEXVENV)/.done
 
-rules: venv
-	$(TB) rules --check-claims
-template: venv
-	$(TB) template
-kitcheck: venv
-	$(TB) kitcheck
-verilog: venv
-	$(TB) verilog
+include $(sort $(wildcard mk/*.mk))
 
-test: all
+.PHONY: library checks
+library: $(LIBRARY)
+checks: $(CHECKS)
+
+test: all checks
 	$(PY) -m pytest -q
 
 clean:

@@ -1,0 +1,5 @@
+# Doctored deck snippet: a drc_rules reference cut off mid-line.
+  logger.info('Executing rule Cnt.a')
+  cnt_a_value = drc_rules['Cnt_a'
+  cnt_a_l = cont_sq.without_bbox_width(cnt_a_value.um)
+  cnt_a_l.output('Cnt.a', "5.14. Cnt.a : Min. and max. Cont width: #{cnt_a_value} µm")

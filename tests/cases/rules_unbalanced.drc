@@ -1,0 +1,5 @@
+# Doctored deck snippet: an output call that never closes.
+  logger.info('Executing rule Cnt.b')
+  cnt_b_value = drc_rules['Cnt_b'].to_f
+  cnt_b_l = cont_sq.space(cnt_b_value.um, euclidian)
+  cnt_b_l.output('Cnt.b', "5.14. Cnt.b : Min. Cont space: #{cnt_b_value} µm"

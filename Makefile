@@ -39,8 +39,16 @@ include $(sort $(wildcard mk/*.mk))
 library: $(LIBRARY)
 checks: $(CHECKS)
 
-test: all checks
-	$(PY) -m pytest -q
+# Every check runs even when an earlier one fails; a table of result and time closes the run.
+test: all
+	@mkdir -p build; : > build/checks.tsv; fail=0; \
+	for c in $(CHECKS) pytest; do \
+	  s=$$(date +%s); echo "=== check $$c"; \
+	  if [ $$c = pytest ]; then $(PY) -m pytest -q; else $(MAKE) --no-print-directory $$c; fi \
+	    && r=pass || { r=FAIL; fail=1; }; \
+	  printf '%s\t%s\t%ss\n' $$c $$r $$(( $$(date +%s) - s )) >> build/checks.tsv; \
+	done; \
+	echo "=== summary"; column -t build/checks.tsv; exit $$fail
 
 clean:
 	rm -rf build

@@ -1,0 +1,415 @@
+"""`tallybus lef`: LEF abstracts of the generated cells, in the form of the kit's sg13g2_stdcell.lef.
+
+Pins are the Metal1 drawing polygons under each pin's Metal1.pin shape and label (as the kit's
+LEF does: its pin ports cover the whole drawn Metal1 of the pin); OBS is the other Metal1.
+ANTENNAGATEAREA / ANTENNADIFFAREA are the gate (GatPoly and Activ) and diffusion (Activ not
+GatPoly) areas reached from the pin through Cont, GatPoly, Metal1, Via1 and Metal2.
+Output is deterministic: rectangles sorted, numbers rounded on the database grid.
+"""
+import re
+from pathlib import Path
+
+import klayout.db as db
+
+from . import paths
+from .errors import TallyError
+
+LAYER_NAMES = {
+    "Activ": "Activ.drawing", "GatPoly": "GatPoly.drawing", "Cont": "Cont.drawing",
+    "Metal1": "Metal1.drawing", "Metal1.pin": "Metal1.pin", "Metal1.text": "Metal1.text",
+    "Via1": "Via1.drawing", "Metal2": "Metal2.drawing", "Metal2.pin": "Metal2.pin",
+    "prBoundary": "prBoundary.boundary",
+}
+MERGED = "tally_bus.lef"
+SITE = "CoreSite"
+
+_layers = None
+
+
+def kit_layers():
+    """Layer name -> (layer, datatype), read from the kit's KLayout layer properties."""
+    global _layers
+    if _layers is None:
+        lyp = paths.kit("libs.tech", "klayout", "tech", "sg13g2.lyp")
+        text = lyp.read_text()
+        found = {}
+        for m in re.finditer(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)", text):
+            found.setdefault(m.group(1), (int(m.group(2)), int(m.group(3))))
+        out = {}
+        for key, name in LAYER_NAMES.items():
+            if name not in found:
+                raise TallyError(lyp, f"layer {name} not defined")
+            out[key] = found[name]
+        _layers = out
+    return _layers
+
+
+def region(cell, key, layout):
+    l, d = kit_layers()[key]
+    li = layout.find_layer(l, d)
+    r = db.Region()
+    if li is not None:
+        r = db.Region(cell.begin_shapes_rec(li))
+    r.merge()
+    return r
+
+
+def labels(cell, layout, key="Metal1.text"):
+    l, d = kit_layers()[key]
+    li = layout.find_layer(l, d)
+    out = []
+    if li is None:
+        return out
+    it = cell.begin_shapes_rec(li)
+    while not it.at_end():
+        s = it.shape()
+        if s.is_text():
+            t = s.text.transformed(it.trans())
+            out.append((t.string, db.Point(t.x, t.y)))
+        it.next()
+    return out
+
+
+def _point_region(p):
+    return db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
+
+
+def net_flood(seed_m1, layers):
+    """All shapes connected to the Metal1 polygons `seed_m1`: dict layer -> Region."""
+    net = {k: db.Region() for k in ("Metal1", "Cont", "GatPoly", "diff", "Via1", "Metal2")}
+    net["Metal1"] = seed_m1.dup()
+    links = [("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "diff"), ("Metal1", "Via1"),
+             ("Via1", "Metal2")]
+    size = -1
+    while True:
+        for a, b in links:
+            net[b] = net[b] + layers[b].interacting(net[a])
+            net[a] = net[a] + layers[a].interacting(net[b])
+        for k in net:
+            net[k].merge()
+        n = sum(r.count() for r in net.values())
+        if n == size:
+            return net
+        size = n
+
+
+def cell_layers(cell, layout):
+    L = {k: region(cell, k, layout) for k in ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Via1", "Metal2")}
+    L["diff"] = L["Activ"] - L["GatPoly"]
+    L["gate"] = L["Activ"] & L["GatPoly"]
+    # diffusion pieces stay apart where a gate splits them
+    L["diff"].merge()
+    return L
+
+
+def rects(reg):
+    """Deterministic rectangle cover of a Manhattan region (horizontal slabs)."""
+    out = []
+    for poly in reg.each_merged():
+        for t in poly.decompose_trapezoids(db.Polygon.TD_simple):
+            b = t.bbox()
+            if t.area() != b.area():
+                raise TallyError("Metal1", f"non-Manhattan pin or obstruction shape at {b}")
+            out.append((b.left, b.bottom, b.right, b.top))
+    return sorted(set(out))
+
+
+class Macro:
+    def __init__(self, name, width, height, pins, obs):
+        self.name, self.width, self.height, self.pins, self.obs = name, width, height, pins, obs
+
+
+def extract(layout, cell, directions, src="layout"):
+    """Macro of `cell`; directions: ordered pin -> (DIRECTION text or None, USE)."""
+    L = cell_layers(cell, layout)
+    bnd = region(cell, "prBoundary", layout)
+    if bnd.is_empty():
+        raise TallyError(src, f"{cell.name}: no prBoundary shape")
+    box = bnd.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise TallyError(src, f"{cell.name}: prBoundary does not start at the origin ({box})")
+    labs = {}
+    for name, p in labels(cell, layout):
+        labs.setdefault(name, []).append(p)
+    pins, used = {}, db.Region()
+    for pin, (direction, use) in directions.items():
+        if pin not in labs:
+            raise TallyError(src, f"{cell.name}: pin {pin} has no Metal1 label")
+        pinshape = db.Region()
+        for p in labs[pin]:
+            pinshape += L["Metal1.pin"].interacting(_point_region(p))
+        if pinshape.is_empty():
+            raise TallyError(src, f"{cell.name}: label {pin} is not on a Metal1.pin shape")
+        m1 = L["Metal1"].interacting(pinshape)
+        if m1.is_empty():
+            raise TallyError(src, f"{cell.name}: pin {pin} has no drawn Metal1 under its pin shape")
+        if not (pinshape - L["Metal1"]).is_empty():
+            raise TallyError(src, f"{cell.name}: pin shape of {pin} is not covered by drawn Metal1")
+        if not (m1 & used).is_empty():
+            raise TallyError(src, f"{cell.name}: pin {pin} shorts to another pin on Metal1")
+        used += m1
+        gate = diff = 0
+        if use == "SIGNAL":
+            net = net_flood(m1, L)
+            gate = (L["gate"] & net["GatPoly"]).area()
+            diff = net["diff"].area()
+        pins[pin] = {"direction": direction, "use": use, "rects": rects(m1), "gate": gate, "diff": diff}
+    obs = rects(L["Metal1"] - used)
+    return Macro(cell.name, box.width(), box.height(), pins, obs)
+
+
+def _n(v, dbu):
+    """A length on the database grid, in um, as the kit writes it (no trailing zeros)."""
+    s = f"{v * dbu:.4f}".rstrip("0").rstrip(".")
+    return "0" if s in ("-0", "") else s
+
+
+def _area(a, dbu):
+    s = f"{a * dbu * dbu:.4f}".rstrip("0").rstrip(".")
+    return s
+
+
+def macro_text(m, dbu):
+    o = [f"MACRO {m.name}", "  CLASS CORE ;", "  ORIGIN 0 0 ;", f"  FOREIGN {m.name} 0 0 ;",
+         f"  SIZE {_n(m.width, dbu)} BY {_n(m.height, dbu)} ;", "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
+    for pin, p in m.pins.items():
+        o.append(f"  PIN {pin}")
+        if p["direction"]:
+            o.append(f"    DIRECTION {p['direction']} ;")
+        o.append(f"    USE {p['use']} ;")
+        if p["use"] in ("POWER", "GROUND"):
+            o.append("    SHAPE ABUTMENT ;")
+        if p["gate"]:
+            o += ["    ANTENNAMODEL OXIDE1 ;", f"      ANTENNAGATEAREA {_area(p['gate'], dbu)} LAYER Metal1 ;"]
+        if p["diff"]:
+            o.append(f"    ANTENNADIFFAREA {_area(p['diff'], dbu)} LAYER Metal1 ;")
+        o += ["    PORT", "      LAYER Metal1 ;"]
+        o += [f"        RECT {' '.join(_n(v, dbu) for v in r)} ;" for r in p["rects"]]
+        o += ["    END", f"  END {pin}"]
+    if m.obs:
+        o += ["  OBS", "    LAYER Metal1 ;"]
+        o += [f"      RECT {' '.join(_n(v, dbu) for v in r)} ;" for r in m.obs]
+        o.append("  END")
+    o.append(f"END {m.name}")
+    return "\n".join(o) + "\n"
+
+
+HEADER = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+
+
+def lef_file(macros_text):
+    return HEADER + "\n".join(macros_text) + "\nEND LIBRARY\n"
+
+
+# ---- directions from the cell spec ---------------------------------------------------
+
+def spec_directions(spec):
+    out = {}
+    for pin, d in spec.pins.items():
+        if d == "power":
+            out[pin] = ("INOUT", "POWER")
+        elif d == "ground":
+            out[pin] = ("INOUT", "GROUND")
+        elif d == "input":
+            out[pin] = ("INPUT", "SIGNAL")
+        elif d == "inout":
+            out[pin] = ("INOUT", "SIGNAL")
+        elif d == "output":
+            o = spec.outputs.get(pin)
+            out[pin] = ("OUTPUT TRISTATE" if o is not None and o.three_state else "OUTPUT", "SIGNAL")
+        else:
+            raise TallyError(spec.path, f"pin {pin}: direction {d!r} has no LEF form")
+    return out
+
+
+# ---- a small LEF reader (ours and the kit's) ---------------------------------------
+
+def parse(text, path="LEF"):
+    """MACRO name -> dict(size, class, symmetry, site, pins{name: dict}, obs[rects]); rects in um."""
+    macros, cur, name, pin, mode = {}, None, None, None, None
+    for n, raw in enumerate(text.splitlines(), 1):
+        s = raw.split("#", 1)[0].strip()
+        if not s:
+            continue
+        w = s.rstrip(";").split()
+        if w[0] == "PROPERTYDEFINITIONS":
+            mode = "props"
+            continue
+        if mode == "props":
+            mode = None if w[:2] == ["END", "PROPERTYDEFINITIONS"] else mode
+            continue
+        try:
+            if w[0] == "MACRO":
+                name = w[1]
+                cur = macros[name] = {"pins": {}, "obs": [], "line": n}
+            elif cur is None:
+                continue
+            elif w[0] == "END" and len(w) > 1 and w[1] == name:
+                cur, pin, mode = None, None, None
+            elif w[0] in ("CLASS", "SYMMETRY", "SITE", "FOREIGN", "ORIGIN") and pin is None and mode is None:
+                cur[w[0].lower()] = " ".join(w[1:])
+            elif w[0] == "SIZE":
+                cur["size"] = (float(w[1]), float(w[3]))
+            elif w[0] == "PIN":
+                pin = cur["pins"][w[1]] = {"rects": [], "layers": set(), "line": n}
+                mode = "pin"
+            elif w[0] == "OBS":
+                mode = "obs"
+            elif w[0] == "END" and len(w) > 1 and pin is not None and mode == "pin":
+                pin, mode = None, None
+            elif w[0] == "END" and mode == "obs":
+                mode = None
+            elif w[0] in ("DIRECTION", "USE", "SHAPE") and pin is not None:
+                pin[w[0].lower()] = " ".join(w[1:])
+            elif w[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin is not None:
+                pin[w[0].lower()] = float(w[1])
+            elif w[0] == "LAYER" and pin is not None and mode == "pin" and len(w) == 2:
+                pin["layers"].add(w[1])
+            elif w[0] == "RECT":
+                r = (tuple(float(x) for x in w[1:5]), n)
+                (pin["rects"] if mode == "pin" else cur["obs"]).append(r)
+        except (IndexError, ValueError):
+            raise TallyError(path, f"malformed LEF line: {raw.strip()}", line=n)
+    return macros
+
+
+# ---- checks -------------------------------------------------------------------------------
+
+def pin_region(layout, cell, pin, L=None, src="layout"):
+    """Drawn Metal1 of `pin`: the Metal1 polygons under its labelled Metal1.pin shape."""
+    L = L or cell_layers(cell, layout)
+    pts = [p for n, p in labels(cell, layout) if n == pin]
+    if not pts:
+        raise TallyError(src, f"{cell.name}: pin {pin} has no Metal1 label")
+    shape = db.Region()
+    for p in pts:
+        shape += L["Metal1.pin"].interacting(_point_region(p))
+    return L["Metal1"].interacting(shape)
+
+
+def um_box(r, dbu):
+    return db.Box(*(round(v / dbu) for v in r))
+
+
+def check_pins(lef_text, layout, cell, lef_path="LEF", src="layout"):
+    """Problems: a LEF pin rectangle that does not lie on the drawn Metal1 of that pin."""
+    macros = parse(lef_text, lef_path)
+    if cell.name not in macros:
+        return [f"{lef_path}: no MACRO {cell.name}"]
+    L = cell_layers(cell, layout)
+    probs = []
+    for pin, p in macros[cell.name]["pins"].items():
+        if not p["rects"]:
+            probs.append(f"{lef_path}:{p['line']}: pin {pin} has no port rectangle")
+        m1 = pin_region(layout, cell, pin, L, src)
+        for r, line in p["rects"]:
+            off = db.Region(um_box(r, layout.dbu)) - m1
+            if not off.is_empty():
+                probs.append(f"{lef_path}:{line}: pin {pin} RECT {' '.join(f'{v:g}' for v in r)} "
+                             f"is off its drawn Metal1 by {off.area() * layout.dbu ** 2:.4f} um2")
+    return probs
+
+
+def openroad_read(lef_files, workdir):
+    """Run OpenROAD's read_lef on the kit's tech and cell LEF plus `lef_files`; its log."""
+    import subprocess
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    files = [paths.stdcell("lef", "sg13g2_tech.lef"), paths.stdcell("lef", "sg13g2_stdcell.lef")] + list(lef_files)
+    tcl = workdir / "read_lef.tcl"
+    tcl.write_text("".join(f"read_lef {f}\n" for f in files))
+    r = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], capture_output=True,
+                       text=True, timeout=300)
+    return r.returncode, r.stdout + r.stderr
+
+
+def openroad_problems(log):
+    return [ln for ln in log.splitlines() if re.search(r"\[(WARNING|ERROR)|\bError\b|\bWarning\b", ln)]
+
+
+# ---- command -----------------------------------------------------------------------------
+
+def read_gds(path, cellname):
+    path = Path(path)
+    if not path.exists():
+        raise TallyError(path, "layout missing: run `tallybus build` (make layout)")
+    ly = db.Layout()
+    try:
+        ly.read(str(path))
+    except RuntimeError as e:
+        raise TallyError(path, f"cannot read GDS: {e}")
+    c = ly.cell(cellname)
+    if c is None:
+        raise TallyError(path, f"no cell {cellname}")
+    return ly, c
+
+
+def cell_lef(cell, gds=None):
+    from . import spec as specmod
+    sp = specmod.load(cell)
+    gds = Path(gds) if gds else paths.BUILD / "gds" / f"{cell}.gds"
+    ly, c = read_gds(gds, cell)
+    return macro_text(extract(ly, c, spec_directions(sp), src=gds), ly.dbu)
+
+
+def add_arguments(p):
+    p.add_argument("cells", nargs="*", help="cells (default: every cell spec)")
+    p.add_argument("--out", help="folder for the LEF files (default lib/lef)")
+    p.add_argument("--check", action="store_true",
+                   help="write nothing; fail unless the committed LEF equal a fresh regeneration, every pin "
+                        "rectangle lies on its drawn Metal1 and OpenROAD reads them without warnings")
+
+
+def check(out, cells):
+    import tempfile
+    probs = []
+    with tempfile.TemporaryDirectory(dir=paths.BUILD if paths.BUILD.exists() else None) as tmp:
+        fresh = Path(tmp) / "lef"
+        run(type("A", (), {"cells": [], "out": str(fresh), "check": False})())
+        for f in sorted(fresh.glob("*.lef")):
+            old = out / f.name
+            if not old.exists():
+                probs.append(f"{old}: missing (run `tallybus lef` and commit)")
+            elif old.read_bytes() != f.read_bytes():
+                probs.append(f"{old}: differs from a fresh regeneration")
+        for cell in cells:
+            lp = out / f"{cell}.lef"
+            if lp.exists():
+                ly, c = read_gds(paths.BUILD / "gds" / f"{cell}.gds", cell)
+                probs += check_pins(lp.read_text(), ly, c, lp)
+        rc, log = openroad_read([out / MERGED], Path(tmp) / "or")
+        if rc or openroad_problems(log):
+            probs.append(f"OpenROAD read_lef: exit {rc}; " + "; ".join(openroad_problems(log)))
+    for p in probs:
+        print(p)
+    print(f"lef check: {len(cells)} cells, {len(probs)} problems")
+    return 1 if probs else 0
+
+
+def run(args):
+    from . import spec as specmod
+    out = Path(args.out) if args.out else paths.LIB / "lef"
+    if getattr(args, "check", False):
+        return check(out, sorted(specmod.cell_names()))
+    every = sorted(specmod.cell_names())
+    cells = args.cells or every
+    texts = {}
+    for cell in cells:
+        texts[cell] = cell_lef(cell)
+    for cell, t in texts.items():
+        paths.write_atomic(out / f"{cell}.lef", lef_file([t]))
+        print(out / f"{cell}.lef")
+    # the merged file always holds every specified cell: each from its fresh or committed LEF
+    merged = []
+    for cell in every:
+        t = texts.get(cell)
+        if t is None:
+            f = out / f"{cell}.lef"
+            if not f.exists():
+                raise TallyError(f, f"LEF of {cell} missing: run `tallybus lef` for every cell")
+            body = f.read_text()
+            t = body[body.index("MACRO"):body.rindex("END LIBRARY")].rstrip("\n") + "\n"
+        merged.append(t)
+    paths.write_atomic(out / MERGED, lef_file(merged))
+    print(out / MERGED)
+    return 0

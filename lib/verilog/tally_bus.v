@@ -289,17 +289,17 @@ endmodule
 
 `celldefine
 // tb_tmux2_1: family tmux2, drive 1. Generated from cells/tb_tmux2_1.yaml.
-module tb_tmux2_1 (A0, A1, S, X);
+module tb_tmux2_1 (A0, A1, S, Y);
   input A0;
   input A1;
   input S;
-  output X;
-  assign X = (A0 & ~S) | (A1 & S);
+  output Y;
+  assign Y = ~((A0 & ~S) | (A1 & S));
   specify
-    if (~S) (A0 +=> X) = (0, 0);  // combinational positive_unate
-    if (S) (A1 +=> X) = (0, 0);  // combinational positive_unate
-    if (~A0 & A1) (S +=> X) = (0, 0);  // combinational positive_unate
-    if (A0 & ~A1) (S -=> X) = (0, 0);  // combinational negative_unate
+    if (~S) (A0 -=> Y) = (0, 0);  // combinational negative_unate
+    if (S) (A1 -=> Y) = (0, 0);  // combinational negative_unate
+    if (~A0 & A1) (S -=> Y) = (0, 0);  // combinational negative_unate
+    if (A0 & ~A1) (S +=> Y) = (0, 0);  // combinational positive_unate
   endspecify
 endmodule
 `endcelldefine

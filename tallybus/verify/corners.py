@@ -89,13 +89,14 @@ def parse_spec(text, path="<process spec>"):
     """{parameter: (min, target, max)} for every parameter in PARAMS, read from the spec text.
 
     A line reads `<name> [unit] <min> <target> <max> ...`; a decimal comma is a point."""
-    found = {}
+    found, units = {}, {}
     for ln, line in enumerate(text.split("\n"), 1):   # pdftotext pages end in a form feed
         for name in PARAMS:
-            m = re.search(r"(?<![\w/])" + re.escape(name) + r"(?![\w/])\s+(?:[^\s\d-][^\s]*\s+)?"
+            m = re.search(r"(?<![\w/])" + re.escape(name) + r"(?![\w/])\s+(?:([^\s\d-][^\s]*)\s+)?"
                           + _NUM + r"\s+" + _NUM + r"\s+" + _NUM + r"(?!\S)", line)
             if m:
-                vals = tuple(float(v.replace(",", ".")) for v in m.groups())
+                unit = m.group(1) or ""
+                vals = tuple(float(v.replace(",", ".")) for v in m.groups()[1:])
                 if name in found and found[name][0] != vals:
                     raise TallyError(path, f"{name} is tabulated twice with different values",
                                      line=ln)
@@ -103,9 +104,11 @@ def parse_spec(text, path="<process spec>"):
                     raise TallyError(path, f"{name}: Min {vals[0]} / Target {vals[1]} / "
                                            f"Max {vals[2]} are not in order", line=ln)
                 found[name] = (vals, ln)
+                units[name] = unit
     missing = [p for p in PARAMS if p not in found]
     if missing:
         raise TallyError(path, "no Min/Target/Max line for " + ", ".join(missing))
+    parse_spec.units = units      # the unit token as pdftotext prints it ('m' = mOhm, Ohm is lost)
     return {k: v[0] for k, v in found.items()}, {k: v[1] for k, v in found.items()}
 
 
@@ -193,25 +196,33 @@ def build_techs(pdf=None):
         t["name"] = tech.get("name", "ihp-sg13g2")
         paths.write_atomic(tech_path(which), json.dumps(t, indent=1))
         summary["logs"][which] = log
-    summary["typical_values"] = _typical_values(tech)
+    summary["units"] = dict(parse_spec.units)
+    summary["typical_values"] = _typical_values(tech, summary["units"])
     paths.write_atomic(paths.BUILD / "pex" / "tech" / "corners.json",
                        json.dumps(summary, indent=1, default=list))
     return summary
 
 
-def _typical_values(tech):
-    """kpex typical values next to each spec target (to show they are the same stack)."""
+def _typical_values(tech, units):
+    """kpex typical values next to each spec target, in the spec's unit (kpex writes mOhm;
+    the spec prints milliohm with an 'm' unit token and ohm with none or '/CNT', '/VIA')."""
+
+    def ohm(param, mohm):
+        return mohm if units.get(param, "").startswith("m") else mohm / 1000.0
     res = tech["process_parasitics"]["resistance"]
     out = {}
     for e in res.get("layers", []):
         if e["layer_name"] in R_LAYERS:
-            out[R_LAYERS[e["layer_name"]][0]] = e["resistance"] / 1000.0   # mOhm/sq -> Ohm/sq
+            k = R_LAYERS[e["layer_name"]][0]
+            out[k] = ohm(k, e["resistance"])
     for e in res.get("contacts", []):
         if e["contact_name"] in R_CONTACTS:
-            out[R_CONTACTS[e["contact_name"]][0]] = e["resistance"] / 1000.0
+            k = R_CONTACTS[e["contact_name"]][0]
+            out[k] = ohm(k, e["resistance"])
     for e in res.get("vias", []):
         if e["via_name"] in R_VIAS:
-            out[R_VIAS[e["via_name"]][0]] = e["resistance"] / 1000.0
+            k = R_VIAS[e["via_name"]][0]
+            out[k] = ohm(k, e["resistance"])
     for e in tech["process_parasitics"]["capacitance"].get("overlaps", []):
         p = C_PAIRS.get((e["top_layer_name"], e["bottom_layer_name"]))
         if p:

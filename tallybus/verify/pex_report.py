@@ -62,20 +62,21 @@ def _load(name, required=True):
 
 
 def _corner_table(c):
-    out = ["| parameter | spec line | Min | Target | Max | kpex typical | min factor | max factor |",
-           "|---|---|---|---|---|---|---|---|"]
+    out = ["| parameter | spec line | unit | Min | Target | Max | kpex typical | min factor | max factor |",
+           "|---|---|---|---|---|---|---|---|---|"]
     for k in cornmod.PARAMS:
         mn, tg, mx = c["spec"][k]
         r = c["ratios"][k]
         typ = c["typical_values"].get(k)
-        out.append(f"| {k} | {c['lines'][k]} | {mn:g} | {tg:g} | {mx:g} | "
+        unit = c.get("units", {}).get(k, "").replace("\uf057", "ohm").replace("µm²", "um^2")
+        out.append(f"| {k} | {c['lines'][k]} | {unit} | {mn:g} | {tg:g} | {mx:g} | "
                    f"{'' if typ is None else f'{typ:g}'} | {r[0]:.3f} | {r[1]:.3f} |")
     for k, what in (("C*", "capacitance envelope"), ("R*", "resistance envelope")):
         r = c["ratios"][k]
-        out.append(f"| {what} | | | | | | {r[0]:.3f} | {r[1]:.3f} |")
+        out.append(f"| {what} | | | | | | | {r[0]:.3f} | {r[1]:.3f} |")
     out.append("")
-    out.append("Units: resistances in ohm/sq or ohm per contact/via, area capacitances in aF/um^2; "
-               "'kpex typical' is kpex's own value for the same quantity (mohm converted to ohm).")
+    out.append("Units as the spec prints them (pdftotext loses the ohm sign; 'm' is milliohm per "
+               "square); 'kpex typical' is kpex's own value for the same quantity, in that unit.")
     n = {w: len(c["logs"][w]) for w in ("min", "max")}
     env = sum(1 for e in c["logs"]["max"] if e[2] in ("C*", "R*"))
     out.append(f"Entries scaled in each technology: {n['max']}; of these {env} take an envelope.")

@@ -1,0 +1,18 @@
+# Cells stage (issue 3, issue 2 item 5): Verilog models, kit duplicate check, schematic function test.
+.PHONY: verilog kitcheck schem
+CELL_SPECS := $(wildcard cells/tb_*.yaml)
+
+# Writes lib/verilog/tally_bus.v and runs its Icarus truth-table bench.
+verilog: venv
+	$(TB) verilog
+
+# Lists the kit's Liberty cells; stops the build on a duplicate name or function.
+kitcheck: venv
+	$(TB) kitcheck
+
+# Every cell's CDL in ngspice at tt 27 C and ss 125 C, all in parallel.
+schem: venv
+	$(TB) schem -j $(JOBS)
+
+LIBRARY += kitcheck verilog
+CHECKS += schem

@@ -1,0 +1,23 @@
+# LEF abstracts (committed in lib/lef), the abutment DRC array and the kit XOR.
+# All read build/gds/<cell>.gds, which the layout target (mk/30-layout.mk) writes.
+.PHONY: lef lef-check abut xor
+
+# Writes lib/lef/<cell>.lef and lib/lef/tally_bus.lef.
+lef: venv layout
+	$(TB) lef
+
+# Committed LEF equal a regeneration, pins lie on drawn Metal1, OpenROAD reads them cleanly.
+lef-check: lef
+	$(TB) lef --check
+
+# build/gds/abut.gds: every ordered pair of (cell, X-mirror) over tb_ and five kit cells,
+# normal row + row flipped in Y; the kit's run_drc.py --no_density on each chunk in parallel.
+abut: venv layout rules
+	$(TB) abut --jobs $(JOBS)
+
+# KLayout XOR against every same-width kit cell; writes reports/xor.md, fails on an equal pair.
+xor: venv layout
+	$(TB) xor
+
+LIBRARY += lef xor
+CHECKS += lef-check abut

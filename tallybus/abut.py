@@ -1,0 +1,208 @@
+"""`tallybus abut`: abutment arrays of every tb_ cell with every other and with kit cells, checked
+by the kit's run_drc.py (--no_density, extra rules on).
+
+Cover: the nodes are (cell, mirrored in X). An Euler circuit of the complete directed graph on
+the nodes (self-loops included) puts every ordered pair of nodes side by side exactly once, so
+every right edge (or mirrored left edge) of every cell meets every left edge (or mirrored right
+edge) of every cell, itself included. The circuit is cut into chunks (one top cell each, the
+last node of a chunk repeated as the first of the next) so that the kit's DRC runs in parallel.
+Each chunk is a normal row with a row flipped in Y above it sharing the VDD rail; the upper row
+runs the chunk in reverse so that cells meet different cells across the rail.
+Kit cells are read from the kit's GDS at build time.
+"""
+import json
+import os
+import re
+import subprocess
+import xml.etree.ElementTree as ET
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+
+from . import paths
+from .errors import TallyError
+from .lef import kit_layers
+
+KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_fill_1")
+OUT = "abut.gds"
+
+
+def euler_circuit(nodes):
+    """Closed walk over every ordered pair (a, b) of nodes, a == b included (Hierholzer)."""
+    n = len(nodes)
+    nxt = {i: list(range(n - 1, -1, -1)) for i in range(n)}  # pop() takes the lowest index first
+    stack, walk = [0], []
+    while stack:
+        v = stack[-1]
+        if nxt[v]:
+            stack.append(nxt[v].pop())
+        else:
+            walk.append(stack.pop())
+    walk.reverse()
+    return [nodes[i] for i in walk]
+
+
+def pairs_of(seq):
+    return {(a, b) for a, b in zip(seq, seq[1:])}
+
+
+def load_cells(sources):
+    """sources: ordered {cell: gds path}; returns (layout, {cell: (Cell, width, height)})."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    bl, bd = kit_layers()["prBoundary"]
+    cache, cells = {}, {}
+    for name, gds in sources.items():
+        gds = Path(gds)
+        if gds not in cache:
+            if not gds.exists():
+                raise TallyError(gds, "layout missing: run `tallybus build` (make layout)")
+            src = db.Layout()
+            try:
+                src.read(str(gds))
+            except RuntimeError as e:
+                raise TallyError(gds, f"cannot read GDS: {e}")
+            cache[gds] = src
+        src = cache[gds]
+        sc = src.cell(name)
+        if sc is None:
+            raise TallyError(gds, f"no cell {name}")
+        if abs(src.dbu - ly.dbu) > 1e-12:
+            raise TallyError(gds, f"database unit {src.dbu} is not {ly.dbu}")
+        c = ly.create_cell(name)
+        c.copy_tree(sc)
+        li = ly.find_layer(bl, bd)
+        box = c.bbox_per_layer(li) if li is not None else db.Box()
+        if box.empty():
+            raise TallyError(gds, f"{name}: no prBoundary ({bl}/{bd})")
+        if box.left != 0 or box.bottom != 0:
+            raise TallyError(gds, f"{name}: prBoundary does not start at the origin ({box})")
+        cells[name] = (c, box.width(), box.height())
+    heights = {h for _, _, h in cells.values()}
+    if len(heights) != 1:
+        raise TallyError("abut", f"cells differ in height: {sorted(heights)}")
+    return ly, cells
+
+
+def place_row(top, cells, seq, flipped):
+    """Place the nodes of seq left to right; flipped: the row mirrored in Y above the first."""
+    x = 0
+    h = next(iter(cells.values()))[2]
+    for name, mx in seq:
+        c, w, _ = cells[name]
+        if not flipped:
+            t = db.Trans(db.Trans.M90, x + w, 0) if mx else db.Trans(db.Trans.R0, x, 0)
+        else:
+            t = db.Trans(db.Trans.R180, x + w, 2 * h) if mx else db.Trans(db.Trans.M0, x, 2 * h)
+        top.insert(db.CellInstArray(c.cell_index(), t))
+        x += w
+    return x
+
+
+def build(sources, out, chunks):
+    """Write the abutment GDS; returns the chunk top-cell names and the node walk."""
+    ly, cells = load_cells(sources)
+    nodes = [(n, mx) for n in sources for mx in (False, True)]
+    walk = euler_circuit(nodes)
+    want = {(a, b) for a in nodes for b in nodes}
+    if pairs_of(walk) != want:
+        raise TallyError(out, "internal: the walk does not cover every ordered pair")
+    chunks = max(1, min(chunks, len(walk) - 1))
+    step = -(-(len(walk) - 1) // chunks)
+    tops, covered = [], set()
+    for k in range(chunks):
+        seq = walk[k * step:(k + 1) * step + 1]
+        if len(seq) < 2:
+            break
+        covered |= pairs_of(seq)
+        top = ly.create_cell(f"abut_{k}")
+        place_row(top, cells, seq, False)
+        place_row(top, cells, seq[::-1], True)
+        tops.append(top.name)
+    if covered != want:
+        raise TallyError(out, "internal: the chunks lose a pair")
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    tmp = Path(str(out) + ".tmp.gds")
+    ly.write(str(tmp))
+    tmp.replace(out)
+    return tops, walk
+
+
+def kit_drc(gds, top, run_dir):
+    """Run the kit's run_drc.py (extra rules on, --no_density) on one top cell: {category: count}."""
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        for f in run_dir.glob("*.lyrdb"):
+            f.unlink()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    script = paths.kit("libs.tech", "klayout", "tech", "drc", "run_drc.py")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    py = os.environ.get("PYTHON_EXE") or "python3"
+    cmd = [py, str(script), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--no_density"]
+    r = subprocess.run(cmd, capture_output=True, text=True, env=env)
+    (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    if r.returncode != 0 and not dbs:
+        raise TallyError(script, f"run_drc.py failed on {top} (exit {r.returncode}); log {run_dir}/run_drc.log")
+    if not dbs:
+        raise TallyError(run_dir, f"run_drc.py wrote no .lyrdb for {top}")
+    return lyrdb_counts(dbs)
+
+
+def lyrdb_counts(dbs):
+    counts = {}
+    for f in dbs:
+        try:
+            root = ET.parse(f).getroot()
+        except ET.ParseError as e:
+            raise TallyError(f, f"malformed lyrdb: {e}")
+        items = root.find("items")
+        for it in (items if items is not None else []):
+            cat = (it.findtext("category") or "?").strip().strip("'")
+            counts[cat] = counts.get(cat, 0) + 1
+    return counts
+
+
+def sources_for(cells):
+    src = {c: paths.BUILD / "gds" / f"{c}.gds" for c in cells}
+    kit_gds = paths.stdcell("gds", "sg13g2_stdcell.gds")
+    src.update({c: kit_gds for c in KIT_CELLS})
+    return src
+
+
+def check(sources, out, run_root, jobs, chunks=None):
+    chunks = chunks or max(1, jobs)
+    tops, walk = build(sources, out, chunks)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        res = list(ex.map(lambda t: (t, kit_drc(out, t, Path(run_root) / t)), tops))
+    return res, walk
+
+
+def add_arguments(p):
+    p.add_argument("cells", nargs="*", help="tb_ cells (default: every cell spec)")
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    p.add_argument("--no-drc", action="store_true", help="only write build/gds/abut.gds")
+
+
+def run(args):
+    from . import spec
+    cells = args.cells or spec.cell_names()
+    out = paths.BUILD / "gds" / OUT
+    sources = sources_for(cells)
+    if args.no_drc:
+        tops, walk = build(sources, out, args.jobs)
+        print(f"{out}: {len(tops)} arrays, {len(walk)} placements per row pair")
+        return 0
+    res, walk = check(sources, out, paths.BUILD / "abut", args.jobs)
+    total = 0
+    summary = {"cells": list(sources), "placements": len(walk), "arrays": {}}
+    for top, counts in res:
+        n = sum(counts.values())
+        total += n
+        summary["arrays"][top] = counts
+        print(f"{top}: {n} DRC items" + (f" {counts}" if n else ""))
+    paths.write_atomic(paths.BUILD / "abut" / "summary.json", json.dumps(summary, indent=1, sort_keys=True) + "\n")
+    print(f"{out}: {len(sources)} cells ({len(sources) * 2} orientations), {len(walk) - 1} ordered pairs, "
+          f"{len(res)} arrays, {total} DRC items")
+    return 1 if total else 0

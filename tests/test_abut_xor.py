@@ -1,0 +1,127 @@
+"""Abutment arrays (kit DRC, planted narrowed rail) and the kit XOR (planted copy)."""
+import json
+import subprocess
+
+import klayout.db as db
+import pytest
+
+from tallybus import abut, lef, paths, rules, spec
+from tallybus.verify import xor
+
+KIT_GDS = paths.stdcell("gds", "sg13g2_stdcell.gds")
+CELLS = spec.cell_names()
+
+
+def test_euler_cover():
+    for n in (1, 2, 5, 10):
+        nodes = list(range(n))
+        walk = abut.euler_circuit(nodes)
+        assert len(walk) == n * n + 1
+        assert abut.pairs_of(walk) == {(a, b) for a in nodes for b in nodes}
+
+
+def _copy(src_gds, name, new, out, edit=None):
+    """A copy of cell `name` as `new` in GDS `out`, optionally edited (fn(layout, cell))."""
+    ly = db.Layout()
+    ly.read(str(src_gds))
+    c = ly.cell(name)
+    o = db.Layout()
+    o.dbu = ly.dbu
+    nc = o.create_cell(new)
+    nc.copy_tree(c)
+    nc.flatten(True)
+    if edit:
+        edit(o, nc)
+    o.write(str(out))
+    return out
+
+
+def narrow_vss_rail(ly, c):
+    """Cut the inner half of the VSS rail (found from its pin shape and label) off Metal1.
+    VSS because the array's VDD rails are shared by the flipped row, whose full rail would
+    cover the cut; the VSS rails of both rows have no neighbour row."""
+    L = lef.kit_layers()
+    pts = [p for n, p in lef.labels(c, ly) if n == "VSS"]
+    pin = db.Region()
+    for p in pts:
+        pin += lef.region(c, "Metal1.pin", ly).interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+    pin = pin.bbox()
+    assert pin.width() >= xor.width(ly, c)  # the rail spans the cell
+    g = round(rules.load().grid / ly.dbu)
+    half = pin.height() // 2 // g * g
+    cut = db.Region(db.Box(pin.left, pin.top - half, pin.right, pin.top))
+    for key in ("Metal1", "Metal1.pin"):
+        li = ly.layer(*L[key])
+        r = db.Region(c.shapes(li)) - cut
+        c.shapes(li).clear()
+        c.shapes(li).insert(r)
+
+
+def _drc_items(tmp_path, gds, cell):
+    src = {cell: gds, "sg13g2_inv_1": KIT_GDS}
+    res, walk = abut.check(src, tmp_path / "abut.gds", tmp_path / "run", jobs=1, chunks=1)
+    assert len(walk) == 17  # 4 nodes: 16 ordered pairs
+    return sum(sum(c.values()) for _, c in res), res
+
+
+@pytest.mark.parametrize("source", ["kit", "tb"])
+def test_narrowed_rail_is_caught(tmp_path, source):
+    if source == "kit":
+        gds, name = KIT_GDS, "sg13g2_nand2_1"
+    else:
+        name = CELLS[0]
+        gds = paths.BUILD / "gds" / f"{name}.gds"
+        assert gds.exists(), f"{gds} missing: `make` builds it through the layout target"
+    good = _copy(gds, name, "tbt_good", tmp_path / "good.gds")
+    bad = _copy(gds, name, "tbt_good", tmp_path / "bad.gds", narrow_vss_rail)
+    n_good, _ = _drc_items(tmp_path / "g", good, "tbt_good")
+    n_bad, res = _drc_items(tmp_path / "b", bad, "tbt_good")
+    assert n_good == 0
+    assert n_bad > 0, res
+
+
+def test_abutment_array_ran_clean():
+    """`make` (mk/50-lef.mk) runs `tallybus abut` on every cell; its summary must show zero."""
+    f = paths.BUILD / "abut" / "summary.json"
+    assert f.exists(), f"{f} missing: run `make abut`"
+    s = json.loads(f.read_text())
+    assert set(s["cells"]) == set(CELLS) | set(abut.KIT_CELLS)
+    n = len(s["cells"]) * 2
+    assert s["placements"] == n * n + 1
+    assert s["arrays"] and all(sum(c.values()) == 0 for c in s["arrays"].values()), s["arrays"]
+
+
+def test_xor_catches_a_copy(tmp_path):
+    k = db.Layout()
+    k.read(str(KIT_GDS))
+    names = xor.kit_cell_names(k)
+    assert len(names) > 80
+    plain = _copy(KIT_GDS, "sg13g2_mux2_1", "tb_fake", tmp_path / "plain.gds")
+
+    def mirror(ly, c):
+        w = xor.width(ly, c)
+        c.transform(db.Trans(db.Trans.M90, w, 0))
+    flipped = _copy(KIT_GDS, "sg13g2_mux2_1", "tb_fake", tmp_path / "flipped.gds", mirror)
+    for g, orient in ((plain, "R0"), (flipped, "MX")):
+        rows = xor.compare(["tb_fake"], k, names, lambda c: g)
+        _, equal = xor.report(rows, k.dbu, 1, len(names))
+        assert [(r[1], r[2]) for r in equal] == [("sg13g2_mux2_1", orient)]
+    # one Metal1 edge moved by a grid step is no longer equal
+    def nudge(ly, c):
+        li = ly.layer(*lef.kit_layers()["Metal1"])
+        r = db.Region(c.shapes(li))
+        c.shapes(li).insert(db.Box(r.bbox().left, r.bbox().bottom, r.bbox().left + 5, r.bbox().top))
+    nudged = _copy(KIT_GDS, "sg13g2_mux2_1", "tb_fake", tmp_path / "nudged.gds", nudge)
+    rows = xor.compare(["tb_fake"], k, names, lambda c: nudged)
+    _, equal = xor.report(rows, k.dbu, 1, len(names))
+    assert equal == []
+
+
+def test_xor_our_cells(tmp_path):
+    for c in CELLS:
+        assert (paths.BUILD / "gds" / f"{c}.gds").exists(), f"build/gds/{c}.gds missing: run `make`"
+    rep = tmp_path / "xor.md"
+    r = subprocess.run([str(paths.REPO / ".venv/bin/tallybus"), "xor", "--report", str(rep)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert (paths.REPORTS / "xor.md").read_text() == rep.read_text()

@@ -22,7 +22,7 @@ import klayout.db as db
 
 from . import paths
 from .errors import TallyError
-from .lef import kit_layers
+from .lef import kit_layers, read_gds
 
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_fill_1")
 OUT = "abut.gds"
@@ -55,19 +55,14 @@ def load_cells(sources):
     cache, cells = {}, {}
     for name, gds in sources.items():
         gds = Path(gds)
-        if gds not in cache:
-            if not gds.exists():
-                raise TallyError(gds, "layout missing: run `tallybus build` (make layout)")
-            src = db.Layout()
-            try:
-                src.read(str(gds))
-            except RuntimeError as e:
-                raise TallyError(gds, f"cannot read GDS: {e}")
+        if gds in cache:
+            src = cache[gds]
+            sc = src.cell(name)
+            if sc is None:
+                raise TallyError(gds, f"no cell {name}")
+        else:
+            src, sc = read_gds(gds, name)
             cache[gds] = src
-        src = cache[gds]
-        sc = src.cell(name)
-        if sc is None:
-            raise TallyError(gds, f"no cell {name}")
         if abs(src.dbu - ly.dbu) > 1e-12:
             raise TallyError(gds, f"database unit {src.dbu} is not {ly.dbu}")
         c = ly.create_cell(name)

@@ -193,6 +193,9 @@ def test_swapped_pins_fail_postlayout(kit_extraction):
     runs = (("typ", "tt", 27), ("magic", "tt", 27))
     rows = pex.postlayout([KIT_CELL], root, runs, specs={KIT_CELL: CASES / f"{KIT_CELL}.yaml"})
     assert rows and not any(r["ok"] for r in rows)
+    ok, detail = pex.lvs_verdict(KIT_CELL, root)
+    assert not ok and "A0" in detail
+    assert pex.lvs_verdict(KIT_CELL, tmp / "root") == (True, "match")
 
 
 # ------------------------------------------------------------------ the planted faults

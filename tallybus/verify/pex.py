@@ -358,11 +358,26 @@ def compare_cell(cell, root=None):
                      **{c: tot[c].get(k if c in KPEX_CORNERS else m, 0.0) * 1e15 for c in CORNERS},
                      "typ_supply": sup["typ"].get(k, 0.0) * 1e15,
                      "magic_supply": sup["magic"].get(m, 0.0) * 1e15})
+    gates = {nl["typ"].net(d.nodes[1]) for d in nl["typ"].devices if len(d.nodes) >= 4}
+    for r in rows:
+        r["gate"] = r["net"] in gates
     counts = {c: {"devices": len(nl[c].devices), "R": len(nl[c].res), "C": len(nl[c].caps),
                   "nets": len(nl[c].nets())} for c in CORNERS}
     sums = {c: sum(tot[c].values()) / 2 * 1e15 for c in CORNERS}
     return {"cell": cell, "rows": rows, "unmatched_kpex": ua, "unmatched_magic": ub,
             "counts": counts, "total_fF": sums}
+
+
+def tool_versions():
+    out = {}
+    for name, cmd in (("magic", ["magic", "--version"]),
+                      ("kpex", [str(paths.REPO / ".venv-pex" / "bin" / "kpex"), "--version"])):
+        try:
+            r = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
+            out[name] = (r.stdout.strip().splitlines() or ["?"])[-1]
+        except (OSError, subprocess.TimeoutExpired) as e:
+            out[name] = f"unknown ({e})"
+    return out
 
 
 # ------------------------------------------------------------------ post-layout function test
@@ -442,23 +457,34 @@ def build_fault(name):
     return cell, spec, gds
 
 
-def lvs_fault(cell, gds, cdl, rundir):
-    """LVS verdict of the faulty layout, from the LVS helper's module (True = match)."""
-    try:
-        from . import lvs
-    except ImportError:
-        return None, "tallybus.verify.lvs not available"
-    fn = getattr(lvs, "run", None) if not hasattr(lvs, "check") else lvs.check
-    if fn is None:
-        return None, "tallybus.verify.lvs has no check()/run()"
-    try:
-        res = fn(cell, gds=gds, cdl=cdl, run_dir=rundir)
-    except TypeError:
-        res = fn(gds, cdl, cell, rundir)
-    except TallyError as e:
-        return False, str(e)
-    ok = getattr(res, "ok", res)
-    return bool(ok), str(getattr(res, "detail", ""))[:300]
+def lvs_verdict(cell, root=None, corner="typ"):
+    """(match, detail) from the LVS database klayout-pex wrote before extracting (its LVS deck
+    for ihp-sg13g2). A match needs every circuit pair to match AND every pin pair to carry the
+    same name: with two pin labels swapped KLayout still reports the circuit as matching."""
+    import klayout.db as kdb
+    run = netlist(cell, corner, root).parent / "run"
+    hits = sorted(run.glob(f"*/{cell}.lvsdb.gz")) + sorted(run.glob(f"*/{cell}.lvsdb"))
+    if not hits:
+        raise TallyError(run, f"no LVS database of {cell} from klayout-pex")
+    db = kdb.LayoutVsSchematic()
+    db.read(str(hits[0]))
+    xref = db.xref()
+    problems, pairs = [], 0
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        pairs += 1
+        name = (a or b).name
+        st = str(cp.status())
+        if not st.startswith("Match"):
+            problems.append(f"circuit {name}: {st}")
+        for pp in xref.each_pin_pair(cp):
+            pa, pb = pp.first(), pp.second()
+            na, nb = (pa.name() if pa else None), (pb.name() if pb else None)
+            if na is None or nb is None or na.upper() != nb.upper():
+                problems.append(f"pin {na} (layout) is {nb} (schematic)")
+    if not pairs:
+        problems.append("no circuit pairs")
+    return not problems, "; ".join(problems) or "match"
 
 
 def faults(names=None, runs=POSTLAYOUT_RUNS):
@@ -475,7 +501,7 @@ def faults(names=None, runs=POSTLAYOUT_RUNS):
         froot = root / name / "pex"
         extract_cell(cell, gds, paths.CELLS / f"{cell}.cdl", froot)
         rows = postlayout([cell], froot, runs)
-        lvs_ok, lvs_detail = lvs_fault(cell, gds, paths.CELLS / f"{cell}.cdl", root / name / "lvs")
+        lvs_ok, lvs_detail = lvs_verdict(cell, froot)
         results[name] = {"cell": cell, "fault": spec, "gds": str(gds), "runs": rows,
                          "lvs_match": lvs_ok, "lvs_detail": lvs_detail,
                          "caught": all(not r["ok"] for r in rows) and lvs_ok is False}
@@ -520,15 +546,17 @@ def run(args):
                 raise TallyError(args.gds, "--gds needs --cdl and exactly one cell")
             inputs[cells[0]] = (Path(args.gds), Path(args.cdl))
         times = extract_many(cells, root, inputs=inputs)
+        lvs = {c: lvs_verdict(c, root) for c in times}
         if not root:
-            _save("extract.json", times)
+            _save("extract.json", {"seconds": times, "lvs": lvs})
         for c, t in sorted(times.items()):
-            print(f"pex: {c}: " + ", ".join(f"{k} {v:.1f}s" for k, v in t.items()))
+            print(f"pex: {c}: " + ", ".join(f"{k} {v:.1f}s" for k, v in t.items())
+                  + f"; kpex LVS: {lvs[c][1]}")
     if act in ("compare", "all"):
         cells = _cells(args)
         data = [compare_cell(c, root) for c in cells]
         if not root:
-            _save("compare.json", data)
+            _save("compare.json", {"versions": tool_versions(), "cells": data})
         for d in data:
             print(f"pex: {d['cell']}: total C kpex typ {d['total_fF']['typ']:.3f} fF, "
                   f"Magic {d['total_fF']['magic']:.3f} fF; "

@@ -87,7 +87,8 @@ def _ratio(a, b):
     return a / b if b else float("nan")
 
 
-def _compare(data):
+def _compare(comp):
+    data, ver = comp["cells"], comp.get("versions", {})
     out = ["## Magic against klayout-pex: total capacitance per net", "",
            "Total capacitance of a net = sum of every capacitor between it and another net "
            "(coupling and to-supply alike; Magic's substrate node is VSS). Nets of the two "
@@ -97,12 +98,15 @@ def _compare(data):
            "| Magic/kpex (cell) | Magic/kpex per signal net: min / median / max | unpaired nets |",
            "|---|---|---|---|---|---|---|---|---|---|"]
     sig_ratios, sup_share = [], {"typ": [], "magic": []}
+    stack, wired = [], []
     for d in data:
         t = d["total_fF"]
         rs = [_ratio(r["magic"], r["typ"]) for r in d["rows"]
               if r["net"] not in ("VDD", "VSS") and r["typ"] > 0]
         sig_ratios += rs
         for r in d["rows"]:
+            if r["net"] not in ("VDD", "VSS") and r["typ"] > 0:
+                (wired if (r["gate"] or r["port"]) else stack).append(_ratio(r["magic"], r["typ"]))
             if r["net"] not in ("VDD", "VSS"):
                 if r["typ"] > 0:
                     sup_share["typ"].append(r["typ_supply"] / r["typ"])
@@ -121,20 +125,27 @@ def _compare(data):
                    f"that ends on a supply is median {statistics.median(sup_share['typ']):.2f} in kpex "
                    f"and {statistics.median(sup_share['magic']):.2f} in Magic.")
         out.append("")
-    out += ["Why they differ:",
-            "* Magic (8.3.629 here) is older than kpex expects and is known to double-count "
-            "sidewall capacitance; its kit extract style also adds perimeter fringe to the "
-            "substrate for every edge, and it lumps each node's capacitance to the substrate "
-            "(VSS) rather than splitting it between neighbours, so ports and wide Metal1 nets "
-            "come out larger and mostly to-supply.",
-            "* kpex 2.5D splits fringe between neighbouring shapes (coupling) within its 8 um halo "
-            "and shields the substrate under upper shapes, so more of its capacitance is "
-            "signal-to-signal.",
-            "* Internal diffusion-only nets (series stack nodes) carry almost no wiring; both "
-            "tools agree there within a few per cent because neither counts junction "
-            "capacitance (that is in the device model's AS/AD/PS/PD).",
-            "* Magic's lrlc/hrhc move only fringe/sidewall capacitance, kpex min/max move area "
-            "and fringe terms by the spec ratios, so the kpex spread is wider.", ""]
+    tot = {c: sum(d["total_fF"][c] for d in data) for c in pex.CORNERS}
+
+    def rng(v):
+        return (f"{min(v):.2f} to {max(v):.2f} (median {statistics.median(v):.2f}, {len(v)} nets)"
+                if v else "none")
+    out += [f"Tools: Magic {ver.get('magic', '?')}, {ver.get('kpex', 'kpex ?')}.", "",
+            "Why they differ (figures from the table above):",
+            f"* Nets that are a gate or a port (poly and Metal1 wiring): Magic/kpex {rng(wired)}. "
+            f"Internal nets that touch only source/drain diffusion (stack nodes, little wiring): "
+            f"{rng(stack)}. Neither tool counts junction capacitance there (it is in the device "
+            f"model's AS/AD/PS/PD), so the difference is wiring capacitance.",
+            "* Magic writes almost all of a signal net's capacitance to the substrate, which is "
+            "VSS here (share to a supply above), and for wiring it adds perimeter fringe to the "
+            "substrate on every edge; Magic 8.3.629 is also older than kpex expects and is known "
+            "to double-count sidewall capacitance. kpex's 2.5D engine splits fringe between "
+            "neighbouring shapes within its halo and shields the substrate under the shapes above, "
+            "so more of its capacitance is signal-to-signal and its totals are lower.",
+            f"* Spread of the corners over all cells: kpex min/typ {tot['min'] / tot['typ']:.3f}, "
+            f"max/typ {tot['max'] / tot['typ']:.3f}; Magic lrlc/() {tot['magic_lrlc'] / tot['magic']:.3f}, "
+            f"hrhc/() {tot['magic_hrhc'] / tot['magic']:.3f}. Magic's corners change only fringe and "
+            "sidewall terms (variants of the kit's ihp-sg13g2-extract.tech); ours scale the area terms by the spec's ratios as well.", ""]
     out += ["<details><summary>Per-net table (fF)</summary>", "",
             "| cell | net (kpex) | net (Magic) | kpex typ | to supply | Magic | to supply | Magic/kpex | kpex min | kpex max | lrlc | hrhc |",
             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -155,12 +166,16 @@ def _postlayout(rows):
         if k not in runs:
             runs.append(k)
     head = " | ".join(f"{n} {c} {t:g} C" for n, c, t in runs)
+    vdd = {}
+    for r in rows:
+        vdd.setdefault(r["corner"], r.get("vdd"))
+    volts = ", ".join(f"`mos_{k}` at {v:g} V" for k, v in vdd.items() if v is not None)
     out = ["## Post-layout function", "",
            "Every input vector of each cell is applied with `tallybus.funcbench` (DC settled "
            "output against the spec's Liberty function; a weak pull-down then pull-up on each "
            "output tells 0/1/Z; the keeper gets its DC hold/release test), on the extracted "
-           "netlists, instance line from the netlist's own `.subckt` port order. Device corners: "
-           "`.lib cornerMOSlv.lib mos_tt` at 1.20 V, `mos_ss` at 1.08 V.", "",
+           "netlists, instance line from the netlist's own `.subckt` port order. Device corners "
+           f"(`.lib cornerMOSlv.lib`): {volts}.", "",
            f"| cell | {head} |", "|---|" + "---|" * len(runs)]
     by = {}
     for r in rows:
@@ -213,14 +228,16 @@ def _extract(times, data):
            "ihp-sg13g2.magicrc in place, `extract all`, `extresist all`, `ext2spice cthresh 0 "
            "rthresh 0 extresist on`, styles ngspice(), ngspice(lrlc), ngspice(hrhc). Netlists: "
            "`build/pex/<cell>/{typ,min,max,magic,magic_lrlc,magic_hrhc}/<cell>.spice`.", "",
-           "| cell | devices kpex/Magic | R kpex/Magic | C kpex/Magic | seconds kpex typ+min+max | seconds Magic x3 |",
-           "|---|---|---|---|---|---|"]
+           "| cell | kpex LVS | devices kpex/Magic | R kpex/Magic | C kpex/Magic | seconds kpex typ+min+max | seconds Magic x3 |",
+           "|---|---|---|---|---|---|---|"]
     for d in data:
         c = d["counts"]
-        t = (times or {}).get(d["cell"], {})
+        t = (times or {}).get("seconds", {}).get(d["cell"], {})
+        lvs = (times or {}).get("lvs", {}).get(d["cell"])
+        lvs = "-" if lvs is None else ("match" if lvs[0] else f"**{lvs[1]}**")
         kt = sum(t.get(k, 0) for k in pex.KPEX_CORNERS)
         mt = sum(t.get(k, 0) for k in pex.MAGIC_CORNERS)
-        out.append(f"| {d['cell']} | {c['typ']['devices']}/{c['magic']['devices']} | "
+        out.append(f"| {d['cell']} | {lvs} | {c['typ']['devices']}/{c['magic']['devices']} | "
                    f"{c['typ']['R']}/{c['magic']['R']} | {c['typ']['C']}/{c['magic']['C']} | "
                    f"{kt:.1f} | {mt:.1f} |")
     out.append("")
@@ -233,7 +250,7 @@ def render():
     data = _load("compare.json")
     rows = _load("postlayout.json")
     fres = _load("faults.json", required=False)
-    lines = [INTRO] + _corner_table(c) + [""] + _extract(times, data) + _compare(data) + _postlayout(rows)
+    lines = [INTRO] + _corner_table(c) + [""] + _extract(times, data["cells"]) + _compare(data) + _postlayout(rows)
     if fres is not None:
         lines += _faults(fres)
     else:

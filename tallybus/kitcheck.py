@@ -7,6 +7,8 @@ table, and driver_type is equal, under some one-to-one renaming of the input pin
 outputs). Functions are compared by evaluating them on every input vector, so a kit cell with
 other pin names or another way of writing the expression still counts.
 """
+import copy
+import functools
 import itertools
 import re
 from dataclasses import dataclass, field
@@ -51,6 +53,13 @@ def liberty_files(folder=None):
 
 def read_liberty(path):
     path = Path(path)
+    st = path.stat() if path.is_file() else None
+    return _read_liberty(str(path), st and (st.st_mtime_ns, st.st_size))
+
+
+@functools.lru_cache(maxsize=32)
+def _read_liberty(path, stamp):
+    path = Path(path)
     try:
         lib = parse_liberty(path.read_text())
     except Exception as e:  # the parser raises its own types on bad syntax
@@ -76,7 +85,7 @@ def kit_cells(folder=None):
     every file that lists it marks it so."""
     out = {}
     for f in liberty_files(folder):
-        for name, c in read_liberty(f).items():
+        for name, c in copy.deepcopy(read_liberty(f)).items():
             if name not in out:
                 out[name] = c
             else:

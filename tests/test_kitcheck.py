@@ -1,0 +1,79 @@
+"""Kit duplicate check: the real cells pass; a planted duplicate name and function fail."""
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from tallybus import kitcheck, spec
+from tallybus.errors import TallyError
+
+DUP = Path(__file__).parent / "cases" / "cells_dup"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kitcheck.kit_cells()
+
+
+def test_kit_list(kit):
+    assert "sg13g2_mux2_1" in kit and "sg13g2_ebufn_8" in kit
+    assert kit["sg13g2_sighold"].dont_use and not kit["sg13g2_mux2_1"].dont_use
+    assert kit["sg13g2_ebufn_2"].outputs["Z"][1] == "TE_B"
+
+
+def test_first_release_has_no_duplicate(kit):
+    tb = [kitcheck.tb_cell(s) for s in spec.all_cells()]
+    assert kitcheck.duplicates(tb, kit) == []
+
+
+def test_planted_duplicate_name(kit):
+    t = kitcheck.tb_cell(spec.load(DUP / "sg13g2_ebufn_2.yaml"))
+    d = kitcheck.duplicates([t], kit)
+    assert ("sg13g2_ebufn_2", "sg13g2_ebufn_2", "same name as a kit cell") in d
+
+
+def test_planted_duplicate_function(kit):
+    t = kitcheck.tb_cell(spec.load(DUP / "tb_dupmux_2.yaml"))
+    d = kitcheck.duplicates([t], kit)
+    assert [x[1] for x in d] == ["sg13g2_mux2_2"]
+
+
+def test_inverted_output_is_not_a_duplicate(kit):
+    t = kitcheck.tb_cell(spec.load(DUP / "tb_dupinv_1.yaml"))
+    assert kitcheck.duplicates([t], kit) == []
+    assert kitcheck.relation(t, kit["sg13g2_mux2_1"]) == ("output-inverted", ())
+
+
+def test_active_high_enable_differs(kit):
+    t = kitcheck.tb_cell(spec.load("tb_ebuf_2"))
+    assert kitcheck.relation(t, kit["sg13g2_ebufn_2"]) == ("inputs-inverted", ("TE_B",))
+
+
+def _args(cells, report):
+    return SimpleNamespace(cells=[str(c) for c in cells], liberty_dir=None, report=str(report))
+
+
+def test_command_fails_on_planted_duplicates(tmp_path, capsys):
+    cells = [spec.spec_path("tb_mux2_4"), DUP / "sg13g2_ebufn_2.yaml", DUP / "tb_dupmux_2.yaml"]
+    assert kitcheck.run(_args(cells, tmp_path / "k.md")) == 1
+    out = capsys.readouterr().out
+    assert "DUPLICATE sg13g2_ebufn_2" in out and "DUPLICATE tb_dupmux_2 ~ sg13g2_mux2_2" in out
+    assert "FAIL: 2 duplicate(s)" in (tmp_path / "k.md").read_text()
+
+
+def test_command_passes_and_report_is_current(tmp_path):
+    assert kitcheck.run(_args(spec.cell_names(), tmp_path / "k.md")) == 0
+    assert (tmp_path / "k.md").read_text() == kitcheck.REPORT.read_text()
+
+
+def test_missing_liberty_folder(tmp_path):
+    with pytest.raises(TallyError) as e:
+        kitcheck.liberty_files(tmp_path)
+    assert str(tmp_path) in str(e.value)
+
+
+def test_bad_liberty_file(tmp_path):
+    (tmp_path / "x.lib").write_text("library (x) { cell (a) { pin (A) { direction : input; }\n")
+    with pytest.raises(TallyError) as e:
+        kitcheck.kit_cells(tmp_path)
+    assert "x.lib" in str(e.value)

@@ -1,0 +1,122 @@
+"""`tallybus build <cell>|all`: CP-SAT placement, z3 routing, klayout.db drawing.
+
+Writes build/gds/<cell>.gds (top cell = cell name), build/layout/<cell>.json (placement,
+routing, times) and the library build/gds/tally_bus.gds. With --fault/--out it writes a
+damaged copy only (never the library).
+"""
+import json
+import time
+from multiprocessing import Pool
+from pathlib import Path
+
+from . import cdl as cdlmod
+from . import draw, layout, paths, place, route, rules, spec, template
+from .errors import TallyError
+
+LIB_NAME = "tally_bus.gds"
+MAX_SPARE = 6      # at most this many spare breaks (2 half-pitch columns each) for routing
+
+
+def gds_dir():
+    return paths.BUILD / "gds"
+
+
+def json_dir():
+    return paths.BUILD / "layout"
+
+
+def build_cell(cell, fault=None, out=None, place_time=20.0, route_time=30.0):
+    t0 = time.time()
+    R, T = rules.load(), template.load()
+    plan = layout.Plan(R, T)
+    sp = spec.load(cell)
+    net = cdlmod.parse(paths.REPO / sp.cdl if not Path(sp.cdl).is_absolute() else sp.cdl, sp)
+    fault = draw.parse_fault(fault) if isinstance(fault, str) else fault
+    t1 = time.time()
+    # the narrowest placement first; if z3 finds no routing, re-place with two more
+    # columns (a diffusion break the router can use) and try again
+    pl = place.place(net, plan, time_limit=place_time)
+    t2 = time.time()
+    rt, tries, troute = None, [], 0.0
+    min_last = pl.objective
+    for extra in range(0, 2 * MAX_SPARE + 1, 2):
+        if extra:
+            pl2 = place.place(net, plan, time_limit=place_time, extra_cols=extra, min_last=min_last)
+            pl2.status, pl2.phase1 = pl.status, pl.phase1
+            pl = pl2
+        tr0 = time.time()
+        rt = route.route(pl, plan, net, time_limit=route_time)
+        troute += time.time() - tr0
+        tries.append(extra)
+        if rt is not None:
+            break
+    if rt is None:
+        raise TallyError(net.path, f"routing of {cell} found no solution with up to {tries[-1]} spare columns")
+    t3 = time.time()
+    ly = draw.draw(plan, T, pl, rt, net, fault)
+    gds = Path(out) if out else gds_dir() / f"{cell}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    tmp = gds.with_name(gds.name + ".tmp.gds")
+    ly.write(str(tmp))
+    tmp.replace(gds)
+    t4 = time.time()
+    info = {"cell": cell, "gds": str(gds), "fault": list(fault) if fault else None,
+            "width_nm": rt["width"], "sites": rt["width"] // plan.site,
+            "placement": pl.to_json(), "routing": rt, "spare_cols": tries[-1],
+            "plan": plan.summary(),
+            "times": {"load": round(t1 - t0, 3), "place": round(t3 - t1 - troute, 3), "route": round(troute, 3),
+                      "draw": round(t4 - t3, 3)}}
+    jpath = gds.with_suffix(".json") if out else json_dir() / f"{cell}.json"
+    paths.write_atomic(jpath, json.dumps(info, indent=1))
+    return info
+
+
+def _one(a):
+    cell, fault, out = a
+    try:
+        return build_cell(cell, fault, out)
+    except TallyError as e:
+        return {"cell": cell, "error": str(e)}
+
+
+def library(cells):
+    import klayout.db as db
+    lib = db.Layout()
+    for c in cells:
+        src = gds_dir() / f"{c}.gds"
+        lib.read(str(src))
+    lib.write(str(gds_dir() / (LIB_NAME + ".tmp.gds")))
+    (gds_dir() / (LIB_NAME + ".tmp.gds")).replace(gds_dir() / LIB_NAME)
+
+
+def add_arguments(p):
+    p.add_argument("cell", help="cell name or 'all'")
+    p.add_argument("--fault", default=None, help=f"damage the layout: {', '.join(draw.FAULTS)} (see draw.py)")
+    p.add_argument("--out", default=None, help="GDS path for a damaged copy")
+    p.add_argument("-j", "--jobs", type=int, default=0)
+
+
+def run(args):
+    cells = spec.cell_names() if args.cell == "all" else [args.cell]
+    if args.fault and not args.out:
+        raise TallyError("--fault", "a damaged copy needs --out (the library is never damaged)")
+    if args.out and len(cells) != 1:
+        raise TallyError("--out", "--out takes one cell")
+    jobs = args.jobs or None
+    work = [(c, args.fault, args.out) for c in cells]
+    if len(work) == 1:
+        res = [_one(work[0])]
+    else:
+        with Pool(jobs) as pool:
+            res = pool.map(_one, work, chunksize=1)
+    bad = [r for r in res if "error" in r]
+    for r in res:
+        if "error" in r:
+            print(f"{r['cell']}: ERROR {r['error']}")
+        else:
+            print(f"{r['cell']}: {r['sites']} sites, placement {r['placement']['status']} "
+                  f"{r['times']['place']}s, route {r['times']['route']}s -> {r['gds']}")
+    if args.cell == "all" and not bad:
+        library(cells)
+        print(f"library -> {gds_dir() / LIB_NAME}")
+    return 1 if bad else 0

@@ -1,0 +1,255 @@
+"""Drawing: klayout.db draws a cell from the placement, the routing, the rule table and the row
+template. Every coordinate is an integer number of nm on the deck grid (checked).
+
+Fault hooks (for tests and CI, never for the library):
+  cut-space:M1.b        one Metal1 gap drawn one grid step below M1.b
+  drop-contact[:NET]    the only contact of one diffusion node removed
+  swap-pins:A,B         the labels of pins A and B exchanged
+  cut-net:NET           the Metal1 trunk of NET removed (its loads float)
+"""
+from .errors import TallyError
+
+
+class Drawer:
+    def __init__(self, plan, T, pl, rt, cdl, fault=None):
+        import klayout.db as db
+        self.db, self.plan, self.T, self.pl, self.rt, self.cdl = db, plan, T, pl, rt, cdl
+        self.fault = fault
+        self.ly = db.Layout()
+        self.ly.dbu = T["dbu"]
+        self.top = self.ly.create_cell(cdl.name)
+        self.L = {k: self.ly.layer(v[0], v[1]) for k, v in T["layers"].items()}
+        self.W = rt["width"]
+        self.shapes_by_net = {}
+
+    def box(self, layer, x1, y1, x2, y2, net=None):
+        g = self.plan.grid
+        for c in (x1, y1, x2, y2):
+            if c % g:
+                raise TallyError(self.cdl.name, f"coordinate {c} nm off the {g} nm grid on {layer}")
+        b = self.db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.top.shapes(self.L[layer]).insert(b)
+        if net is not None and layer == "Metal1":
+            self.shapes_by_net.setdefault(net, []).append(b)
+        return b
+
+    def ty(self, row):
+        P = self.plan
+        return P.H if row >= len(P.tracks) else P.tracks[row]
+
+    # ---- row frame: boundary, rails, ties, wells, implant ---------------------------------
+    def frame(self):
+        T, P, W = self.T, self.plan, self.W
+        nm = lambda v: int(round(v * 1000))
+        self.top.shapes(self.ly.layer(*T["prboundary"])).insert(self.db.Box(0, 0, W, P.H))
+        rx = [nm(v) for v in T["rail_x"]]
+        for net, key in (("VSS", "rail_vss"), ("VDD", "rail_vdd")):
+            y = [nm(v) for v in T[key]]
+            self.box("Metal1", -rx[0], y[0], W + rx[1], y[1], net)
+        tx = [nm(v) for v in T["tie_x"]]
+        cs = nm(T["tie_cont_size"])
+        pitch, off = nm(T["tie_cont_pitch"]), nm(T["tie_cont_offset"])
+        for key in ("tie_sub_y", "tie_well_y"):
+            y = [nm(v) for v in T[key]]
+            self.box("Activ", -tx[0], y[0], W + tx[1], y[1])
+            yc = (y[0] + y[1]) // 2
+            x = off
+            while x + cs // 2 <= W:
+                if x - cs // 2 >= 0:
+                    self.box("Cont", x - cs // 2, yc - cs // 2, x + cs // 2, yc + cs // 2)
+                x += pitch
+        for key, ok in (("psd_tie_y", "psd_tie_overhang_x"), ("psd_pmos_y", "psd_pmos_overhang_x")):
+            y, o = [nm(v) for v in T[key]], [nm(v) for v in T[ok]]
+            self.box("pSD", -o[0], y[0], W + o[1], y[1])
+        y, o = [nm(v) for v in T["nwell_y"]], [nm(v) for v in T["nwell_overhang_x"]]
+        self.box("NWell", -o[0], y[0], W + o[1], y[1])
+
+    # ---- devices -----------------------------------------------------------------------
+    def devices(self):
+        P, pl = self.plan, self.pl
+        v = P.v
+        h = P.h
+        c2 = v["cont"] // 2
+        polys = {}
+        for typ in ("n", "p"):
+            items = pl.row_items(typ)
+            for i, (f, g, lc, rc, ln, rn) in enumerate(items):
+                y0, y1 = P.act_y(typ, f.w)
+                xg = P.x(g)
+                left, right = P.x(lc) - P.ce, P.x(rc) + P.ce
+                # a wider finger stops short of a narrower neighbour's gate (Gat.d)
+                for j, side in ((i - 1, "l"), (i + 1, "r")):
+                    if 0 <= j < len(items):
+                        fo, go, lco, rco, _, _ = items[j]
+                        shared = (side == "l" and rco == lc) or (side == "r" and lco == rc)
+                        oy = P.act_y(typ, fo.w)
+                        if shared and not (oy[0] <= y0 and oy[1] >= y1):
+                            if side == "l":
+                                left = max(left, P.x(go) + -(-fo.l // 2) + v["gat_act"])
+                                left = P.snap_up(left)
+                            else:
+                                right = min(right, P.x(go) - -(-fo.l // 2) - v["gat_act"])
+                                right = P.snap(right)
+                self.box("Activ", left, y0, right, y1)
+                e = polys.setdefault(g, {"l": f.l, "y": []})
+                e["y"] += [y0 - v["gat_ext"], y1 + v["gat_ext"]]
+        for g, e in polys.items():
+            xg = P.x(g)
+            half = e["l"] // 2
+            if e["l"] % (2 * P.grid):
+                raise TallyError(self.cdl.name, f"gate length {e['l']} nm cannot be centred on the grid")
+            ys = e["y"]
+            self.poly[g] = (xg - half, xg + half, min(ys), max(ys))
+
+    # ---- routing -------------------------------------------------------------------------
+    def routing(self):
+        P, rt, v = self.plan, self.rt, self.plan.v
+        c2 = v["cont"] // 2
+        wt2, wv2 = P.wt // 2, P.wv // 2
+        pin_nets = set(p for p in self.cdl.ports if p not in ("VDD", "VSS"))
+        cut = self.fault[1] if self.fault and self.fault[0] == "cut-net" else None
+        if cut is not None and cut not in rt["nets"]:
+            raise TallyError(self.cdl.name, f"fault cut-net: no net {cut} (nets: {', '.join(sorted(rt['nets']))})")
+        for n, t in rt["nets"].items():
+            if n == cut:
+                continue
+            for tt in t["trunks"]:
+                y = self.ty(tt["row"])
+                self.box("Metal1", P.x(tt["lo"]) - P.pad_x, y - wt2, P.x(tt["hi"]) + P.pad_x, y + wt2, n)
+        for j in rt["jogs"]:
+            if j["net"] == cut:
+                continue
+            a, b = j["branch"]
+            x = P.x(j["col"])
+            self.box("Metal1", x - wv2, self.ty(a) - wt2, x + wv2, self.ty(b) + wt2, j["net"])
+        drop = None
+        if self.fault and self.fault[0] == "drop-contact":
+            want = self.fault[1]
+            cands = [i for i, t in enumerate(rt["terminals"]) if t["kind"] in "np"
+                     and (want is None or t["net"] == want) and t["net"] not in ("VDD", "VSS")]
+            if not cands:
+                raise TallyError(self.cdl.name, f"fault drop-contact: no diffusion contact on {want}")
+            drop = cands[0]
+        py = P.pad_y
+        for i, t in enumerate(rt["terminals"]):
+            x = P.x(t["col"])
+            a, b = t["branch"]
+            # the branch with its contact endcaps (a rail end stops on the rail)
+            self.box("Metal1", x - wv2, 0 if a == 0 else self.ty(a) - py,
+                     x + wv2, P.H if b >= len(P.tracks) else self.ty(b) + py, t["net"])
+            if t["kind"] == "g":
+                rows = [t["row"]]
+            elif i == drop:
+                rows = []
+            else:
+                # every track the branch crosses inside this diffusion gets a contact
+                rows = [r for r in t["allowed"] if a <= r <= b]
+            for r in rows:
+                y = self.ty(r)
+                self.box("Cont", x - c2, y - c2, x + c2, y + c2)
+            if t["kind"] == "g":
+                y = self.ty(t["row"])
+                hp = P.pad // 2
+                x1, x2, y1, y2 = self.poly[t["col"]]
+                hp_x = max(hp, (x2 - x1) // 2)
+                self.poly_pads.append((x - hp_x, y - hp, x + hp_x, y + hp))
+                # a column with one finger: its poly runs on to the pad
+                self.poly[t["col"]] = (x1, x2, min(y1, y - hp), max(y2, y + hp))
+        self.drop = drop
+
+    def polys(self):
+        import klayout.db as db
+        reg = db.Region()
+        P = self.plan
+        for g, (x1, x2, y1, y2) in self.poly.items():
+            reg.insert(db.Box(x1, y1, x2, y2))
+        for (x1, y1, x2, y2) in self.poly_pads:
+            reg.insert(db.Box(x1, y1, x2, y2))
+        # a gate column with only one finger: the poly runs from its finger to its pad
+        reg.merge()
+        for p in reg.each():
+            for c in (p.bbox().left, p.bbox().right, p.bbox().top, p.bbox().bottom):
+                if c % P.grid:
+                    raise TallyError(self.cdl.name, "poly off grid")
+            self.top.shapes(self.L["GatPoly"]).insert(p)
+
+    def pins(self):
+        import klayout.db as db
+        P, T = self.plan, self.T
+        size = int(round(T["label_size"] * 1000))
+        names = {p: p for p in self.cdl.ports}
+        if self.fault and self.fault[0] == "swap-pins":
+            a, b = self.fault[1].split(",")
+            for p in (a, b):
+                if p not in names:
+                    raise TallyError(self.cdl.name, f"fault swap-pins: no pin {p}")
+            names[a], names[b] = b, a
+        for p in self.cdl.ports:
+            reg = db.Region()
+            for b in self.shapes_by_net.get(p, []):
+                reg.insert(b)
+            if p in ("VDD", "VSS"):
+                key = "rail_vss" if p == "VSS" else "rail_vdd"
+                y = [int(round(v * 1000)) for v in T[key]]
+                reg = db.Region(db.Box(0, y[0], self.W, y[1]))
+                lx, ly = self.W // 2 // P.grid * P.grid, (y[0] + y[1]) // 2
+            else:
+                if p not in self.rt["pins"]:
+                    raise TallyError(self.cdl.name, f"pin {p} was not routed")
+                lx, ly = self.rt["pins"][p]["x"], self.ty(self.rt["pins"][p]["row"])
+            reg.merge()
+            for poly in reg.each():
+                self.top.shapes(self.L["Metal1.pin"]).insert(poly)
+            txt = db.Text(names[p], db.Trans(lx, ly))
+            txt.size = size
+            self.top.shapes(self.L["Metal1.text"]).insert(txt)
+
+    def space_cut(self):
+        """Fault: one Metal1 stub from the lowest trunk toward the VSS rail, one grid step
+        closer than M1.b."""
+        P, rt, T = self.plan, self.rt, self.T
+        rail_top = int(round(T["rail_vss"][1] * 1000))
+        vss_cols = {t["col"] for t in rt["terminals"] if t["net"] == "VSS"}
+        best = None
+        for n, t in rt["nets"].items():
+            for c in range(t["trunks"][0]["lo"], t["trunks"][0]["hi"] + 1):
+                if all(abs(c - vc) >= rt["dmin"] + 1 for vc in vss_cols):
+                    cand = (t["row"], c, n)
+                    best = cand if best is None or cand < best else best
+        if best is None:
+            raise TallyError(self.cdl.name, "fault cut-space: no trunk clear of VSS branches")
+        row, c, n = best
+        x = P.x(c)
+        y = self.ty(row)
+        self.box("Metal1", x - P.wv // 2, rail_top + P.v["m1_space"] - P.grid, x + P.wv // 2, y, n)
+
+    def draw(self):
+        self.poly, self.poly_pads = {}, []
+        self.frame()
+        self.devices()
+        self.routing()
+        self.polys()
+        if self.fault and self.fault[0] == "cut-space":
+            if self.fault[1] not in (None, "M1.b"):
+                raise TallyError(self.cdl.name, f"fault cut-space: only M1.b is implemented, not {self.fault[1]}")
+            self.space_cut()
+        self.pins()
+        return self.ly
+
+
+FAULTS = ("cut-space", "drop-contact", "swap-pins", "cut-net")
+
+
+def parse_fault(text):
+    if not text:
+        return None
+    kind, _, arg = text.partition(":")
+    if kind not in FAULTS:
+        raise TallyError("--fault", f"unknown fault '{kind}' (known: {', '.join(FAULTS)})")
+    if kind in ("swap-pins", "cut-net") and not arg:
+        raise TallyError("--fault", f"fault {kind} needs an argument")
+    return (kind, arg or None)
+
+
+def draw(plan, T, pl, rt, cdl, fault=None):
+    return Drawer(plan, T, pl, rt, cdl, fault).draw()

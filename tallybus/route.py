@@ -1,0 +1,245 @@
+"""Routing: a z3 model assigns every net a horizontal Metal1 trunk on one of the template's
+tracks, every contact a track, and vertical Metal1 branches from contacts to trunks, so that
+no two nets come closer than Metal1 spacing, and every signal pin's trunk holds an on-grid
+Metal2 point where a Via1 with its Metal1 enclosure lands (a router reaches it from Metal2).
+
+Geometry of the model (from layout.Plan): nodes sit on (column, track); two nodes of
+different nets conflict when their columns are closer than `dmin` half-pitches.
+"""
+import time
+from dataclasses import dataclass
+
+from .errors import TallyError
+
+RAILS = ("VSS", "VDD")
+
+
+@dataclass
+class Terminal:
+    net: str
+    kind: str      # "n" | "p" diffusion, "g" gate
+    col: int
+    rows: list     # tracks where its contact may sit
+    fingers: list  # finger ids touching it
+
+
+def terminals(pl, plan, cdl):
+    """Contacts the layout needs: every gate column, every diffusion node except internal
+    stack nodes (one diffusion shared by two fingers, used nowhere else)."""
+    uses = {}
+    nodes = []
+    for typ in ("n", "p"):
+        byc = {}
+        for f, g, lc, rc, ln, rn in pl.row_items(typ):
+            for c, net in ((lc, ln), (rc, rn)):
+                e = byc.setdefault(c, {"net": net, "fingers": []})
+                if e["net"] != net:
+                    raise TallyError(pl.cell, f"placement: column {c} holds {e['net']} and {net}")
+                e["fingers"].append(f)
+        for c, e in sorted(byc.items()):
+            nodes.append((typ, c, e))
+            uses[e["net"]] = uses.get(e["net"], 0) + 1
+    gates = {}
+    for s in pl.slots:
+        f = pl.fingers[(s["n"] or s["p"])[0]]
+        gates.setdefault(f.g, []).append(s["gate"])
+    ports = set(cdl.ports)
+    out = []
+    for typ, c, e in nodes:
+        net = e["net"]
+        internal = (uses[net] == 1 and len(e["fingers"]) == 2 and net not in gates and net not in ports)
+        if internal:
+            continue
+        rows = None
+        for f in e["fingers"]:
+            r = set(plan.contact_rows(typ, plan.act_y(typ, f.w)))
+            rows = r if rows is None else rows & r
+        if not rows:
+            raise TallyError(pl.cell, f"no track fits a contact on {net} at column {c}")
+        out.append(Terminal(net, typ, c, sorted(rows), [f.id for f in e["fingers"]]))
+    for net, cols in gates.items():
+        for c in cols:
+            out.append(Terminal(net, "g", c, list(plan.gate_rows), []))
+    return out
+
+
+def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, K=2):
+    """Each signal net has up to K trunks (trunk 0 carries the pin); trunk k>0 joins trunk 0
+    by a vertical jog at a column both span (a dogleg)."""
+    import z3
+    t0 = time.time()
+    last_col = pl.last_col if last_col is None else last_col
+    terms = terminals(pl, plan, cdl)
+    h = plan.h
+    sep = 2 * plan.pad_x + plan.v["m1_space"]
+    dmin = -(-sep // h)                       # columns apart for two nets on one track
+    # rows apart for two branch ends in one column (their contact endcaps face each other)
+    pitch = plan.tracks[1] - plan.tracks[0]
+    rgap = 1
+    while rgap * pitch - 2 * plan.pad_y < plan.v["m1_space"]:
+        rgap += 1
+    top = len(plan.tracks)                    # the VDD rail is "track" len(tracks) (y = H)
+    nets = sorted({t.net for t in terms} | (set(cdl.ports) - set(RAILS)))
+    signal = [n for n in nets if n not in RAILS]
+    pins = [p for p in cdl.ports if p not in RAILS]
+    width = plan.width(last_col)
+    s = z3.Solver()
+    s.set("timeout", int(time_limit * 1000))
+    s.set("random_seed", 1)
+    rows = plan.rows
+    tk = {}      # net -> [(T, lo, hi)]
+    use = {}     # net -> [bool per extra trunk]
+    br = []      # (net, col expr, zmin, zmax, fixed col or None)
+    cost = []
+    jogs = []
+    nterm = {}
+    for t in terms:
+        nterm[t.net] = nterm.get(t.net, 0) + 1
+    for n in signal:
+        kk = K if nterm.get(n, 0) >= 3 else 1
+        tk[n], use[n] = [], []
+        for k in range(kk):
+            T, lo, hi = z3.Int(f"T{k}_{n}"), z3.Int(f"lo{k}_{n}"), z3.Int(f"hi{k}_{n}")
+            s.add(z3.Or([T == r for r in rows]), lo >= 0, hi <= last_col, hi - lo >= 1)
+            tk[n].append((T, lo, hi))
+            if k == 0:
+                cost.append(hi - lo)
+                continue
+            u = z3.Bool(f"u{k}_{n}")
+            use[n].append(u)
+            T0, lo0, hi0 = tk[n][0]
+            s.add(z3.Implies(z3.Not(u), z3.And(T == T0, lo == lo0, hi == hi0)))
+            j = z3.Int(f"j{k}_{n}")
+            s.add(j >= lo0, j <= hi0, j >= lo, j <= hi)
+            zmin, zmax = z3.If(T < T0, T, T0), z3.If(T < T0, T0, T)
+            br.append((n, j, zmin, zmax, None))
+            jogs.append((n, k - 1, j, zmin, zmax))
+            cost.append(z3.If(u, hi - lo + zmax - zmin + 2, 0))
+    tr, sel = [], []
+    for i, t in enumerate(terms):
+        v = z3.Int(f"t{i}")
+        s.add(z3.Or([v == r for r in t.rows]))
+        tr.append(v)
+        if t.net == "VSS":
+            br.append((t.net, t.col, z3.IntVal(0), v, t.col))
+            sel.append(None)
+        elif t.net == "VDD":
+            br.append((t.net, t.col, v, z3.IntVal(top), t.col))
+            sel.append(None)
+        else:
+            opts = tk[t.net]
+            sv = z3.Int(f"sel{i}")
+            s.add(sv >= 0, sv < len(opts))
+            sel.append(sv)
+            Tt = opts[0][0]
+            for k in range(1, len(opts)):
+                Tt = z3.If(sv == k, opts[k][0], Tt)
+            for k, (T, lo, hi) in enumerate(opts):
+                s.add(z3.Implies(sv == k, z3.And(lo <= t.col, hi >= t.col)))
+            zmin, zmax = z3.If(v < Tt, v, Tt), z3.If(v < Tt, Tt, v)
+            br.append((t.net, t.col, zmin, zmax, t.col))
+            cost.append(zmax - zmin)
+    # spacing between different nets
+    for i, a in enumerate(signal):
+        for b in signal[i + 1:]:
+            for (Ta, loa, hia) in tk[a]:
+                for (Tb, lob, hib) in tk[b]:
+                    s.add(z3.Or(Ta != Tb, lob - hia >= dmin, loa - hib >= dmin))
+    for (n, c, zmin, zmax, _) in br:
+        for a in signal:
+            if a == n:
+                continue
+            for (Ta, loa, hia) in tk[a]:
+                s.add(z3.Or(Ta < zmin, Ta > zmax, c <= loa - dmin, c >= hia + dmin))
+    for i, (n1, c1, a1, b1, f1) in enumerate(br):
+        for (n2, c2, a2, b2, f2) in br[i + 1:]:
+            if n1 == n2:
+                continue
+            if f1 is not None and f2 is not None:
+                if abs(f1 - f2) >= dmin:
+                    continue
+                s.add(z3.Or(b1 + rgap <= a2, b2 + rgap <= a1))
+            else:
+                s.add(z3.Or(b1 + rgap <= a2, b2 + rgap <= a1, c1 - c2 >= dmin, c2 - c1 >= dmin))
+    # pins: a Via1 landing on the Metal2 grid inside trunk 0
+    land = {}
+    xs = plan.landing_xs(width)
+    for p in pins:
+        opts = []
+        L = z3.Int(f"land_{p}")
+        T0, lo0, hi0 = tk[p][0]
+        for X in xs:
+            maxlo = [c for c in range(last_col + 1) if plan.x(c) - plan.pad_x <= X - plan.via_half]
+            minhi = [c for c in range(last_col + 1) if plan.x(c) + plan.pad_x >= X + plan.via_half]
+            if not maxlo or not minhi:
+                continue
+            opts.append(z3.And(L == X, lo0 <= max(maxlo), hi0 >= min(minhi)))
+        if not opts:
+            return None
+        s.add(z3.Or(opts))
+        land[p] = L
+    if distinct_landing and len(pins) > 1:
+        s.add(z3.Distinct(*[land[p] for p in pins]))
+    wire = z3.Sum(cost)
+    r = s.check()
+    if r != z3.sat:
+        return None
+    best = s.model()
+    bestv = best.eval(wire, model_completion=True).as_long()
+    while time.time() - t0 < time_limit * 0.5:
+        s.push()
+        s.add(wire < bestv)
+        s.set("timeout", max(1000, int((time_limit * 0.5 - (time.time() - t0)) * 1000)))
+        r = s.check()
+        if r == z3.sat:
+            best = s.model()
+            bestv = best.eval(wire, model_completion=True).as_long()
+            s.pop()
+        else:
+            s.pop()
+            break
+    M = best
+    val = lambda e: M.eval(e, model_completion=True).as_long()
+    res = {"nets": {}, "terminals": [], "jogs": [], "pins": {}, "last_col": last_col, "width": width,
+           "seconds": round(time.time() - t0, 3), "wire": bestv, "dmin": dmin, "rgap": rgap}
+    for n in signal:
+        trunks = [tk[n][0]] + [tk[n][k] for k in range(1, len(tk[n])) if z3.is_true(M.eval(use[n][k - 1], model_completion=True))]
+        res["nets"][n] = {"row": val(trunks[0][0]), "lo": val(trunks[0][1]), "hi": val(trunks[0][2]),
+                          "trunks": [{"row": val(T), "lo": val(lo), "hi": val(hi)} for (T, lo, hi) in trunks]}
+    for (n, ki, j, za, zb) in jogs:
+        if z3.is_true(M.eval(use[n][ki], model_completion=True)):
+            res["jogs"].append({"net": n, "col": val(j), "branch": [val(za), val(zb)]})
+    bt = [b for b in br if b[4] is not None]
+    for t, v, (n, c, za, zb, f) in zip(terms, tr, bt):
+        res["terminals"].append({"net": t.net, "kind": t.kind, "col": t.col, "row": val(v),
+                                 "allowed": t.rows, "branch": [val(za), val(zb)], "fingers": t.fingers})
+    for p in pins:
+        res["pins"][p] = {"x": val(land[p]), "row": val(tk[p][0][0])}
+    check(res, plan)
+    return res
+
+
+def check(res, plan):
+    """Independent check of the solver's answer on the model's grid (no two nets too close)."""
+    occ = {}
+    for n, t in res["nets"].items():
+        for tt in t["trunks"]:
+            for c in range(tt["lo"], tt["hi"] + 1):
+                occ.setdefault((c, tt["row"]), set()).add(n)
+    ends = set()
+    for t in res["terminals"] + res["jogs"]:
+        a, b = t["branch"]
+        ends |= {(t["col"], a), (t["col"], b)}
+        for r in range(a, b + 1):
+            occ.setdefault((t["col"], r), set()).add(t["net"])
+    for (c, r), ns in occ.items():
+        if len(ns) > 1:
+            raise TallyError("route", f"nets {sorted(ns)} overlap at column {c} track {r}")
+        for dr in range(1, res["rgap"]):
+            other = occ.get((c, r + dr), set())
+            if other and other != ns and (c, r) in ends and (c, r + dr) in ends:
+                raise TallyError("route", f"branch ends of {sorted(ns | other)} too close at column {c}")
+        for dc in range(1, res["dmin"]):
+            other = occ.get((c + dc, r), set())
+            if other and other != ns:
+                raise TallyError("route", f"nets {sorted(ns | other)} too close at column {c} track {r}")

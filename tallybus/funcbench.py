@@ -119,8 +119,9 @@ def prepare(netlist, subckt):
     return "\n".join(out) + "\n", ports
 
 
-def _pinmap(spec, ports, netlist):
-    """Bench net for each port, by the port's name (case-insensitive)."""
+def pinmap(spec, ports, netlist):
+    """Bench net for each port, by the port's name (case-insensitive): VDD -> vdd, VSS -> 0,
+    input P -> i_p, output P -> o_p. Public so that other benches (char) share the naming."""
     byname = {p.upper(): p for p in spec.pins}
     nets = []
     for port in ports:
@@ -194,7 +195,7 @@ def run(spec, netlist_path, subckt=None, corner="tt", temp=None, vdd=None, tag=N
     vdd = CORNERS[corner][1] if vdd is None else float(vdd)
     subckt = subckt or spec.name
     text, ports = prepare(netlist_path, subckt)
-    nets = _pinmap(spec, ports, netlist_path)
+    nets = pinmap(spec, ports, netlist_path)
     res = Result(spec.name, str(netlist_path), corner, temp, vdd)
     wd = _workdir(spec, netlist_path, corner, temp, vdd, tag)
     res.deck = str(wd / "bench.sp")
@@ -303,3 +304,6 @@ def run_many(jobs, processes=None):
     n = min(processes or os.cpu_count() or 1, max(len(norm), 1))
     with multiprocessing.Pool(n) as pool:
         return pool.map(_job, norm, chunksize=1)
+
+
+_pinmap = pinmap  # old name

@@ -304,6 +304,3 @@ def run_many(jobs, processes=None):
     n = min(processes or os.cpu_count() or 1, max(len(norm), 1))
     with multiprocessing.Pool(n) as pool:
         return pool.map(_job, norm, chunksize=1)
-
-
-_pinmap = pinmap  # old name

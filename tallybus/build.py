@@ -14,7 +14,8 @@ from . import draw, layout, paths, place, route, rules, spec, template
 from .errors import TallyError
 
 LIB_NAME = "tally_bus.gds"
-MAX_SPARE = 6      # at most this many spare breaks (2 half-pitch columns each) for routing
+# routing attempts: (spare columns the placement adds, Metal2 trunks allowed). Metal1 first.
+ATTEMPTS = [(0, False), (2, False), (4, False), (0, True), (2, True), (4, True), (8, True)]
 
 
 def gds_dir():
@@ -39,19 +40,27 @@ def build_cell(cell, fault=None, out=None, place_time=20.0, route_time=30.0):
     t2 = time.time()
     rt, tries, troute = None, [], 0.0
     min_last = pl.objective
-    for extra in range(0, 2 * MAX_SPARE + 1, 2):
+    base = pl
+    for extra, m2 in ATTEMPTS:
+        if m2 and not plan.via_grid:
+            # Metal2 trunks need Via1 pads beside branches: the wider column grid, placed anew
+            plan = layout.Plan(R, T, via_grid=True)
+            base = place.place(net, plan, time_limit=place_time)
+            min_last = base.objective
         if extra:
-            pl2 = place.place(net, plan, time_limit=place_time, extra_cols=extra, min_last=min_last)
-            pl2.status, pl2.phase1 = pl.status, pl.phase1
-            pl = pl2
+            pl = place.place(net, plan, time_limit=place_time, extra_cols=extra, min_last=min_last)
+            pl.status, pl.phase1 = base.status, base.phase1
+        else:
+            pl = base
         tr0 = time.time()
-        rt = route.route(pl, plan, net, time_limit=route_time)
+        rt = route.route(pl, plan, net, time_limit=route_time, metal2=m2)
         troute += time.time() - tr0
-        tries.append(extra)
+        tries.append({"spare_cols": extra, "metal2": m2, "routed": rt is not None})
         if rt is not None:
             break
     if rt is None:
-        raise TallyError(net.path, f"routing of {cell} found no solution with up to {tries[-1]} spare columns")
+        raise TallyError(net.path, f"routing of {cell} found no solution in {len(tries)} attempts "
+                         f"(up to {ATTEMPTS[-1][0]} spare columns, Metal1 then Metal1+Metal2)")
     t3 = time.time()
     ly = draw.draw(plan, T, pl, rt, net, fault)
     gds = Path(out) if out else gds_dir() / f"{cell}.gds"
@@ -62,7 +71,7 @@ def build_cell(cell, fault=None, out=None, place_time=20.0, route_time=30.0):
     t4 = time.time()
     info = {"cell": cell, "gds": str(gds), "fault": list(fault) if fault else None,
             "width_nm": rt["width"], "sites": rt["width"] // plan.site,
-            "placement": pl.to_json(), "routing": rt, "spare_cols": tries[-1],
+            "placement": pl.to_json(), "routing": rt, "route_attempts": tries, "metal2": rt["metal2"],
             "plan": plan.summary(),
             "times": {"load": round(t1 - t0, 3), "place": round(t3 - t1 - troute, 3), "route": round(troute, 3),
                       "draw": round(t4 - t3, 3)}}

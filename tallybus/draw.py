@@ -115,7 +115,17 @@ class Drawer:
                 continue
             for tt in t["trunks"]:
                 y = self.ty(tt["row"])
-                self.box("Metal1", P.x(tt["lo"]) - P.pad_x, y - wt2, P.x(tt["hi"]) + P.pad_x, y + wt2, n)
+                if tt["layer"] == "Metal2":
+                    self.box("Metal2", P.x(tt["lo"]) - P.m2_end, y - P.m2w // 2, P.x(tt["hi"]) + P.m2_end, y + P.m2w // 2)
+                else:
+                    self.box("Metal1", P.x(tt["lo"]) - P.pad_x, y - wt2, P.x(tt["hi"]) + P.pad_x, y + wt2, n)
+        v1 = P.v["v1"] // 2
+        for via in rt.get("vias", []):
+            if via["net"] == cut:
+                continue
+            x, y = P.x(via["col"]), self.ty(via["row"])
+            self.box("Via1", x - v1, y - v1, x + v1, y + v1)
+            self.box("Metal1", x - P.via_half, y - wt2, x + P.via_half, y + wt2, via["net"])
         for j in rt["jogs"]:
             if j["net"] == cut:
                 continue
@@ -134,9 +144,11 @@ class Drawer:
         for i, t in enumerate(rt["terminals"]):
             x = P.x(t["col"])
             a, b = t["branch"]
-            # the branch with its contact endcaps (a rail end stops on the rail)
-            self.box("Metal1", x - wv2, 0 if a == 0 else self.ty(a) - py,
-                     x + wv2, P.H if b >= len(P.tracks) else self.ty(b) + py, t["net"])
+            # the branch: an endcap past its contact, trunk width at the trunk end, the rail at a rail end
+            ea = py if t["row"] == a else wt2
+            eb = py if t["row"] == b else wt2
+            self.box("Metal1", x - wv2, 0 if a == 0 else self.ty(a) - ea,
+                     x + wv2, P.H if b >= len(P.tracks) else self.ty(b) + eb, t["net"])
             if t["kind"] == "g":
                 rows = [t["row"]]
             elif i == drop:

@@ -21,6 +21,7 @@ def nm(v):
 class Plan:
     R: object
     T: dict
+    via_grid: bool = False      # columns far enough apart for a Via1 pad next to a branch
     grid: int = 0
     v: dict = field(default_factory=dict)
 
@@ -73,6 +74,11 @@ class Plan:
         self.pad_x = self.wv // 2
         self.pad_y = c2 + v["m1_end"]
         self.via_half = v["v1"] // 2 + v["v1_end"]      # Via1 landing half length along a trunk
+        v["m2_w"] = nm(s("M2.a"))
+        v["m2_space"] = nm(s("M2.b"))
+        self.m2w = max(v["m2_w"], v["v1"] + 2 * nm(s("M2.c")))
+        self.m2_end = v["v1"] // 2 + nm(s("M2.c1"))
+        self.m2_area = int(round(s("M2.d") * 1e6))
         # usable Metal1 rows: clear of both rails
         self.rows = [i for i, y in enumerate(self.tracks)
                      if y - self.wt // 2 >= rail_lo_top + v["m1_space"]
@@ -116,7 +122,8 @@ class Plan:
         # a gate column between two contact columns, and Metal1 on every column (the router
         # may run a branch on each column next to another net's)
         hh = self.snap_up(max(math.ceil(v["gat_w"] / 2) + v["cnt_gate"] + v["cont"] // 2,
-                              self.wv + v["m1_space"]))
+                              self.wv + v["m1_space"],
+                              (self.pad_x + v["m1_space"] + self.via_half) if self.via_grid else 0))
         if 2 * hh - v["cont"] < v["cnt_space"] or 2 * hh - self.pad < v["gat_space"] \
                 or 2 * hh - 2 * self.ce < v["act_space"] or hh - 2 * self.pad_x < v["m1_space"]:
             raise TallyError("rules", "the column grid cannot meet Cnt.b/Gat.b/Act.b/M1.b")
@@ -153,12 +160,14 @@ class Plan:
 
     # ---- vertical -----------------------------------------------------------------
     def act_y(self, typ, w):
-        """y range of a finger's Activ: N on the lowest N track, P on the highest P track."""
+        """y range of a finger's Activ: against the channel side of its band (N top, P bottom),
+        centred on the nearest contact track when narrow, so that the track on the rail side
+        of each band stays free to route under (N) or over (P) the contacts."""
         if typ == "n":
-            y0 = max(self.n_lo, self.snap(self.tracks[self.n_rows[0]] - w // 2))
-            return y0, y0 + w
-        y1 = min(self.p_hi, self.snap_up(self.tracks[self.p_rows[-1]] + w // 2))
-        return y1 - w, y1
+            y1 = min(self.n_hi, self.snap_up(self.tracks[self.n_rows[-1]] + w // 2))
+            return y1 - w, y1
+        y0 = max(self.p_lo, self.snap(self.tracks[self.p_rows[0]] - w // 2))
+        return y0, y0 + w
 
     def contact_rows(self, typ, yr):
         rows = self.n_rows if typ == "n" else self.p_rows
@@ -177,6 +186,6 @@ class Plan:
         return xs
 
     def summary(self):
-        return {"h": self.h, "x0": self.x0, "rows": self.rows, "n_rows": self.n_rows, "p_rows": self.p_rows,
+        return {"via_grid": self.via_grid, "h": self.h, "x0": self.x0, "rows": self.rows, "n_rows": self.n_rows, "p_rows": self.p_rows,
                 "gate_rows": self.gate_rows, "n_band": [self.n_lo, self.n_hi], "p_band": [self.p_lo, self.p_hi],
                 "trunk_w": self.wt, "branch_w": self.wv, "pad_x": self.pad_x, "tracks": self.tracks}

@@ -1,0 +1,603 @@
+"""The arbiter block (issue 8): drive ORFS, the kit's DRC/LVS, OpenSTA and Icarus on
+flow/arbiter, check their results and write reports/block.md.
+
+`python -m tallybus.block <step> <variant>`; variants are the ORFS design nicknames
+`arbiter` (tally-bus cells) and `arbiter_kit` (kit cells only). Every step writes a
+JSON under build/block/<variant>/ that the report and tests/test_block.py read.
+"""
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from collections import Counter
+from pathlib import Path
+
+from .errors import TallyError
+from .paths import BUILD, REPO, REPORTS, write_atomic
+
+ARB = REPO / "flow" / "arbiter"
+PLATFORM = "ihp-sg13g2"
+TOP = "bus_arbiter"
+VARIANTS = {"arbiter": "config.mk", "arbiter_kit": "config_kit.mk"}
+CELL_FILES = {
+    "arbiter": ["bus_arbiter.v", "cells_tb.v"],
+    "arbiter_kit": ["bus_arbiter.v", "cells_kit.v"],
+}
+CORNERS = {
+    "typ": ("sg13g2_stdcell_typ_1p20V_25C.lib", "tally_bus_typ_1p20V_25C.lib"),
+    "slow": ("sg13g2_stdcell_slow_1p08V_125C.lib", "tally_bus_slow_1p08V_125C.lib"),
+}
+# the tri-state bus: drivers and keepers that may share a net
+BUS_CELL = re.compile(r"^(tb_ebuf_\d+|tb_einv_\d+|tb_buskeep_\d+|sg13g2_ebufn_\d+|sg13g2_einvn_\d+|sg13g2_sighold)$")
+FIRST_RELEASE = [
+    "tb_mux2i_1", "tb_mux2i_2", "tb_mux2i_4", "tb_mux2_4", "tb_mux2_8", "tb_mux3_1", "tb_mux3_2",
+    "tb_mux4_2", "tb_mux4_4", "tb_mux4i_1", "tb_tmux2_1", "tb_ebuf_1", "tb_ebuf_2", "tb_ebuf_4",
+    "tb_ebuf_8", "tb_ebuf_16", "tb_einv_1", "tb_buskeep_1",
+]
+
+
+def kit_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / PLATFORM
+
+
+def flow_home():
+    fh = os.environ.get("FLOW_HOME")
+    if not fh or not Path(fh, "Makefile").is_file():
+        raise TallyError(fh or "$FLOW_HOME", "OpenROAD-flow-scripts not found: set FLOW_HOME")
+    return Path(fh)
+
+
+def fdir(kind, nick):
+    """ORFS results/logs/reports/objects folder of a variant."""
+    return BUILD / "flow" / kind / PLATFORM / nick / "base"
+
+
+def odir(nick):
+    d = BUILD / "block" / nick
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def save(nick, name, data):
+    write_atomic(odir(nick) / f"{name}.json", json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def load(nick, name):
+    p = BUILD / "block" / nick / f"{name}.json"
+    if not p.is_file():
+        raise TallyError(p, "missing: run `make block` first")
+    return json.loads(p.read_text())
+
+
+def kit_env():
+    env = dict(os.environ, PDK="ihp-sg13g2", TMPDIR="/tmp")
+    return env
+
+
+def need(path, what):
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise TallyError(path, f"{what} missing or empty")
+    return path
+
+
+# ---------------------------------------------------------------- generated inputs
+def gen_synth(args):
+    """Project copy of ORFS synth.tcl with one change: the tri-state bus is a net with
+    several drivers, so `check -assert -mapped` becomes `check -mapped`; the check
+    report is examined by `synthcheck` instead."""
+    src = flow_home() / "scripts" / "synth.tcl"
+    text = src.read_text()
+    old = "\n  check -assert -mapped\n"
+    if text.count(old) != 1:
+        raise TallyError(src, f"expected exactly one '{old.strip()}' line to relax, found {text.count(old)}")
+    write_atomic(BUILD / "flow" / "gen" / "synth.tcl", text.replace(old, "\n  check -mapped\n"))
+
+
+def gen_cdl(args):
+    """CDL for write_cdl and LVS: the kit's standard cells, plus ours for the tb variant."""
+    nick = args.variant
+    parts = [need(kit_root() / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl", "kit CDL").read_text()]
+    if nick == "arbiter":
+        for cell in FIRST_RELEASE:
+            parts.append(need(REPO / "cells" / f"{cell}.cdl", "cell CDL").read_text())
+    write_atomic(BUILD / "flow" / "gen" / f"{nick}_cells.cdl", "\n".join(parts))
+
+
+def views_stamp(args):
+    """Hash of the views the flow reads; rewritten only when the content changes, so
+    that make reruns ORFS only then."""
+    import hashlib
+    h = hashlib.sha256()
+    for f in args.files:
+        h.update(f.encode() + b"\0" + need(REPO / f, "tally-bus view (build it with its stage)").read_bytes())
+    stamp = odir(args.variant) / "views.sha"
+    new = h.hexdigest() + "\n"
+    if not stamp.is_file() or stamp.read_text() != new:
+        write_atomic(stamp, new)
+        print(f"views-stamp {args.variant}: views changed")
+
+
+# ---------------------------------------------------------------- synthesis check
+def check_problems(text):
+    """Parse Yosys `check` output: (number of shared bus nets, list of other problems).
+    A shared net is accepted only when every driver on it is a tri-state driver or keeper."""
+    lines = text.splitlines()
+    bus_nets, bad = 0, []
+    i = 0
+    while i < len(lines):
+        ln = lines[i]
+        if ln.startswith("Warning:"):
+            if "multiple conflicting drivers" in ln:
+                bus_nets += 1
+                j = i + 1
+                while j < len(lines) and lines[j].startswith("    port "):
+                    m = re.search(r"\((\S+)\)\s*$", lines[j])
+                    if not m or not BUS_CELL.match(m.group(1)):
+                        bad.append(f"non-bus driver on a shared net: {lines[j].strip()}")
+                    j += 1
+                i = j
+                continue
+            bad.append(ln)
+        i += 1
+    m = re.search(r"[Ff]ound and reported (\d+) problems", text)
+    problems = int(m.group(1)) if m else 0
+    if problems != bus_nets:
+        bad.append(f"check reported {problems} problems, {bus_nets} of them shared bus nets")
+    return bus_nets, bad
+
+
+def synth_check(args):
+    """The relaxed `check`: every problem must be a multiply-driven bus net whose
+    drivers are all tri-state drivers or keepers; nothing may be left unmapped."""
+    nick = args.variant
+    rpt = need(fdir("reports", nick) / "synth_check.txt", "Yosys check report")
+    bus_nets, bad = check_problems(rpt.read_text())
+    save(nick, "synthcheck", {"bus_nets": bus_nets, "other": bad})
+    if bad or bus_nets != 16:
+        for b in bad:
+            print(b, file=sys.stderr)
+        raise TallyError(rpt, f"synthesis check: {len(bad)} unexpected problems, {bus_nets} bus nets (expected 16)")
+    print(f"synthcheck {nick}: {bus_nets} shared bus nets, no other problems")
+
+
+# ---------------------------------------------------------------- netlist counts
+INST = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s+(\\\S+|[A-Za-z_][A-Za-z0-9_$\[\].]*)\s*\(")
+
+
+def netlist_cells(path):
+    """Instance count per cell type of a flat structural Verilog netlist."""
+    cnt = Counter()
+    in_mod = False
+    for ln in Path(path).read_text().splitlines():
+        s = ln.strip()
+        if s.startswith("module "):
+            in_mod = True
+            continue
+        if s.startswith("endmodule"):
+            in_mod = False
+            continue
+        if not in_mod:
+            continue
+        m = INST.match(ln)
+        if m and m.group(1) not in ("input", "output", "inout", "wire", "assign", "reg", "module"):
+            cnt[m.group(1)] += 1
+    return cnt
+
+
+def rtl_cells(nick):
+    """Cells instantiated by name in the RTL, counted by Yosys after elaboration."""
+    files = [str(ARB / f) for f in CELL_FILES[nick]]
+    tmp = odir(nick) / "rtl_stat.txt"
+    cmd = ["yosys", "-q", "-p",
+           f"read_verilog -sv {' '.join(files)}; hierarchy -top {TOP}; flatten; tee -q -o {tmp} stat"]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode:
+        raise TallyError(files[0], f"yosys could not elaborate the RTL: {r.stderr.strip()[-400:]}")
+    cnt = Counter()
+    for ln in tmp.read_text().splitlines():
+        m = re.match(r"^\s+(\d+)\s+(?:\S+\s+)?((?:tb|sg13g2)_\w+)\s*$", ln)
+        if m:
+            cnt[m.group(2)] += int(m.group(1))
+    return cnt
+
+
+def lib_areas(nick):
+    """Cell areas from the typ Liberty files the flow used."""
+    libs = [flow_home() / "platforms" / PLATFORM / "lib" / CORNERS["typ"][0]]
+    if nick == "arbiter":
+        libs.append(REPO / "lib" / "liberty" / CORNERS["typ"][1])
+    area = {}
+    for lib in libs:
+        cur = None
+        for ln in need(lib, "Liberty").read_text().splitlines():
+            m = re.match(r'\s*cell\s*\(\s*"?([\w]+)"?\s*\)', ln)
+            if m:
+                cur = m.group(1)
+                continue
+            m = re.match(r"\s*area\s*:\s*([0-9.eE+-]+)", ln)
+            if m and cur and cur not in area:
+                area[cur] = float(m.group(1))
+    return area
+
+
+def counts(args):
+    nick = args.variant
+    final = netlist_cells(need(fdir("results", nick) / "6_final.v", "final netlist"))
+    synth = netlist_cells(need(fdir("results", nick) / "1_2_yosys.v", "synthesised netlist"))
+    rtl = rtl_cells(nick)
+    # cells abc chose: in the synthesised netlist beyond those instantiated by name
+    chosen = {c: synth[c] - rtl.get(c, 0) for c in synth if synth[c] > rtl.get(c, 0)}
+    area = lib_areas(nick)
+    physical = re.compile(r"^sg13g2_(fill|decap|tie|antenna)")
+    logic = {c: n for c, n in final.items() if not physical.match(c)}
+    res = {
+        "rtl": dict(rtl), "synth": dict(synth), "final": dict(final), "abc_chose": chosen,
+        "ours": {c: n for c, n in logic.items() if c.startswith("tb_")},
+        "kit": {c: n for c, n in logic.items() if not c.startswith("tb_")},
+        "area_ours": sum(area.get(c, 0) * n for c, n in logic.items() if c.startswith("tb_")),
+        "area_kit": sum(area.get(c, 0) * n for c, n in logic.items() if not c.startswith("tb_")),
+        "missing_area": sorted(c for c in logic if c not in area),
+    }
+    rep = json.loads(need(fdir("logs", nick) / "6_report.json", "ORFS final metrics").read_text())
+    res["core_area"] = rep.get("finish__design__core__area")
+    res["instance_area"] = rep.get("finish__design__instance__area__stdcell", rep.get("finish__design__instance__area"))
+    res["utilization"] = rep.get("finish__design__instance__utilization__stdcell",
+                                 rep.get("finish__design__instance__utilization"))
+    stages = {}
+    for log in sorted(fdir("logs", nick).glob("*.log")):
+        m = re.search(r"Elapsed time: (?:(\d+):)?(\d+):([\d.]+)\[h:\]min:sec", log.read_text(errors="replace"))
+        if m:
+            stages[log.stem] = int(m.group(1) or 0) * 3600 + int(m.group(2)) * 60 + float(m.group(3))
+    res["stage_seconds"] = stages
+    save(nick, "counts", res)
+    drv = lambda cnt: sum(n for c, n in cnt.items() if re.match(r"^(tb_ebuf_|sg13g2_ebufn_)", c))
+    print(f"counts {nick}: RTL ebuf {drv(rtl)}, final ebuf {drv(final)}, abc chose {chosen}")
+
+
+# ---------------------------------------------------------------- DRC
+def lyrdb_items(paths):
+    """Marker count per rule over KLayout report databases."""
+    import xml.etree.ElementTree as ET
+    per_rule = Counter()
+    for db in paths:
+        try:
+            root = ET.parse(db).getroot()
+        except ET.ParseError as e:
+            raise TallyError(db, f"unreadable DRC report: {e}")
+        for item in root.iter("item"):
+            per_rule[(item.findtext("category") or "?").strip("'")] += 1
+    return per_rule
+
+
+def run_kit(run, kind, opts, top=TOP):
+    """Run the kit's run_drc.py / run_lvs.py (with its klayout Python) into a fresh
+    folder `run`, log beside it; returns (exit code, seconds)."""
+    run = Path(run)
+    shutil.rmtree(run, ignore_errors=True)
+    py = os.environ.get("PYTHON_EXE", sys.executable)
+    t0 = time.time()
+    r = subprocess.run([py, str(kit_root() / "libs.tech/klayout/tech" / kind / f"run_{kind}.py"), *opts,
+                        f"--topcell={top}", f"--run_dir={run}"], env=kit_env(), capture_output=True, text=True)
+    run.with_suffix(".log").write_text(r.stdout + r.stderr)
+    return r.returncode, time.time() - t0
+
+
+def drc(args):
+    nick = args.variant
+    gds = need(fdir("results", nick) / "6_final.gds", "final merged GDS")
+    run = odir(nick) / "drc"
+    rc, secs = run_kit(run, "drc", [f"--path={gds}", "--no_density", f"--mp={args.mp}"])
+    dbs = sorted(run.glob("*.lyrdb"))
+    if rc or not dbs:
+        raise TallyError(gds, f"run_drc.py failed (exit {rc}, {len(dbs)} lyrdb files); see {odir(nick) / 'drc.log'}")
+    if not any("maximal" in p.name for p in run.glob("*.log")):
+        raise TallyError(run, "the extra (maximal) rule deck did not run")
+    per_rule = lyrdb_items(dbs)
+    res = {"items": sum(per_rule.values()), "per_rule": dict(per_rule), "seconds": round(secs, 1),
+           "lyrdb": [p.name for p in dbs]}
+    save(nick, "drc", res)
+    print(f"drc {nick}: {res['items']} items in {secs:.0f} s {dict(per_rule)}")
+
+
+# ---------------------------------------------------------------- LVS
+def _name(obj):
+    n = obj.name
+    return n() if callable(n) else n
+
+
+def lvsdb_result(path):
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(path))
+    xref = lvs.xref()
+    if xref is None:
+        raise TallyError(path, "no cross-reference in the LVS database")
+    ok_status = (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning)
+    circuits, problems = 0, []
+    for cp in xref.each_circuit_pair():
+        circuits += 1
+        a, b = cp.first(), cp.second()
+        name = _name(a or b)
+        if a is None or b is None or cp.status() not in ok_status:
+            problems.append(f"circuit {name}: {cp.status()}")
+            continue
+        for pp in xref.each_pin_pair(cp):
+            pa, pb = pp.first(), pp.second()
+            if pa is None or pb is None:
+                problems.append(f"circuit {name}: unmatched pin {_name(pa or pb)}")
+            elif (_name(pa) or "").upper() != (_name(pb) or "").upper():  # SPICE names are case-blind
+                problems.append(f"circuit {name}: pin {_name(pa)} <-> {_name(pb)}")
+        for np_ in xref.each_net_pair(cp):
+            if np_.status() not in ok_status:
+                problems.append(f"circuit {name}: net {(np_.first() or np_.second()).expanded_name()}: {np_.status()}")
+        for dp in xref.each_device_pair(cp):
+            if dp.status() not in ok_status:
+                problems.append(f"circuit {name}: device {dp.status()}")
+    return circuits, problems
+
+
+def lvs(args):
+    nick = args.variant
+    res_dir = fdir("results", nick)
+    gds = need(res_dir / "6_final.gds", "final merged GDS")
+    cdl = odir(nick) / "lvs.cdl"
+    cdl.write_text(need(res_dir / "6_final.cdl", "final CDL").read_text() + "\n"
+                   + need(BUILD / "flow" / "gen" / f"{nick}_cells.cdl", "cell CDL").read_text())
+    run = odir(nick) / "lvs"
+    rc, secs = run_kit(run, "lvs", [f"--layout={gds}", f"--netlist={cdl}", "--run_mode=deep"])
+    dbs = sorted(run.glob("*.lvsdb"))
+    if not dbs:
+        raise TallyError(gds, f"run_lvs.py wrote no .lvsdb (exit {rc}); see {odir(nick) / 'lvs.log'}")
+    circuits, problems = lvsdb_result(dbs[0])
+    res = {"circuits": circuits, "problems": problems[:50], "n_problems": len(problems),
+           "match": circuits > 0 and not problems, "seconds": round(secs, 1)}
+    save(nick, "lvs", res)
+    print(f"lvs {nick}: {'MATCH' if res['match'] else 'MISMATCH'} over {circuits} circuits in {secs:.0f} s")
+    for p in problems[:20]:
+        print("  " + p)
+
+
+# ---------------------------------------------------------------- STA
+STA_TCL = """\
+foreach lib {{{libs}}} {{ read_liberty $lib }}
+read_verilog {netlist}
+link_design {top}
+read_sdc {sdc}
+set_propagated_clock [all_clocks]
+read_spef {spef}
+puts "TB_WNS [sta::format_time [sta::worst_slack_cmd max] 4]"
+report_wns
+report_tns
+report_worst_slack -max
+report_worst_slack -min
+report_checks -path_delay max -fields {{slew cap input_pins}} -digits 3
+set en_pins {{}}
+foreach c [get_cells *] {{
+  set ref [get_property $c ref_name]
+  if {{ [regexp {{^(tb_ebuf_|tb_einv_)}} $ref] }} {{ lappend en_pins [get_pins [get_full_name $c]/EN] }}
+  if {{ [regexp {{^(sg13g2_ebufn_|sg13g2_einvn_)}} $ref] }} {{ lappend en_pins [get_pins [get_full_name $c]/TE_B] }}
+}}
+puts "TB_EN_PINS [llength $en_pins]"
+puts "TB_ENABLE_PATH_BEGIN"
+report_checks -path_delay max -through $en_pins -fields {{input_pins}} -digits 3
+puts "TB_ENABLE_PATH_END"
+set e [lindex $en_pins 0]
+puts "TB_EDGES_BEGIN"
+report_edges -from $e
+puts "TB_EDGES_END"
+exit
+"""
+
+
+def sta(args):
+    nick = args.variant
+    res_dir = fdir("results", nick)
+    out = {}
+    for corner, (kitlib, ourlib) in CORNERS.items():
+        libs = [need(kit_root() / "libs.ref/sg13g2_stdcell/lib" / kitlib, "kit Liberty")]
+        if nick == "arbiter":
+            libs.append(need(REPO / "lib" / "liberty" / ourlib, "tally-bus Liberty"))
+        tcl = odir(nick) / f"sta_{corner}.tcl"
+        tcl.write_text(STA_TCL.format(libs=" ".join(map(str, libs)), top=TOP,
+                                      netlist=need(res_dir / "6_final.v", "final netlist"),
+                                      sdc=need(res_dir / "6_final.sdc", "final SDC"),
+                                      spef=need(res_dir / "6_final.spef", "final SPEF")))
+        t0 = time.time()
+        r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+        log = r.stdout + r.stderr
+        (odir(nick) / f"sta_{corner}.log").write_text(log)
+        if r.returncode or "Error" in log:
+            raise TallyError(tcl, f"OpenSTA failed at {corner}: {log.strip()[-600:]}")
+        num = r"(-?[\d.]+(?:e[-+]?\d+)?)"
+        def grab(pat):
+            m = re.search(pat, log)
+            if not m:
+                raise TallyError(odir(nick) / f"sta_{corner}.log", f"no '{pat}' in the OpenSTA output")
+            return float(m.group(1))
+        wns = grab(r"(?m)^wns(?: max)? " + num)
+        tns = grab(r"(?m)^tns(?: max)? " + num)
+        setup = grab(r"(?m)^worst slack(?: max)? " + num)
+        hold = grab(r"(?m)^worst slack min " + num) if re.search(r"(?m)^worst slack min", log) else None
+        period = None
+        m = re.search(r"create_clock .*-period\s+([\d.]+)", res_dir.joinpath("6_final.sdc").read_text())
+        if m:
+            period = float(m.group(1))
+        en_block = log.split("TB_ENABLE_PATH_BEGIN", 1)[-1].split("TB_ENABLE_PATH_END", 1)[0]
+        edges = log.split("TB_EDGES_BEGIN", 1)[-1].split("TB_EDGES_END", 1)[0]
+        # the worst path through an enable pin must take the enable->output arc of that cell
+        arc = None
+        pins = re.findall(r"\s(\S+)/(\w+) \((\w+)\)", en_block)
+        for (i1, p1, c1), (i2, p2, c2) in zip(pins, pins[1:]):
+            if i1 == i2 and p1 in ("EN", "TE_B") and p2 == "Z":
+                arc = f"{i1}: {c1} {p1} -> {p2}"
+        out[corner] = {"wns": wns, "tns": tns, "worst_setup_slack": setup, "worst_hold_slack": hold,
+                       "period": period, "enable_arc_in_path": arc,
+                       "enable_edges": "three_state_enable" in edges or "tristate" in edges.lower(),
+                       "enable_path": en_block.strip()[-3000:], "edges": edges.strip()[-1500:],
+                       "seconds": round(time.time() - t0, 1)}
+        print(f"sta {nick} {corner}: WNS {wns} TNS {tns} worst setup slack {setup} hold {hold}; enable arc: {arc}")
+    save(nick, "sta", out)
+
+
+# ---------------------------------------------------------------- gate-level simulation
+def sim(args):
+    nick = args.variant
+    kv = kit_root() / "libs.ref/sg13g2_stdcell/verilog"
+    files = [ARB / "arbiter_test.v", need(fdir("results", nick) / "6_final.v", "final netlist"),
+             kv / "sg13g2_stdcell.v", kv / "sg13g2_udp.v"]
+    defs = []
+    if nick == "arbiter":
+        files.append(need(REPO / "lib" / "verilog" / "tally_bus.v", "tally-bus Verilog models"))
+    else:
+        defs = ["-DDISPLAY_HOLD"]  # the kit's sighold model holds a level only with this define
+    vvp = odir(nick) / "gl.vvp"
+    r = subprocess.run(["iverilog", "-g2012", *defs, "-o", str(vvp), *map(str, files)], capture_output=True, text=True)
+    errs = [ln for ln in r.stderr.splitlines() if "sorry: ifnone" not in ln]
+    if r.returncode:
+        raise TallyError(files[1], "iverilog: " + "\n".join(errs[-10:]))
+    t0 = time.time()
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=600)
+    (odir(nick) / "gl_sim.log").write_text(r.stdout + r.stderr)
+    m = re.search(r"^PASS (\d+) cycles, (\d+) grants", r.stdout, re.M)
+    fails = [ln for ln in r.stdout.splitlines() if ln.startswith("FAIL")]
+    res = {"pass": bool(m) and not fails, "cycles": int(m.group(1)) if m else None,
+           "grants": int(m.group(2)) if m else None, "fails": fails[:20], "seconds": round(time.time() - t0, 1)}
+    save(nick, "sim", res)
+    print(f"sim {nick}: {'PASS' if res['pass'] else 'FAIL'} {res['cycles']} cycles {res['grants']} grants")
+    for f in fails[:10]:
+        print("  " + f)
+
+
+# ---------------------------------------------------------------- verdict
+def verify(args):
+    """Everything issue 8 asks of the tb variant; non-zero exit names what failed."""
+    nick = args.variant
+    c, d, l, s, g = (load(nick, n) for n in ("counts", "drc", "lvs", "sta", "sim"))
+    bad = []
+    ebuf = lambda cnt: {k: v for k, v in cnt.items() if k.startswith("tb_ebuf_") or k.startswith("sg13g2_ebufn_")}
+    if ebuf(c["final"]) != ebuf(c["rtl"]) or not ebuf(c["rtl"]):
+        bad.append(f"tri-state drivers: RTL {ebuf(c['rtl'])} final {ebuf(c['final'])}")
+    if nick == "arbiter":
+        missing = [x for x in FIRST_RELEASE if not c["final"].get(x)]
+        if missing:
+            bad.append(f"cells missing from the final netlist: {missing}")
+    if d["items"]:
+        bad.append(f"DRC: {d['items']} items {d['per_rule']}")
+    if not l["match"]:
+        bad.append(f"LVS: {l['n_problems']} problems")
+    for corner, r in s.items():
+        if not r["worst_setup_slack"] > 0 or r["tns"] < 0:
+            bad.append(f"STA {corner}: worst setup slack {r['worst_setup_slack']}, TNS {r['tns']}")
+        if r["worst_hold_slack"] is None or r["worst_hold_slack"] < 0:
+            bad.append(f"STA {corner}: hold slack {r['worst_hold_slack']}")
+        if not r["enable_arc_in_path"]:
+            bad.append(f"STA {corner}: no enable->Z arc in the path through the enable pins")
+    if not g["pass"]:
+        bad.append(f"gate-level simulation: {g['fails'][:3]}")
+    for b in bad:
+        print("block verify: " + b, file=sys.stderr)
+    if bad:
+        raise TallyError(BUILD / "block" / nick, f"{len(bad)} checks failed")
+    print(f"block verify {nick}: all checks pass")
+
+
+# ---------------------------------------------------------------- report
+def fmt(x, nd=3):
+    return "-" if x is None else (f"{x:.{nd}f}" if isinstance(x, float) else str(x))
+
+
+def report(args):
+    tb, kit = "arbiter", "arbiter_kit"
+    c = {n: load(n, "counts") for n in (tb, kit)}
+    s = {n: load(n, "sta") for n in (tb, kit)}
+    d, l, g = load(tb, "drc"), load(tb, "lvs"), load(tb, "sim")
+    sc = load(tb, "synthcheck")
+    period = s[tb]["typ"]["period"]
+    L = ["# Block: 8-source shared-bus arbiter (issue 8)", "",
+         "Generated by `make block` (`python -m tallybus.block report`); every figure below comes from the",
+         "ORFS, kit DRC/LVS, OpenSTA and Icarus runs under build/. RTL: flow/arbiter/bus_arbiter.v",
+         "(round-robin grant among 8 sources, 16-bit tri-state bus, one keeper per bit, 8:1 snoop tree",
+         "and a 3:1 bus/snoop/hold output mux per bit). Variant `arbiter` uses tally-bus cells",
+         "(flow/arbiter/cells_tb.v); `arbiter_kit` builds the same functions from kit cells only",
+         "(flow/arbiter/cells_kit.v: sg13g2_ebufn/einvn, sg13g2_sighold, sg13g2_mux4_1/mux2_1).", "",
+         f"Clock period {fmt(period, 2)} ns (flow/arbiter/constraint.sdc), inputs/outputs at 20 % of it.", "",
+         "## Checks (tally-bus variant)", "",
+         "| check | result |", "|---|---|",
+         f"| kit DRC `run_drc.py --no_density --mp` (extra rules on) on 6_final.gds | {d['items']} items ({d['seconds']} s) |",
+         f"| kit LVS `run_lvs.py --run_mode=deep`, read from the .lvsdb | {'match' if l['match'] else 'MISMATCH'}, {l['circuits']} circuits, {l['n_problems']} problems ({l['seconds']} s) |",
+         f"| Yosys check (relaxed `check -mapped`) | {sc['bus_nets']} multi-driver bus nets, {len(sc['other'])} other problems |",
+         f"| gate-level Icarus test of 6_final.v | {'pass' if g['pass'] else 'FAIL'}, {g['cycles']} cycles, {g['grants']} grants |",
+         ]
+    for corner in CORNERS:
+        r = s[tb][corner]
+        L.append(f"| enable arc in timing ({corner}) | {r['enable_arc_in_path'] or 'NOT FOUND'} |")
+    L += ["", "## Side by side", "",
+          "| | tally-bus cells | kit cells only |", "|---|---|---|"]
+    def row(label, f):
+        L.append(f"| {label} | {f(tb)} | {f(kit)} |")
+    row("core area (um^2)", lambda n: fmt(c[n]["core_area"], 1))
+    row("std-cell area (um^2, ORFS)", lambda n: fmt(c[n]["instance_area"], 1))
+    row("utilisation", lambda n: fmt(c[n]["utilization"], 3))
+    row("logic cells in final netlist", lambda n: sum(c[n]["ours"].values()) + sum(c[n]["kit"].values()))
+    row("area of our cells (um^2, Liberty)", lambda n: fmt(c[n]["area_ours"], 1))
+    row("area of kit cells (um^2, Liberty)", lambda n: fmt(c[n]["area_kit"], 1))
+    for corner in CORNERS:
+        row(f"WNS {corner} (ns)", lambda n, k=corner: fmt(s[n][k]["wns"]))
+        row(f"TNS {corner} (ns)", lambda n, k=corner: fmt(s[n][k]["tns"]))
+        row(f"worst setup slack {corner} (ns)", lambda n, k=corner: fmt(s[n][k]["worst_setup_slack"]))
+        row(f"worst hold slack {corner} (ns)", lambda n, k=corner: fmt(s[n][k]["worst_hold_slack"]))
+    L += ["", "WNS/TNS are OpenSTA's (0 when no path fails); the worst slack shows the margin.",
+          "Both corners use the flow's SPEF (OpenRCX, typical extraction).", "",
+          "## Cells in the final netlist", "",
+          "| cell | tally-bus variant | kit-only variant | in RTL (tb) | chosen by abc (tb) |", "|---|---|---|---|---|"]
+    physical = re.compile(r"^sg13g2_(fill|decap)")
+    names = sorted(set(c[tb]["final"]) | set(c[kit]["final"]), key=lambda x: (not x.startswith("tb_"), x))
+    for n in names:
+        if physical.match(n):
+            continue
+        L.append(f"| {n} | {c[tb]['final'].get(n, 0)} | {c[kit]['final'].get(n, 0)} | "
+                 f"{c[tb]['rtl'].get(n, 0)} | {c[tb]['abc_chose'].get(n, 0)} |")
+    fills = {n: v for n, v in c[tb]["final"].items() if physical.match(n)}
+    L += ["", f"Fill cells (tally-bus variant): {fills}.", "",
+          "Cells abc picked itself from our Liberty (beyond those instantiated by name): "
+          + (", ".join(f"{k} x{v}" for k, v in sorted(c[tb]["abc_chose"].items()) if k.startswith("tb_")) or "none") + ".",
+          "", "## Run time per stage (s)", "", "| stage | tally-bus | kit only |", "|---|---|---|"]
+    stages = sorted(set(c[tb]["stage_seconds"]) | set(c[kit]["stage_seconds"]))
+    for st in stages:
+        L.append(f"| {st} | {fmt(c[tb]['stage_seconds'].get(st), 1)} | {fmt(c[kit]['stage_seconds'].get(st), 1)} |")
+    L.append(f"| ORFS total | {sum(c[tb]['stage_seconds'].values()):.1f} | {sum(c[kit]['stage_seconds'].values()):.1f} |")
+    L.append(f"| kit DRC | {d['seconds']} | - |")
+    L.append(f"| kit LVS | {l['seconds']} | - |")
+    L.append(f"| OpenSTA typ + slow | {s[tb]['typ']['seconds'] + s[tb]['slow']['seconds']:.1f} | "
+             f"{s[kit]['typ']['seconds'] + s[kit]['slow']['seconds']:.1f} |")
+    L.append(f"| Icarus gate-level test | {g['seconds']} | - |")
+    write_atomic(REPORTS / "block.md", "\n".join(L) + "\n")
+    print(f"wrote {REPORTS / 'block.md'}")
+
+
+STEPS = {"views-stamp": views_stamp, "gen-synth": gen_synth, "gen-cdl": gen_cdl, "synthcheck": synth_check, "counts": counts,
+         "drc": drc, "lvs": lvs, "sta": sta, "sim": sim, "verify": verify, "report": report}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m tallybus.block")
+    ap.add_argument("step", choices=sorted(STEPS))
+    ap.add_argument("variant", nargs="?", default="arbiter", choices=sorted(VARIANTS))
+    ap.add_argument("files", nargs="*", help="views-stamp: the view files")
+    ap.add_argument("--mp", type=int, default=os.cpu_count() or 8)
+    args = ap.parse_args(argv)
+    try:
+        STEPS[args.step](args)
+    except TallyError as e:
+        print(f"tallybus block {args.step}: error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,171 @@
+"""Issue 8: the arbiter block. `make block` produces the results under build/; these
+tests re-read them (netlists, lyrdb, lvsdb, OpenSTA and Icarus logs) rather than trust
+the JSON summaries alone, and check the parsers on planted inputs."""
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from tallybus import block
+from tallybus.errors import TallyError
+from tallybus.paths import BUILD, REPO
+
+TB, KIT = "arbiter", "arbiter_kit"
+
+
+def result(nick, name):
+    p = BUILD / "flow" / "results" / "ihp-sg13g2" / nick / "base" / name
+    if not p.is_file():
+        pytest.fail(f"{p} missing: run `make block`")
+    return p
+
+
+def out(nick, name):
+    p = BUILD / "block" / nick / name
+    if not p.exists():
+        pytest.fail(f"{p} missing: run `make block`")
+    return p
+
+
+def ebufs(cnt):
+    return {c: n for c, n in cnt.items() if re.match(r"^(tb_ebuf_|sg13g2_ebufn_)", c)}
+
+
+# ---------------------------------------------------------------- parsers on planted inputs
+def test_netlist_cells_counts_instances(tmp_path):
+    v = tmp_path / "n.v"
+    v.write_text("module top (a, z);\n input a;\n output z;\n wire n1;\n"
+                 " tb_ebuf_2 \\drv[0].bit_[1].u.x2.c  (.A(a), .EN(n1), .Z(z));\n"
+                 " tb_ebuf_2 u2 (.A(a),\n   .EN(n1), .Z(z));\n"
+                 " sg13g2_inv_1 _3_ (.A(a), .Y(n1));\n"
+                 " assign z = a;\nendmodule\n")
+    assert block.netlist_cells(v) == {"tb_ebuf_2": 2, "sg13g2_inv_1": 1}
+
+
+def test_check_problems_accepts_only_bus_drivers():
+    ok = ("Warning: multiple conflicting drivers for top.\\bus[0]:\n"
+          "    port Z[0] of cell a (tb_ebuf_2)\n"
+          "    port Z[0] of cell b (tb_ebuf_16)\n"
+          "    port Z[0] of cell k (tb_buskeep_1)\n"
+          "Found and reported 1 problems.\n")
+    assert block.check_problems(ok) == (1, [])
+    bad = ok.replace("(tb_ebuf_16)", "(sg13g2_buf_2)")
+    n, problems = block.check_problems(bad)
+    assert problems and "sg13g2_buf_2" in problems[0]
+    unmapped = ok.replace("Found and reported 1", "Found and reported 2") + \
+        "Warning: wire '\\x' is used but has no driver.\n"
+    assert block.check_problems(unmapped)[1]
+
+
+def test_lyrdb_items_counts_markers(tmp_path):
+    db = tmp_path / "x.lyrdb"
+    db.write_text("<?xml version='1.0' encoding='utf-8'?><report-database><items>"
+                  "<item><category>'M1.b'</category><cell>bus_arbiter</cell></item>"
+                  "<item><category>'M1.b'</category><cell>bus_arbiter</cell></item>"
+                  "<item><category>'Cnt.a'</category><cell>bus_arbiter</cell></item>"
+                  "</items></report-database>")
+    assert block.lyrdb_items([db]) == {"M1.b": 2, "Cnt.a": 1}
+    bad = tmp_path / "bad.lyrdb"
+    bad.write_text("<report-database><items>")
+    with pytest.raises(TallyError):
+        block.lyrdb_items([bad])
+
+
+def test_lvsdb_reader_catches_swapped_inputs(tmp_path):
+    """The kit's run_lvs.py exits 0 on a mismatch: our reader of the .lvsdb must not.
+    A kit mux2 against its own CDL matches; with A0/A1 swapped inside it must not."""
+    import klayout.db as kdb
+    kit = block.kit_root() / "libs.ref" / "sg13g2_stdcell"
+    src = kdb.Layout()
+    src.read(str(kit / "gds" / "sg13g2_stdcell.gds"))
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    ly.create_cell("sg13g2_mux2_1").copy_tree(src.cell("sg13g2_mux2_1"))
+    gds = tmp_path / "mux.gds"
+    ly.write(str(gds))
+    sub = re.search(r"\.SUBCKT sg13g2_mux2_1 .*?\.ENDS", (kit / "cdl" / "sg13g2_stdcell.cdl").read_text(), re.S).group(0)
+    head, body = sub.split("\n", 1)
+    swapped = head + "\n" + re.sub(r"\bA[01]\b", lambda m: {"A0": "A1", "A1": "A0"}[m.group(0)], body)
+    verdicts = {}
+    for name, text in (("good", sub), ("swapped", swapped)):
+        cdl = tmp_path / f"{name}.cdl"
+        cdl.write_text(text + "\n")
+        block.run_kit(tmp_path / name, "lvs", [f"--layout={gds}", f"--netlist={cdl}"], top="sg13g2_mux2_1")
+        verdicts[name] = block.lvsdb_result(next((tmp_path / name).glob("*.lvsdb")))
+    assert verdicts["good"][1] == []
+    assert verdicts["swapped"][1], "a swapped-input mux still reads as a match"
+
+
+def test_synth_copy_changes_one_line():
+    orig = (block.flow_home() / "scripts" / "synth.tcl").read_text().splitlines()
+    copy = (BUILD / "flow" / "gen" / "synth.tcl")
+    if not copy.is_file():
+        pytest.fail(f"{copy} missing: run `make block`")
+    copy = copy.read_text().splitlines()
+    diff = [(a, b) for a, b in zip(orig, copy) if a != b]
+    assert len(orig) == len(copy) and diff == [("  check -assert -mapped", "  check -mapped")]
+
+
+# ---------------------------------------------------------------- the routed block
+def test_tb_ebuf_count_matches_rtl():
+    rtl = block.rtl_cells(TB)
+    final = block.netlist_cells(result(TB, "6_final.v"))
+    assert sum(ebufs(rtl).values()) >= 16 * 7  # seven of the eight sources drive by tb_ebuf
+    assert ebufs(final) == ebufs(rtl)
+    assert final.get("tb_einv_1") == rtl.get("tb_einv_1") == 1
+    assert final.get("tb_buskeep_1") == rtl.get("tb_buskeep_1") == 16
+
+
+def test_kit_variant_driver_count_matches_rtl():
+    rtl = block.rtl_cells(KIT)
+    final = block.netlist_cells(result(KIT, "6_final.v"))
+    assert ebufs(rtl) and ebufs(final) == ebufs(rtl)
+    assert not any(c.startswith("tb_") for c in final)
+
+
+def test_every_first_release_cell_in_final_netlist():
+    final = block.netlist_cells(result(TB, "6_final.v"))
+    assert [c for c in block.FIRST_RELEASE if not final.get(c)] == []
+
+
+def test_drc_zero_items():
+    run = out(TB, "drc")
+    dbs = sorted(run.glob("*.lyrdb"))
+    assert dbs, f"no lyrdb in {run}"
+    assert any("maximal" in p.name for p in run.glob("*.log")), "extra rule deck did not run"
+    log = out(TB, "drc.log").read_text()
+    assert "--disable_extra_rules" not in log
+    assert sum(block.lyrdb_items(dbs).values()) == 0
+
+
+def test_lvs_match_from_lvsdb():
+    dbs = sorted(out(TB, "lvs").glob("*.lvsdb"))
+    assert dbs
+    circuits, problems = block.lvsdb_result(dbs[0])
+    assert circuits > 0 and problems == []
+
+
+def test_timing_positive_slack_and_enable_arcs():
+    sta = json.loads(out(TB, "sta.json").read_text())
+    for corner in ("typ", "slow"):
+        log = out(TB, f"sta_{corner}.log").read_text()
+        slack = float(re.search(r"(?m)^worst slack max (-?[\d.]+)", log).group(1))
+        hold = float(re.search(r"(?m)^worst slack min (-?[\d.]+)", log).group(1))
+        assert slack > 0 and hold >= 0, (corner, slack, hold)
+        assert sta[corner]["worst_setup_slack"] == pytest.approx(slack, abs=0.01)
+        # a timed path goes through a tri-state enable pin into the bus
+        assert re.search(r"/EN \(tb_e(buf|inv)_\d+\)\n.*/Z \(tb_e(buf|inv)_\d+\)", log)
+        assert "tristate enable" in log
+
+
+def test_gate_level_simulation_passes():
+    log = out(TB, "gl_sim.log").read_text()
+    assert re.search(r"^PASS \d+ cycles, \d+ grants", log, re.M)
+    assert "FAIL" not in log
+
+
+def test_report_lists_both_variants():
+    text = (REPO / "reports" / "block.md").read_text()
+    assert "| tally-bus cells | kit cells only |" in text
+    assert re.search(r"WNS slow", text) and "match" in text

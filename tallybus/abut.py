@@ -12,9 +12,6 @@ Kit cells are read from the kit's GDS at build time.
 """
 import json
 import os
-import re
-import subprocess
-import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -23,6 +20,7 @@ import klayout.db as db
 from . import paths
 from .errors import TallyError
 from .lef import kit_layers, read_gds
+from .verify.drc import run_drc
 
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_fill_1")
 OUT = "abut.gds"
@@ -124,41 +122,6 @@ def build(sources, out, chunks):
     return tops, walk
 
 
-def kit_drc(gds, top, run_dir):
-    """Run the kit's run_drc.py (extra rules on, --no_density) on one top cell: {category: count}."""
-    run_dir = Path(run_dir)
-    if run_dir.exists():
-        for f in run_dir.glob("*.lyrdb"):
-            f.unlink()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    script = paths.kit("libs.tech", "klayout", "tech", "drc", "run_drc.py")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    py = os.environ.get("PYTHON_EXE") or "python3"
-    cmd = [py, str(script), f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--no_density"]
-    r = subprocess.run(cmd, capture_output=True, text=True, env=env)
-    (run_dir / "run_drc.log").write_text(r.stdout + r.stderr)
-    dbs = sorted(run_dir.glob("*.lyrdb"))
-    if r.returncode != 0 and not dbs:
-        raise TallyError(script, f"run_drc.py failed on {top} (exit {r.returncode}); log {run_dir}/run_drc.log")
-    if not dbs:
-        raise TallyError(run_dir, f"run_drc.py wrote no .lyrdb for {top}")
-    return lyrdb_counts(dbs)
-
-
-def lyrdb_counts(dbs):
-    counts = {}
-    for f in dbs:
-        try:
-            root = ET.parse(f).getroot()
-        except ET.ParseError as e:
-            raise TallyError(f, f"malformed lyrdb: {e}")
-        items = root.find("items")
-        for it in (items if items is not None else []):
-            cat = (it.findtext("category") or "?").strip().strip("'")
-            counts[cat] = counts.get(cat, 0) + 1
-    return counts
-
-
 def sources_for(cells):
     src = {c: paths.BUILD / "gds" / f"{c}.gds" for c in cells}
     kit_gds = paths.stdcell("gds", "sg13g2_stdcell.gds")
@@ -170,7 +133,7 @@ def check(sources, out, run_root, jobs, chunks=None):
     chunks = chunks or max(1, jobs)
     tops, walk = build(sources, out, chunks)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        res = list(ex.map(lambda t: (t, kit_drc(out, t, Path(run_root) / t)), tops))
+        res = list(ex.map(lambda t: (t, run_drc(out, t, Path(run_root) / t)), tops))
     return res, walk
 
 

@@ -102,15 +102,64 @@ def cell_layers(cell, layout):
     return L
 
 
+def _slabs(poly, mode):
+    out = []
+    for t in poly.decompose_trapezoids(mode):
+        b = t.bbox()
+        if t.area() != b.area():
+            raise TallyError("Metal1", f"non-Manhattan pin or obstruction shape at {b}")
+        out.append(b)
+    return out
+
+
+def _inside(box, reg):
+    return (db.Region(box) - reg).is_empty()
+
+
+def _grow(b, reg, ys, xs):
+    """Stretch a slab to a maximal rectangle inside reg: first along y, then along x."""
+    for lo in sorted((y for y in ys if y < b.bottom), reverse=True):
+        if not _inside(db.Box(b.left, lo, b.right, b.top), reg):
+            break
+        b = db.Box(b.left, lo, b.right, b.top)
+    for hi in sorted(y for y in ys if y > b.top):
+        if not _inside(db.Box(b.left, b.bottom, b.right, hi), reg):
+            break
+        b = db.Box(b.left, b.bottom, b.right, hi)
+    for lo in sorted((x for x in xs if x < b.left), reverse=True):
+        if not _inside(db.Box(lo, b.bottom, b.right, b.top), reg):
+            break
+        b = db.Box(lo, b.bottom, b.right, b.top)
+    for hi in sorted(x for x in xs if x > b.right):
+        if not _inside(db.Box(b.left, b.bottom, hi, b.top), reg):
+            break
+        b = db.Box(b.left, b.bottom, hi, b.top)
+    return b
+
+
 def rects(reg):
-    """Deterministic rectangle cover of a Manhattan region (horizontal slabs)."""
+    """Deterministic cover of a Manhattan region by maximal rectangles (as the kit's LEF has
+    them): slabs in both directions stretched to maximal, then redundant ones dropped."""
     out = []
     for poly in reg.each_merged():
-        for t in poly.decompose_trapezoids(db.Polygon.TD_simple):
-            b = t.bbox()
-            if t.area() != b.area():
-                raise TallyError("Metal1", f"non-Manhattan pin or obstruction shape at {b}")
-            out.append((b.left, b.bottom, b.right, b.top))
+        preg = db.Region(poly)
+        pts = [p for p in poly.each_point_hull()] + [p for h in range(poly.holes()) for p in poly.each_point_hole(h)]
+        ys, xs = {p.y for p in pts}, {p.x for p in pts}
+        cand = {_grow(b, preg, ys, xs) for m in (db.Polygon.TD_htrapezoids, db.Polygon.TD_vtrapezoids)
+                for b in _slabs(poly, m)}
+        # biggest first; keep a rectangle only if the ones kept so far miss part of it
+        keep = []
+        for b in sorted(cand, key=lambda b: (-b.area(), b.left, b.bottom, b.right, b.top)):
+            if not keep or not _inside(b, db.Region(keep)):
+                keep.append(b)
+        # drop any that the others now cover
+        for b in list(keep):
+            rest = [k for k in keep if k != b]
+            if rest and _inside(b, db.Region(rest)):
+                keep = rest
+        if not (db.Region(keep) ^ preg).is_empty():
+            raise TallyError("Metal1", f"internal: rectangle cover differs from the shape at {poly.bbox()}")
+        out += [(b.left, b.bottom, b.right, b.top) for b in keep]
     return sorted(set(out))
 
 
@@ -154,7 +203,8 @@ def extract(layout, cell, directions, src="layout"):
             gate = (L["gate"] & net["GatPoly"]).area()
             diff = net["diff"].area()
         pins[pin] = {"direction": direction, "use": use, "rects": rects(m1), "gate": gate, "diff": diff}
-    obs = rects(L["Metal1"] - used)
+    # internal routes may use Via1 and Metal2: the router must see them too
+    obs = {"Metal1": rects(L["Metal1"] - used), "Via1": rects(L["Via1"]), "Metal2": rects(L["Metal2"])}
     return Macro(cell.name, box.width(), box.height(), pins, obs)
 
 
@@ -186,9 +236,12 @@ def macro_text(m, dbu):
         o += ["    PORT", "      LAYER Metal1 ;"]
         o += [f"        RECT {' '.join(_n(v, dbu) for v in r)} ;" for r in p["rects"]]
         o += ["    END", f"  END {pin}"]
-    if m.obs:
-        o += ["  OBS", "    LAYER Metal1 ;"]
-        o += [f"      RECT {' '.join(_n(v, dbu) for v in r)} ;" for r in m.obs]
+    if any(m.obs.values()):
+        o.append("  OBS")
+        for layer, rs in m.obs.items():
+            if rs:
+                o.append(f"    LAYER {layer} ;")
+                o += [f"      RECT {' '.join(_n(v, dbu) for v in r)} ;" for r in rs]
         o.append("  END")
     o.append(f"END {m.name}")
     return "\n".join(o) + "\n"
@@ -226,7 +279,7 @@ def spec_directions(spec):
 
 def parse(text, path="LEF"):
     """MACRO name -> dict(size, class, symmetry, site, pins{name: dict}, obs[rects]); rects in um."""
-    macros, cur, name, pin, mode = {}, None, None, None, None
+    macros, cur, name, pin, mode, obs_layer = {}, None, None, None, None, None
     for n, raw in enumerate(text.splitlines(), 1):
         s = raw.split("#", 1)[0].strip()
         if not s:
@@ -265,9 +318,16 @@ def parse(text, path="LEF"):
                 pin[w[0].lower()] = float(w[1])
             elif w[0] == "LAYER" and pin is not None and mode == "pin" and len(w) == 2:
                 pin["layers"].add(w[1])
+            elif w[0] == "LAYER" and mode == "obs" and len(w) == 2:
+                obs_layer = w[1]
             elif w[0] == "RECT":
                 r = (tuple(float(x) for x in w[1:5]), n)
-                (pin["rects"] if mode == "pin" else cur["obs"]).append(r)
+                if mode == "pin":
+                    pin["rects"].append(r)
+                elif mode == "obs" and obs_layer == "Metal1":
+                    cur["obs"].append(r)
+                elif mode == "obs":
+                    cur.setdefault("obs_other", []).append((obs_layer, r))
         except (IndexError, ValueError):
             raise TallyError(path, f"malformed LEF line: {raw.strip()}", line=n)
     return macros

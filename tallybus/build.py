@@ -34,33 +34,8 @@ def build_cell(cell, fault=None, out=None, place_time=20.0, route_time=30.0):
     net = cdlmod.parse(paths.REPO / sp.cdl if not Path(sp.cdl).is_absolute() else sp.cdl, sp)
     fault = draw.parse_fault(fault) if isinstance(fault, str) else fault
     t1 = time.time()
-    # the narrowest placement first; if z3 finds no routing, re-place with two more
-    # columns (a diffusion break the router can use) and try again
-    pl = place.place(net, plan, time_limit=place_time)
-    t2 = time.time()
-    rt, tries, troute = None, [], 0.0
-    min_last = pl.objective
-    base = pl
-    for extra, m2 in ATTEMPTS:
-        if m2 and not plan.via_grid:
-            # Metal2 trunks need Via1 pads beside branches: the wider column grid, placed anew
-            plan = layout.Plan(R, T, via_grid=True)
-            base = place.place(net, plan, time_limit=place_time)
-            min_last = base.objective
-        if extra:
-            pl = place.place(net, plan, time_limit=place_time, extra_cols=extra, min_last=min_last)
-            pl.status, pl.phase1 = base.status, base.phase1
-        else:
-            pl = base
-        tr0 = time.time()
-        rt = route.route(pl, plan, net, time_limit=route_time, metal2=m2)
-        troute += time.time() - tr0
-        tries.append({"spare_cols": extra, "metal2": m2, "routed": rt is not None})
-        if rt is not None:
-            break
-    if rt is None:
-        raise TallyError(net.path, f"routing of {cell} found no solution in {len(tries)} attempts "
-                         f"(up to {ATTEMPTS[-1][0]} spare columns, Metal1 then Metal1+Metal2)")
+    plan, pl, rt, tries = solve(net, R, T, place_time, route_time)
+    troute = sum(t["seconds"] for t in tries)
     t3 = time.time()
     ly = draw.draw(plan, T, pl, rt, net, fault)
     gds = Path(out) if out else gds_dir() / f"{cell}.gds"
@@ -78,6 +53,44 @@ def build_cell(cell, fault=None, out=None, place_time=20.0, route_time=30.0):
     jpath = gds.with_suffix(".json") if out else json_dir() / f"{cell}.json"
     paths.write_atomic(jpath, json.dumps(info, indent=1))
     return info
+
+
+def solve(net, R, T, place_time=20.0, route_time=30.0):
+    """Placement then routing; on a routing failure, spare columns, then Metal2 trunks."""
+    plan = layout.Plan(R, T)
+    # the narrowest placement first; if z3 finds no routing, re-place with two more
+    # columns (a diffusion break the router can use) and try again
+    pl = place.place(net, plan, time_limit=place_time)
+    rt, tries, troute = None, [], 0.0
+    min_last = pl.objective
+    base = pl
+    for extra, m2 in ATTEMPTS:
+        if m2 and not plan.via_grid:
+            # Metal2 trunks need Via1 pads beside branches: the wider column grid, placed anew
+            plan = layout.Plan(R, T, via_grid=True)
+            base = place.place(net, plan, time_limit=place_time)
+            min_last = base.objective
+        if extra:
+            try:
+                pl = place.place(net, plan, time_limit=place_time, extra_cols=extra, min_last=min_last)
+            except TallyError as e:
+                tries.append({"spare_cols": extra, "metal2": m2, "routed": False, "seconds": 0.0,
+                              "placement": str(e)})
+                continue
+            pl.status, pl.phase1 = base.status, base.phase1
+        else:
+            pl = base
+        tr0 = time.time()
+        rt = route.route(pl, plan, net, time_limit=route_time, metal2=m2)
+        troute += time.time() - tr0
+        tries.append({"spare_cols": extra, "metal2": m2, "routed": rt is not None,
+                      "seconds": round(time.time() - tr0, 3)})
+        if rt is not None:
+            break
+    if rt is None:
+        raise TallyError(net.path, f"routing of {net.name} found no solution in {len(tries)} attempts "
+                         f"(up to {ATTEMPTS[-1][0]} spare columns, Metal1 then Metal1+Metal2)")
+    return plan, pl, rt, tries
 
 
 def _one(a):
@@ -103,10 +116,17 @@ def add_arguments(p):
     p.add_argument("--fault", default=None, help=f"damage the layout: {', '.join(draw.FAULTS)} (see draw.py)")
     p.add_argument("--out", default=None, help="GDS path for a damaged copy")
     p.add_argument("-j", "--jobs", type=int, default=0)
+    p.add_argument("--width-report", action="store_true",
+                   help="only write reports/width.md from the build, DRC and LVS results")
 
 
 def run(args):
     cells = spec.cell_names() if args.cell == "all" else [args.cell]
+    if args.width_report:
+        out = paths.REPORTS / "width.md"
+        paths.write_atomic(out, width_report(cells))
+        print(f"width report -> {out}")
+        return 0
     if args.fault and not args.out:
         raise TallyError("--fault", "a damaged copy needs --out (the library is never damaged)")
     if args.out and len(cells) != 1:
@@ -129,3 +149,78 @@ def run(args):
         library(cells)
         print(f"library -> {gds_dir() / LIB_NAME}")
     return 1 if bad else 0
+
+
+# ---- reports/width.md ------------------------------------------------------------------
+
+def kit_widths():
+    import re
+    text = paths.stdcell("lef", "sg13g2_stdcell.lef").read_text()
+    return {m.group(1): float(m.group(2)) for m in
+            re.finditer(r"MACRO\s+(\S+).*?SIZE\s+([\d.]+)\s+BY", text, re.S)}
+
+
+def width_report(cells):
+    from . import kitcheck
+    kit = kitcheck.kit_cells()
+    kw = kit_widths()
+    site = template.load()["site"]["width"]
+    L = ["# Cell widths: solver result against the nearest kit cell", "",
+         "Generated by `tallybus build all --width-report` from build/layout/<cell>.json (placement and "
+         "routing), build/drc/<cell>.json and build/lvs/<cell>.json (kit DRC with --no_density and the "
+         "extra rules, kit LVS judged strictly). Nearest kit cell as `tallybus kitcheck` picks it.", "",
+         "| cell | width (sites) | placement (CP-SAT) | place s | route s | draw s | spare cols | Metal2 | "
+         "nearest kit cell | kit width (sites) | DRC errors | DRC s | LVS | LVS s |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    m2cells, fails = [], []
+    tot = {"place": 0.0, "route": 0.0, "draw": 0.0, "drc": 0.0, "lvs": 0.0}
+    for c in cells:
+        jp = json_dir() / f"{c}.json"
+        if not jp.exists():
+            L.append(f"| {c} | not built | | | | | | | | | | | | |")
+            fails.append(f"{c}: not built")
+            continue
+        d = json.loads(jp.read_text())
+        k, _ = kitcheck.nearest(kitcheck.tb_cell(spec.load(c)), kit)
+        kname = k.name if k else "-"
+        ksites = f"{kw[kname] / site:g}" if kname in kw else "-"
+        drc = _read(paths.BUILD / "drc" / f"{c}.json")
+        lvs = _read(paths.BUILD / "lvs" / f"{c}.json")
+        ph = d["placement"]
+        st = ph["phase1"][0] if ph.get("phase1") else ph["status"]
+        t = d["times"]
+        for key in ("place", "route", "draw"):
+            tot[key] += t[key]
+        drc_n = "-" if drc is None else ("error" if drc.get("count") is None else drc["count"])
+        lvs_s = "-" if lvs is None else ("match" if lvs["match"] else "MISMATCH")
+        if drc is not None and drc.get("seconds"):
+            tot["drc"] += drc["seconds"]
+        if lvs is not None and lvs.get("seconds"):
+            tot["lvs"] += lvs["seconds"]
+        if d.get("metal2"):
+            m2cells.append(c)
+        if drc_n != 0 or lvs_s != "match":
+            fails.append(f"{c}: DRC {drc_n}, LVS {lvs_s}")
+        L.append(f"| {c} | {d['sites']} | {st} | {t['place']} | {t['route']} | {t['draw']} | "
+                 f"{d['placement'].get('extra_cols', 0)} | {'yes' if d.get('metal2') else 'no'} | {kname} | {ksites} | "
+                 f"{drc_n} | {drc.get('seconds', '-') if drc else '-'} | {lvs_s} | {lvs.get('seconds', '-') if lvs else '-'} |")
+    L += ["", "Per-stage CPU-side totals over all cells (seconds, summed over cells; the stages run in "
+          "parallel across cores): " + ", ".join(f"{k} {v:.1f}" for k, v in tot.items()) + ".", ""]
+    L += ["Metal2 inside cells: " + (", ".join(m2cells) if m2cells else "none") + ".", ""]
+    if m2cells:
+        L += ["Why: the architecture has one gate-contact track between the N and P rows and the kit's "
+              "fixed 9-track row; z3 proved these cells unroutable on Metal1 alone for the narrowest "
+              "placement and for placements with 2 and 4 spare columns (see `route_attempts` in "
+              "build/layout/<cell>.json), so trunks that are not pins may run on Metal2 (horizontal, "
+              "on the Metal1 track positions, Via1 at each branch), with the column grid widened for "
+              "the Via1 pads. Pins stay on Metal1 and each keeps a Via1 landing with a clear Metal2 "
+              "escape up or down.", ""]
+    L += ["Failing cells: " + ("; ".join(fails) if fails else "none") + ".", ""]
+    return "\n".join(L)
+
+
+def _read(p):
+    try:
+        return json.loads(Path(p).read_text())
+    except (OSError, ValueError):
+        return None

@@ -101,8 +101,15 @@ def place(cdl, plan, time_limit=20.0, workers=2, extra_slots=2, extra_cols=0, mi
     mdl = cp_model.CpModel()
     x = {(f.id, s): mdl.NewBoolVar(f"x{f.id}_{s}") for f in F for s in range(S)}
     flip = {f.id: mdl.NewBoolVar(f"f{f.id}") for f in F}
+    pos = {}
     for f in F:
         mdl.AddExactlyOne(x[f.id, s] for s in range(S))
+        pos[f.id] = mdl.NewIntVar(0, S - 1, f"pos{f.id}")
+        mdl.Add(pos[f.id] == sum(s * x[f.id, s] for s in range(S)))
+    # fingers of one device are interchangeable: keep them in order
+    for f1, f2 in zip(F, F[1:]):
+        if f1.dev == f2.dev and f1.w == f2.w:
+            mdl.Add(pos[f1.id] < pos[f2.id])
     occ, lnet, rnet = {}, {}, {}
     for typ, fs in (("n", N), ("p", P)):
         for s in range(S):
@@ -144,7 +151,8 @@ def place(cdl, plan, time_limit=20.0, workers=2, extra_slots=2, extra_cols=0, mi
         mdl.AddImplication(b, used[s + 1])
         brk.append(b)
     last = mdl.NewIntVar(0, 4 * S * mmax + 2 * S, "last")
-    mdl.Add(last == sum(2 * hv for hv in half) + sum(2 * b for b in brk))
+    tail = mdl.NewIntVar(0, 8, "tail")       # spare column pairs after the last slot
+    mdl.Add(last == sum(2 * hv for hv in half) + sum(2 * b for b in brk) + 2 * tail)
     # net spans (in slots) for phase 2
     span_terms = []
     for n in sorted({n for f in F for n in (f.a, f.b, f.g)} - {"VDD", "VSS"}):
@@ -177,32 +185,47 @@ def place(cdl, plan, time_limit=20.0, workers=2, extra_slots=2, extra_cols=0, mi
     else:
         phase1 = None
     mdl.Add(last == min_last + extra_cols)
-    mdl.Minimize(sum(span_terms))
+    if phase1 is not None and extra_cols == 0:
+        # phase 1's answer is a valid start for phase 2
+        for var in list(x.values()) + list(flip.values()) + brk + used:
+            mdl.AddHint(var, solver.Value(var))
+        keep = {var: solver.Value(var) for var in list(x.values()) + list(flip.values()) + brk + used + half + [tail]}
+    else:
+        keep = None
+    # keep N/P pairs in one column (fewer columns, spare width goes to breaks), then short nets
+    mdl.Minimize(len(F) * 4 * sum(used) + sum(span_terms) + tail)
     st = solve(time_limit / 2)
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise TallyError(cdl.path, f"placement of {cdl.name} with {extra_cols} spare columns is "
-                         f"{solver.StatusName(st)}")
+        if keep is None:
+            raise TallyError(cdl.path, f"placement of {cdl.name} with {extra_cols} spare columns is "
+                             f"{solver.StatusName(st)}")
+        value = keep.__getitem__          # keep phase 1's answer
+        span_status = "phase-1 answer kept"
+    else:
+        value = solver.Value
+        span_status = solver.StatusName(st)
     status = phase1[0] if phase1 else "given"
     slots, col, breaks = [], 0, []
     for s in range(S):
-        if not solver.Value(used[s]):
+        if not value(used[s]):
             continue
         ent = {"n": None, "p": None}
         for f in F:
-            if solver.Value(x[f.id, s]):
-                ent[f.typ] = (f.id, solver.Value(flip[f.id]))
-        m = solver.Value(half[s])
+            if value(x[f.id, s]):
+                ent[f.typ] = (f.id, value(flip[f.id]))
+        m = value(half[s])
         ent["m"] = m
         ent["gate"] = col + m
         col += 2 * m
-        if s < S - 1 and solver.Value(used[s + 1]) and solver.Value(brk[s]):
+        if s < S - 1 and value(used[s + 1]) and value(brk[s]):
             # a break is needed only if some row really has two different facing nets
             col += 2
             breaks.append(len(slots))
         slots.append(ent)
+    col += 2 * value(tail)
     pl = Placement(cdl.name, F, slots, col, status, time.time() - t0, min_last, breaks)
     pl.phase1 = phase1
-    pl.span_status = solver.StatusName(st)
+    pl.span_status = span_status
     pl.extra_cols = extra_cols
     check(pl)
     return pl

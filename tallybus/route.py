@@ -106,7 +106,7 @@ def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, 
     for t in terms:
         nterm[t.net] = nterm.get(t.net, 0) + 1
     for n in signal:
-        kk = K if nterm.get(n, 0) >= 3 else 1
+        kk = K if nterm.get(n, 0) >= 2 else 1
         tk[n], use[n] = [], []
         for k in range(kk):
             T, lo, hi = z3.Int(f"T{k}_{n}"), z3.Int(f"lo{k}_{n}"), z3.Int(f"hi{k}_{n}")

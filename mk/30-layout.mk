@@ -1,0 +1,32 @@
+# Layout: row template from the kit, then CP-SAT placement, z3 routing and klayout.db drawing of
+# every cell (build/gds/<cell>.gds and the library build/gds/tally_bus.gds), checked cell by cell
+# with the kit's DRC (--no_density, extra rules on) and LVS (strict .lvsdb verdict).
+.PHONY: template layout drc-cells lvs-cells width
+
+KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+build/template.json reports/row-template.md &: $(VENV)/.done tallybus/template.py \
+		$(wildcard $(KIT_STDCELL)/gds/*.gds $(KIT_STDCELL)/lef/*.lef)
+	$(TB) template
+template: build/template.json
+
+LAYOUT_SRC := tallybus/layout.py tallybus/place.py tallybus/route.py tallybus/draw.py tallybus/build.py
+build/gds/tally_bus.gds: $(VENV)/.done build/rules.json build/template.json $(LAYOUT_SRC) \
+		$(wildcard cells/*.yaml cells/*.cdl)
+	$(TB) build all --jobs $(JOBS)
+layout: build/gds/tally_bus.gds
+
+# Each runs every cell (in parallel) and fails if any cell has a DRC item or an LVS mismatch.
+drc-cells: layout
+	$(TB) drc all --jobs $(JOBS)
+lvs-cells: layout
+	$(TB) lvs all --jobs $(JOBS)
+
+# reports/width.md from the build, DRC and LVS results (written even when a cell fails, so
+# the report shows it; the checks above carry the failure).
+width: layout
+	-$(TB) drc all --jobs $(JOBS)
+	-$(TB) lvs all --jobs $(JOBS)
+	$(TB) build all --width-report
+
+LIBRARY += template layout width
+CHECKS += drc-cells lvs-cells

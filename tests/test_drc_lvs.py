@@ -1,0 +1,85 @@
+"""The kit's DRC and LVS on generated cells, and damaged copies each check must catch."""
+from multiprocessing import Pool
+from pathlib import Path
+
+import pytest
+
+from tallybus import build, paths
+from tallybus.verify import drc, lvs
+
+CELL = "tb_einv_1"
+CASES = Path(__file__).parent / "cases" / "layout"
+
+
+def _make(args):
+    name, cell, fault = args
+    out = paths.BUILD / "faults" / f"{name}.gds"
+    build.build_cell(cell, fault, out)
+    return out
+
+
+@pytest.fixture(scope="module")
+def built():
+    jobs = [("clean", CELL, None), ("space", CELL, "cut-space:M1.b"), ("nocont", CELL, "drop-contact"),
+            ("swap", "tb_mux2i_1", "swap-pins:A0,A1"), ("cut", CELL, "cut-net:ENB")]
+    with Pool(len(jobs)) as p:
+        outs = p.map(_make, jobs)
+    return {j[0]: (j[1], o) for j, o in zip(jobs, outs)}
+
+
+def _drc(a):
+    cell, gds = a
+    return drc.drc_cell(cell, gds)
+
+
+def _lvs(a):
+    cell, gds = a
+    return lvs.lvs_cell(cell, gds)
+
+
+@pytest.fixture(scope="module")
+def results(built):
+    with Pool(8) as p:
+        d = p.map(_drc, [built["clean"], built["space"]])
+        v = p.map(_lvs, [built["clean"], built["nocont"], built["swap"], built["cut"]])
+    return {"drc_clean": d[0], "drc_space": d[1], "lvs_clean": v[0], "lvs_nocont": v[1],
+            "lvs_swap": v[2], "lvs_cut": v[3]}
+
+
+def test_clean_cell_passes(results):
+    assert results["drc_clean"]["count"] == 0, results["drc_clean"]["errors"]
+    assert results["lvs_clean"]["match"], results["lvs_clean"]["reasons"]
+
+
+def test_spacing_cut_is_caught_by_drc(results):
+    assert results["drc_space"]["errors"].get("M1.b", 0) >= 1
+
+
+def test_removed_contact_is_caught_by_lvs(results):
+    assert not results["lvs_nocont"]["match"]
+
+
+def test_swapped_pins_are_caught_by_lvs(results):
+    r = results["lvs_swap"]
+    assert not r["match"]
+    assert any("A0" in x and "A1" in x for x in r["reasons"])
+
+
+def test_cut_net_is_caught_by_lvs(results):
+    assert not results["lvs_cut"]["match"]
+
+
+def test_lyrdb_count(tmp_path):
+    p = tmp_path / "x.lyrdb"
+    p.write_text("<report-database><items><item><category>'M1.b'</category></item>"
+                 "<item><category>'M1.b'</category></item><item><category>'Cnt.a'</category></item>"
+                 "</items></report-database>")
+    assert drc.count_lyrdb(p) == {"M1.b": 2, "Cnt.a": 1}
+
+
+def test_lyrdb_unreadable(tmp_path):
+    p = tmp_path / "x.lyrdb"
+    p.write_text("<report-database><items>")
+    with pytest.raises(Exception) as e:
+        drc.count_lyrdb(p)
+    assert "x.lyrdb" in str(e.value)

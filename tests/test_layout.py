@@ -1,0 +1,97 @@
+"""Placement, routing and drawing: solver answers are checked, bad input gets clear errors,
+and the architecture follows the rule table (no typed values)."""
+import copy
+import json
+from pathlib import Path
+
+import pytest
+
+from tallybus import cdl as cdlmod
+from tallybus import build, draw, layout, place, route, rules, template
+from tallybus.errors import TallyError
+
+CASES = Path(__file__).parent / "cases" / "layout"
+
+
+@pytest.fixture(scope="module")
+def R():
+    return rules.load()
+
+
+@pytest.fixture(scope="module")
+def T():
+    return template.load()
+
+
+@pytest.fixture(scope="module")
+def plan(R, T):
+    return layout.Plan(R, T)
+
+
+def test_plan_follows_rules(R, T, tmp_path):
+    p = layout.Plan(R, T)
+    # a doctored rule table: a wider Metal1 space must widen the column grid
+    data = json.loads(Path(R.path).read_text())
+    d2 = copy.deepcopy(data)
+    r = d2["rules"]["M1.b"]
+    r["value"] = round(r["value"] + 0.02, 3)
+    r["values"] = [round(v + 0.02, 3) for v in r["values"]]
+    q = tmp_path / "rules.json"
+    q.write_text(json.dumps(d2))
+    p2 = layout.Plan(rules.load(q), T)
+    assert p2.h > p.h
+    assert p.gate_rows and p.n_rows and p.p_rows
+    assert max(p.n_rows) < min(p.gate_rows) < min(p.p_rows)
+
+
+def test_inverter_places_and_routes(R, T):
+    net = cdlmod.parse(CASES / "inv.cdl")
+    plan, pl, rt, tries = build.solve(net, R, T, place_time=10, route_time=10)
+    assert pl.status == "OPTIMAL"
+    assert len(pl.slots) == 1
+    assert not rt["metal2"]
+    assert set(rt["pins"]) == {"A", "Y"}
+    for p in rt["pins"].values():
+        assert p["x"] % plan.m2_pitch == plan.m2_off % plan.m2_pitch
+    ly = draw.draw(plan, T, pl, rt, net)
+    top = ly.top_cell()
+    assert top.name == "tinv"
+    g = plan.grid
+    for li in ly.layer_indexes():
+        for s in top.shapes(li).each():
+            if s.is_box() or s.is_polygon():
+                for pt in s.polygon.each_point_hull():
+                    assert pt.x % g == 0 and pt.y % g == 0
+
+
+def test_narrow_finger_is_refused(plan):
+    net = cdlmod.parse(CASES / "narrow.cdl")
+    with pytest.raises(TallyError) as e:
+        place.place(net, plan, time_limit=5)
+    assert "narrow.cdl" in str(e.value) and "MN0" in str(e.value)
+
+
+def test_unsatisfiable_placement_is_an_error(plan):
+    # fewer columns than fingers that cannot share one: CP-SAT proves it infeasible
+    net = cdlmod.parse(CASES / "inv.cdl")
+    net.devices = [copy.copy(net.devices[0]), copy.copy(net.devices[1])]
+    net.devices[1].g = "B"
+    with pytest.raises(TallyError) as e:
+        place.place(net, plan, time_limit=5, extra_slots=-1)
+    assert "INFEASIBLE" in str(e.value) and "inv.cdl" in str(e.value)
+
+
+def test_route_check_catches_overlap(plan):
+    bad = {"nets": {"a": {"trunks": [{"row": 3, "lo": 0, "hi": 2, "layer": "Metal1"}]},
+                    "b": {"trunks": [{"row": 3, "lo": 2, "hi": 4, "layer": "Metal1"}]}},
+           "terminals": [], "jogs": [], "dmin": 1, "rgap": 2}
+    with pytest.raises(TallyError):
+        route.check(bad, plan)
+
+
+def test_unknown_fault():
+    with pytest.raises(TallyError):
+        draw.parse_fault("melt:all")
+    assert draw.parse_fault("swap-pins:A0,A1") == ("swap-pins", "A0,A1")
+    with pytest.raises(TallyError):
+        draw.parse_fault("cut-net")

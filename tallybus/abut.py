@@ -12,6 +12,8 @@ Kit cells are read from the kit's GDS at build time.
 """
 import json
 import os
+import re
+import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -78,7 +80,7 @@ def load_cells(sources):
     return ly, cells
 
 
-def place_row(top, cells, seq, flipped):
+def place_row(top, cells, seq, flipped, placed):
     """Place the nodes of seq left to right; flipped: the row mirrored in Y above the first."""
     x = 0
     h = next(iter(cells.values()))[2]
@@ -89,6 +91,7 @@ def place_row(top, cells, seq, flipped):
         else:
             t = db.Trans(db.Trans.R180, x + w, 2 * h) if mx else db.Trans(db.Trans.M0, x, 2 * h)
         top.insert(db.CellInstArray(c.cell_index(), t))
+        placed.append((name, mx, flipped, db.Box(0, 0, w, h).transformed(t)))
         x += w
     return x
 
@@ -103,23 +106,44 @@ def build(sources, out, chunks):
         raise TallyError(out, "internal: the walk does not cover every ordered pair")
     chunks = max(1, min(chunks, len(walk) - 1))
     step = -(-(len(walk) - 1) // chunks)
-    tops, covered = [], set()
+    tops, covered, where = [], set(), {}
     for k in range(chunks):
         seq = walk[k * step:(k + 1) * step + 1]
         if len(seq) < 2:
             break
         covered |= pairs_of(seq)
         top = ly.create_cell(f"abut_{k}")
-        place_row(top, cells, seq, False)
-        place_row(top, cells, seq[::-1], True)
+        placed = []
+        place_row(top, cells, seq, False, placed)
+        place_row(top, cells, seq[::-1], True, placed)
         tops.append(top.name)
+        where[top.name] = placed
     if covered != want:
         raise TallyError(out, "internal: the chunks lose a pair")
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(str(out) + ".tmp.gds")
     ly.write(str(tmp))
     tmp.replace(out)
-    return tops, walk
+    return tops, walk, where
+
+
+def blame(run_dir, placed, dbu=0.001):
+    """Which placed cells each DRC marker of a run touches: {(category, cells...): count}."""
+    out = {}
+    for f in sorted(Path(run_dir).glob("*.lyrdb")):
+        root = ET.parse(f).getroot()
+        for it in root.find("items") or []:
+            cat = (it.findtext("category") or "?").strip().strip("'")
+            nums = [float(v) for v in re.findall(r"-?\d+(?:\.\d+)?", " ".join(v.text or "" for v in it.iter("value")))]
+            pts = [db.Point(round(x / dbu), round(y / dbu)) for x, y in zip(nums[0::2], nums[1::2])]
+            if not pts:
+                continue
+            box = db.Box(min(p.x for p in pts), min(p.y for p in pts), max(p.x for p in pts), max(p.y for p in pts))
+            hit = sorted({f"{n}{'/mx' if mx else ''}{'/fy' if fy else ''}" for n, mx, fy, b in placed
+                          if b.touches(box)})
+            key = (cat, tuple(hit))
+            out[key] = out.get(key, 0) + 1
+    return out
 
 
 def sources_for(cells):
@@ -131,10 +155,15 @@ def sources_for(cells):
 
 def check(sources, out, run_root, jobs, chunks=None):
     chunks = chunks or max(1, jobs)
-    tops, walk = build(sources, out, chunks)
+    tops, walk, where = build(sources, out, chunks)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         res = list(ex.map(lambda t: (t, run_drc(out, t, Path(run_root) / t)), tops))
-    return res, walk
+    blamed = {}
+    for t, counts in res:
+        if counts:
+            for k, n in blame(Path(run_root) / t, where[t]).items():
+                blamed[k] = blamed.get(k, 0) + n
+    return res, walk, blamed
 
 
 def add_arguments(p):
@@ -149,10 +178,10 @@ def run(args):
     out = paths.BUILD / "gds" / OUT
     sources = sources_for(cells)
     if args.no_drc:
-        tops, walk = build(sources, out, args.jobs)
+        tops, walk, _ = build(sources, out, args.jobs)
         print(f"{out}: {len(tops)} arrays, {len(walk)} placements per row pair")
         return 0
-    res, walk = check(sources, out, paths.BUILD / "abut", args.jobs)
+    res, walk, blamed = check(sources, out, paths.BUILD / "abut", args.jobs)
     total = 0
     summary = {"cells": list(sources), "placements": len(walk), "arrays": {}}
     for top, counts in res:
@@ -160,6 +189,9 @@ def run(args):
         total += n
         summary["arrays"][top] = counts
         print(f"{top}: {n} DRC items" + (f" {counts}" if n else ""))
+    summary["markers"] = [{"rule": k[0], "cells": list(k[1]), "count": n} for k, n in sorted(blamed.items())]
+    for m in summary["markers"]:
+        print(f"  {m['rule']} x{m['count']} at {' | '.join(m['cells']) or '(outside every cell)'}")
     paths.write_atomic(paths.BUILD / "abut" / "summary.json", json.dumps(summary, indent=1, sort_keys=True) + "\n")
     print(f"{out}: {len(sources)} cells ({len(sources) * 2} orientations), {len(walk) - 1} ordered pairs, "
           f"{len(res)} arrays, {total} DRC items")

@@ -59,7 +59,7 @@ def narrow_vss_rail(ly, c):
 
 def _drc_items(tmp_path, gds, cell):
     src = {cell: gds, "sg13g2_inv_1": KIT_GDS}
-    res, walk = abut.check(src, tmp_path / "abut.gds", tmp_path / "run", jobs=1, chunks=1)
+    res, walk, _ = abut.check(src, tmp_path / "abut.gds", tmp_path / "run", jobs=1, chunks=1)
     assert len(walk) == 17  # 4 nodes: 16 ordered pairs
     return sum(sum(c.values()) for _, c in res), res
 

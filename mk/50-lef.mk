@@ -6,8 +6,9 @@
 lef: venv layout
 	$(TB) lef
 
-# Committed LEF equal a regeneration, pins lie on drawn Metal1, OpenROAD reads them cleanly.
-lef-check: lef
+# Committed LEF (git HEAD and working tree) equal a regeneration, pins lie on drawn Metal1,
+# OpenROAD reads them cleanly.
+lef-check: venv layout
 	$(TB) lef --check
 
 # build/gds/abut.gds: every ordered pair of (cell, X-mirror) over tb_ and five kit cells,

@@ -420,6 +420,18 @@ def add_arguments(p):
                         "rectangle lies on its drawn Metal1 and OpenROAD reads them without warnings")
 
 
+def committed(path):
+    """The bytes of `path` as committed at git HEAD, or None when git does not track it."""
+    import subprocess
+    path = Path(path).resolve()
+    try:
+        rel = path.relative_to(paths.REPO)
+    except ValueError:
+        return None
+    r = subprocess.run(["git", "-C", str(paths.REPO), "show", f"HEAD:{rel.as_posix()}"], capture_output=True)
+    return r.stdout if r.returncode == 0 else None
+
+
 def check(out, cells):
     import tempfile
     probs = []
@@ -432,6 +444,10 @@ def check(out, cells):
                 probs.append(f"{old}: missing (run `tallybus lef` and commit)")
             elif old.read_bytes() != f.read_bytes():
                 probs.append(f"{old}: differs from a fresh regeneration")
+            elif committed(old) not in (None, f.read_bytes()):
+                probs.append(f"{old}: the committed version differs from a fresh regeneration")
+            elif committed(old) is None and out.resolve() == (paths.LIB / "lef").resolve():
+                probs.append(f"{old}: not committed")
         for cell in cells:
             lp = out / f"{cell}.lef"
             if lp.exists():

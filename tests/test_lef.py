@@ -110,6 +110,7 @@ def test_committed_lef_equal_regeneration(tmp_path):
     assert r.returncode == 0, r.stderr
     for f in sorted(tmp_path.glob("*.lef")):
         assert (LEFDIR / f.name).read_bytes() == f.read_bytes(), f.name
+        assert lef.committed(LEFDIR / f.name) == f.read_bytes(), f"{f.name}: committed version differs"
     assert {f.name for f in tmp_path.glob("*.lef")} == {f"{c}.lef" for c in CELLS} | {lef.MERGED}
 
 

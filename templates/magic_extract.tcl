@@ -6,6 +6,7 @@
 #   TB_DIR    work folder for the .ext/.sim/.res.ext files (exists)
 #   TB_OUT    SPICE netlist to write
 #   TB_STYLE  extraction style variant: "" (typical), lrlc or hrhc
+#   TB_PORTS  the cell's pins (from its CDL), space separated
 # Capacitance: ext2spice cthresh 0 keeps every coupling and ground capacitor.
 # Resistance: extresist on the .sim/.nodes files, back-annotated by ext2spice extresist on.
 crashbackups stop
@@ -19,6 +20,25 @@ set style $::env(TB_STYLE)
 gds noduplicates true
 gds read $gds
 load $cell
+select top cell
+
+# Magic makes a port of a Metal1 text label (GDS 8/25) only where it can tie it to one pin
+# shape (8/2); make the rest ports from their labels, so ext2spice writes every pin.
+set have {}
+set p [port first]
+while {$p != -1} {
+    lappend have [port $p name]
+    set p [port $p next]
+}
+foreach pin $::env(TB_PORTS) {
+    if {[lsearch -exact $have $pin] >= 0} { continue }
+    if {[catch {goto $pin} err]} {
+        puts "tallybus: no label $pin in $cell"
+        continue
+    }
+    box size 0 0
+    if {[catch {port make} err]} { puts "tallybus: cannot make port $pin: $err" }
+}
 select top cell
 if {$style eq ""} {
     extract style ngspice()

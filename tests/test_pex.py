@@ -213,4 +213,5 @@ def test_planted_faults_fail():
     for name, r in res.items():
         assert r["runs"] and all(not x["ok"] for x in r["runs"]), name
         assert r["lvs_match"] is False, name
+        assert r["good_lvs_match"] is True, name   # so the LVS verdict tells the fault apart
         assert r["caught"], name

@@ -19,7 +19,7 @@ def magicrc():
     return paths.kit("libs.tech", "magic", "ihp-sg13g2.magicrc")
 
 
-def extract(cell, gds, outdir, style=""):
+def extract(cell, gds, outdir, style="", ports=()):
     """Extract `cell` from `gds` into outdir/<cell>.spice; return the netlist path."""
     exe = shutil.which("magic")
     if not exe:
@@ -35,7 +35,7 @@ def extract(cell, gds, outdir, style=""):
     out = outdir / f"{cell}.spice"
     tmp = outdir / f"{cell}.spice.tmp"
     env = dict(os.environ, PDK="ihp-sg13g2", TB_GDS=str(gds), TB_CELL=cell, TB_DIR=str(work),
-               TB_OUT=str(tmp), TB_STYLE=style)
+               TB_OUT=str(tmp), TB_STYLE=style, TB_PORTS=" ".join(ports))
     cmd = [exe, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(SCRIPT)]
     r = subprocess.run(cmd, cwd=work, env=env, capture_output=True, text=True, timeout=600)
     (outdir / "magic.log").write_text(r.stdout + r.stderr)

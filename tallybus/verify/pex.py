@@ -90,6 +90,12 @@ def cell_inputs(cell):
     return gds, cdl
 
 
+def cdl_ports(cdl, cell):
+    """The pins of `cell` from its CDL (the schematic the layout is checked against)."""
+    from .. import cdl as cdlmod
+    return cdlmod.parse_text(Path(cdl).read_text(), cdl, subckt=cell).ports
+
+
 def extract_cell(cell, gds=None, cdl=None, root=None, which=CORNERS):
     """Extract one cell at every corner in `which`; return {corner: seconds}."""
     if gds is None or cdl is None:
@@ -102,7 +108,7 @@ def extract_cell(cell, gds=None, cdl=None, root=None, which=CORNERS):
             kpex_extract(cell, gds, cdl, corner, root)
         else:
             out = netlist(cell, corner, root)
-            magic.extract(cell, gds, out.parent, magic.STYLES[corner])
+            magic.extract(cell, gds, out.parent, magic.STYLES[corner], cdl_ports(cdl, cell))
         times[corner] = round(time.time() - t0, 2)
     return times
 
@@ -489,22 +495,38 @@ def lvs_verdict(cell, root=None, corner="typ"):
 
 def faults(names=None, runs=POSTLAYOUT_RUNS):
     """Build, extract, simulate and LVS each planted fault. Every run must fail."""
+    from concurrent.futures import ThreadPoolExecutor
     names = names or list(FAULTS)
-    built = {}
-    for name in names:
-        cell, spec, gds = build_fault(name)
-        built[name] = (cell, spec, gds)
+    built, errors = {}, []
+    with ThreadPoolExecutor(max_workers=len(names)) as ex:      # each build is a subprocess
+        futs = {name: ex.submit(build_fault, name) for name in names}
+        for name, f in futs.items():
+            try:
+                built[name] = f.result()
+            except TallyError as e:
+                errors.append(str(e))
+    if errors:
+        raise TallyError(pex_root() / "faults", "planted faults not built:\n  " + "\n  ".join(errors))
     root = pex_root() / "faults"
     corners.build_techs()
     results = {}
     for name, (cell, spec, gds) in built.items():
         froot = root / name / "pex"
-        extract_cell(cell, gds, paths.CELLS / f"{cell}.cdl", froot)
+        cdl = paths.CELLS / f"{cell}.cdl"
+        extract_cell(cell, gds, cdl, froot)
         rows = postlayout([cell], froot, runs)
         lvs_ok, lvs_detail = lvs_verdict(cell, froot)
+        # the LVS verdict only tells if the unfaulted layout matches: check it the same way
+        groot = root / name / "good"
+        good_gds, _ = cell_inputs(cell)
+        extract_cell(cell, good_gds, cdl, groot, which=("typ",))
+        good_ok, good_detail = lvs_verdict(cell, groot)
         results[name] = {"cell": cell, "fault": spec, "gds": str(gds), "runs": rows,
                          "lvs_match": lvs_ok, "lvs_detail": lvs_detail,
-                         "caught": all(not r["ok"] for r in rows) and lvs_ok is False}
+                         "good_lvs_match": good_ok, "good_lvs_detail": good_detail,
+                         "function_caught": bool(rows) and all(not r["ok"] for r in rows),
+                         "lvs_caught": good_ok and not lvs_ok}
+        results[name]["caught"] = results[name]["function_caught"] and results[name]["lvs_caught"]
     return results
 
 
@@ -577,7 +599,8 @@ def run(args):
         for name, r in res.items():
             npass = sum(r["runs"][i]["ok"] for i in range(len(r["runs"])))
             print(f"pex: fault {name} ({r['fault']}): {npass}/{len(r['runs'])} function runs pass, "
-                  f"LVS match={r['lvs_match']} -> {'caught' if r['caught'] else 'NOT CAUGHT'}")
+                  f"LVS of the fault: {r['lvs_detail'][:120]}; LVS of the unfaulted cell: "
+                  f"{r['good_lvs_detail'][:120]} -> {'caught' if r['caught'] else 'NOT CAUGHT'}")
             if not r["caught"]:
                 status = 1
     if act in ("report", "all"):

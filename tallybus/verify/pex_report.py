@@ -202,14 +202,16 @@ def _faults(res):
     out = ["## Planted faults", "",
            "Built by the generator (`tallybus build <cell> --fault ...`), extracted with kpex "
            "typ/min/max and Magic, simulated like the cells above, and run through LVS "
-           "against the cell's CDL. A fault is caught when every function run fails and LVS "
-           "does not match.", "",
-           "| fault | cell | `--fault` | function runs failing | LVS | caught |",
-           "|---|---|---|---|---|---|"]
+           "against the cell's CDL (klayout-pex's LVS database, pin names compared too). A fault "
+           "is caught when every function run fails and LVS does not match while the unfaulted "
+           "layout of the same cell does.", "",
+           "| fault | cell | `--fault` | function runs failing | LVS of the fault | LVS of the unfaulted cell | caught |",
+           "|---|---|---|---|---|---|---|"]
     for name, r in res.items():
         nfail = sum(not x["ok"] for x in r["runs"])
         lvs = {True: "match", False: "mismatch", None: "not run"}[r["lvs_match"]]
-        out.append(f"| {name} | {r['cell']} | `{r['fault']}` | {nfail}/{len(r['runs'])} | {lvs} | "
+        good = {True: "match", False: "**mismatch**", None: "not run"}[r.get("good_lvs_match")]
+        out.append(f"| {name} | {r['cell']} | `{r['fault']}` | {nfail}/{len(r['runs'])} | {lvs} | {good} | "
                    f"{'yes' if r['caught'] else '**NO**'} |")
     out.append("")
     for name, r in res.items():

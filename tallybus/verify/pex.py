@@ -464,33 +464,22 @@ def build_fault(name):
 
 
 def lvs_verdict(cell, root=None, corner="typ"):
-    """(match, detail) from the LVS database klayout-pex wrote before extracting (its LVS deck
-    for ihp-sg13g2). A match needs every circuit pair to match AND every pin pair to carry the
-    same name: with two pin labels swapped KLayout still reports the circuit as matching."""
-    import klayout.db as kdb
+    """(match, detail) from the LVS database klayout-pex wrote before extracting, judged like
+    the kit's LVS (tallybus.verify.lvs.judge: every circuit, net, device and pin pair)."""
+    from . import lvs
     run = netlist(cell, corner, root).parent / "run"
     hits = sorted(run.glob(f"*/{cell}.lvsdb.gz")) + sorted(run.glob(f"*/{cell}.lvsdb"))
     if not hits:
         raise TallyError(run, f"no LVS database of {cell} from klayout-pex")
-    db = kdb.LayoutVsSchematic()
-    db.read(str(hits[0]))
-    xref = db.xref()
-    problems, pairs = [], 0
-    for cp in xref.each_circuit_pair():
-        a, b = cp.first(), cp.second()
-        pairs += 1
-        name = (a or b).name
-        st = str(cp.status())
-        if not st.startswith("Match"):
-            problems.append(f"circuit {name}: {st}")
-        for pp in xref.each_pin_pair(cp):
-            pa, pb = pp.first(), pp.second()
-            na, nb = (pa.name() if pa else None), (pb.name() if pb else None)
-            if na is None or nb is None or na.upper() != nb.upper():
-                problems.append(f"pin {na} (layout) is {nb} (schematic)")
-    if not pairs:
-        problems.append("no circuit pairs")
-    return not problems, "; ".join(problems) or "match"
+    ok, reasons = lvs.judge(hits[0])
+    return ok, "; ".join(reasons) or "match"
+
+
+def kit_lvs(cell, gds, cdl, run_dir):
+    """(match, detail) of the kit's run_lvs.py, judged by tallybus.verify.lvs."""
+    from . import lvs
+    ok, reasons = lvs.run_lvs(gds, cdl, cell, run_dir)
+    return ok, "; ".join(reasons) or "match"
 
 
 def faults(names=None, runs=POSTLAYOUT_RUNS):
@@ -515,12 +504,10 @@ def faults(names=None, runs=POSTLAYOUT_RUNS):
         cdl = paths.CELLS / f"{cell}.cdl"
         extract_cell(cell, gds, cdl, froot)
         rows = postlayout([cell], froot, runs)
-        lvs_ok, lvs_detail = lvs_verdict(cell, froot)
+        lvs_ok, lvs_detail = kit_lvs(cell, gds, cdl, root / name / "lvs")
         # the LVS verdict only tells if the unfaulted layout matches: check it the same way
-        groot = root / name / "good"
         good_gds, _ = cell_inputs(cell)
-        extract_cell(cell, good_gds, cdl, groot, which=("typ",))
-        good_ok, good_detail = lvs_verdict(cell, groot)
+        good_ok, good_detail = kit_lvs(cell, good_gds, cdl, root / name / "lvs-good")
         results[name] = {"cell": cell, "fault": spec, "gds": str(gds), "runs": rows,
                          "lvs_match": lvs_ok, "lvs_detail": lvs_detail,
                          "good_lvs_match": good_ok, "good_lvs_detail": good_detail,

@@ -202,7 +202,7 @@ def _faults(res):
     out = ["## Planted faults", "",
            "Built by the generator (`tallybus build <cell> --fault ...`), extracted with kpex "
            "typ/min/max and Magic, simulated like the cells above, and run through LVS "
-           "against the cell's CDL (klayout-pex's LVS database, pin names compared too). A fault "
+           "against the cell's CDL (the kit's run_lvs.py, judged by `tallybus.verify.lvs`: pin names compared too). A fault "
            "is caught when every function run fails and LVS does not match while the unfaulted "
            "layout of the same cell does.", "",
            "| fault | cell | `--fault` | function runs failing | LVS of the fault | LVS of the unfaulted cell | caught |",
@@ -230,13 +230,24 @@ def _extract(times, data):
            "ihp-sg13g2.magicrc in place, `extract all`, `extresist all`, `ext2spice cthresh 0 "
            "rthresh 0 extresist on`, styles ngspice(), ngspice(lrlc), ngspice(hrhc). Netlists: "
            "`build/pex/<cell>/{typ,min,max,magic,magic_lrlc,magic_hrhc}/<cell>.spice`.", "",
+           "kpex LVS is klayout-pex's own LVS step (its bundled deck), judged like `make lvs-cells`; "
+           "it is shown because kpex names the extracted nets from it. The LVS of record is the kit's "
+           "run_lvs.py (`make lvs-cells`); where the two disagree, the kpex netlist's connectivity "
+           "is still checked by the function runs below. Devices = transistors (one per finger) in "
+           "the extracted netlists.", "",
            "| cell | kpex LVS | devices kpex/Magic | R kpex/Magic | C kpex/Magic | seconds kpex typ+min+max | seconds Magic x3 |",
            "|---|---|---|---|---|---|---|"]
     for d in data:
         c = d["counts"]
         t = (times or {}).get("seconds", {}).get(d["cell"], {})
         lvs = (times or {}).get("lvs", {}).get(d["cell"])
-        lvs = "-" if lvs is None else ("match" if lvs[0] else f"**{lvs[1]}**")
+        if lvs is None:
+            lvs = "-"
+        elif lvs[0]:
+            lvs = "match"
+        else:
+            reasons = lvs[1].split("; ")
+            lvs = f"{reasons[0]} ({len(reasons)} differences)"
         kt = sum(t.get(k, 0) for k in pex.KPEX_CORNERS)
         mt = sum(t.get(k, 0) for k in pex.MAGIC_CORNERS)
         out.append(f"| {d['cell']} | {lvs} | {c['typ']['devices']}/{c['magic']['devices']} | "

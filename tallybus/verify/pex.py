@@ -447,12 +447,28 @@ def fault_args(name):
     return cell, spec
 
 
-def build_fault(name):
-    """Build the faulty layout with the generator: build/pex/faults/<name>/<cell>.gds."""
+def _generator_inputs(cell):
+    """Files the generator's output depends on: the tallybus modules (not the checkers under
+    verify/), the cell's spec and CDL, and the rule/template tables."""
+    deps = list((paths.REPO / "tallybus").glob("*.py"))
+    deps += list(paths.CELLS.glob(f"{cell}.*"))
+    deps += [paths.BUILD / "rules.json", paths.BUILD / "template.json"]
+    return [d for d in deps if d.exists()]
+
+
+def build_fault(name, force=False):
+    """Build the faulty layout with the generator: build/pex/faults/<name>/<cell>.gds (rebuilt
+    only when missing or older than the generator's inputs or the fault spec)."""
     cell, spec = fault_args(name)
     out = pex_root() / "faults" / name
     out.mkdir(parents=True, exist_ok=True)
     gds = out / f"{cell}.gds"
+    stamp = out / "fault.txt"
+    if (not force and gds.is_file() and stamp.is_file() and stamp.read_text() == spec
+            and all(d.stat().st_mtime <= gds.stat().st_mtime for d in _generator_inputs(cell))):
+        return cell, spec, gds
+    if gds.exists():
+        gds.unlink()
     tb = paths.REPO / ".venv" / "bin" / "tallybus"
     cmd = [str(tb), "build", cell, "--fault", spec, "--out", str(gds)]
     r = subprocess.run(cmd, capture_output=True, text=True, cwd=paths.REPO, timeout=1800)
@@ -460,6 +476,7 @@ def build_fault(name):
     if r.returncode != 0 or not gds.is_file():
         raise TallyError(out / "build.log", f"`tallybus build {cell} --fault {spec}` failed "
                                             f"(exit {r.returncode})")
+    stamp.write_text(spec)
     return cell, spec, gds
 
 

@@ -1,0 +1,300 @@
+"""NLDM characterisation of one cell at one corner in one libngspice session.
+
+Bench (one deck per cell and corner, loaded once; every table point is an `alter` + `tran`):
+  * every input pin is driven by a PULSE source (a static level is a flat pulse); a measured
+    edge is a linear ramp whose 0-100 % time is slew * derate / (upper - lower threshold), so its
+    20-80 % time equals the kit's index_1 value;
+  * every output pin -> 0 V ammeter -> load capacitor (index_2 value) -> pull resistor -> pull
+    source. The pull is off (1 TOhm) for combinational arcs.
+Measured (kit thresholds: delay at 50 % of VDD, transition 20-80 % of VDD):
+  * combinational: the from-pin rises, holds, falls, holds; the output's last threshold
+    crossings in each half give cell_rise / cell_fall and the transitions;
+  * three_state_enable: output pulled to the opposite rail through RPULL_EN (1 MOhm: sets the
+    start level, draws < 1.4 uA); the enable moves to its enabling value; delay and 20-80 %
+    transition of the output, like a combinational arc;
+  * three_state_disable: output driven at 0 (rise table) or 1 (fall table) against a pull
+    resistor RPULL_DIS_1 / drive (10 kOhm for drive 1, so that the pull's RC on the kit's load
+    axis of that drive is the same for every drive) to the other rail; the enable moves to its
+    disabling value; the delay runs from the enable's 50 % point to the output moving 10 % of
+    VDD away from its driven level towards the pull; its transition is the output's 20-80 %
+    time as the pull takes it over (set mostly by the pull and the load, not by the cell).
+  * internal energy per edge (pJ): VDD's energy over the half-window, minus the settled
+    leakage over the same time, minus C*VDD^2 for an output rise (the charge that the
+    switching power 1/2 C V^2 per edge accounts for);
+  * pin capacitance: the charge that the input source delivers over each edge / VDD;
+  * output pin capacitance of tri-state and bus_hold outputs: AC (1 MHz) at 0 V and VDD with the
+    driver off, mean of both;
+  * leakage: DC operating point per input vector (VDD * I(VDD)); a tri-state output floats
+    when disabled; a bus_hold pin is held at each level by a source.
+"""
+import math
+import time
+
+import numpy as np
+
+from .. import paths
+from ..errors import TallyError
+
+RPULL_EN = 1e6
+RPULL_DIS_1 = 10e3
+ROFF = 1e12
+DIS_FRACTION = 0.1
+T0 = 20e-12          # first edge starts here
+SETTLE = 0.02        # output within 2 % of VDD of its final level before the next edge
+F_AC = 1e6
+
+
+def _cross(t, y, level, t_from, t_to, rising):
+    """Last crossing of `level` in direction `rising` within [t_from, t_to] (linear interp)."""
+    i0 = np.searchsorted(t, t_from)
+    i1 = np.searchsorted(t, t_to, side="right")
+    tt, yy = t[max(i0 - 1, 0):i1], y[max(i0 - 1, 0):i1]
+    if len(tt) < 2:
+        return None
+    if rising:
+        idx = np.nonzero((yy[:-1] < level) & (yy[1:] >= level))[0]
+    else:
+        idx = np.nonzero((yy[:-1] > level) & (yy[1:] <= level))[0]
+    if not len(idx):
+        return None
+    k = idx[-1]
+    return tt[k] + (level - yy[k]) / (yy[k + 1] - yy[k]) * (tt[k + 1] - tt[k])
+
+
+def _integral(t, y, a, b):
+    m = (t >= a) & (t <= b)
+    if m.sum() < 2:
+        return 0.0
+    return float(np.trapz(y[m], t[m]))
+
+
+def _at(t, y, x):
+    return float(np.interp(x, t, y))
+
+
+class Bench:
+    """One cell at one corner inside an open Session."""
+
+    def __init__(self, sess, spec, netlist, subckt, info, deckdir):
+        from ..funcbench import _pinmap, prepare
+        self.s, self.spec, self.info = sess, spec, info
+        self.vdd = info["voltage"]
+        text, ports = prepare(netlist, subckt)
+        nets = _pinmap(spec, ports, netlist)
+        self.outs = spec.output_pins
+        lines = [f"* tallybus char {spec.name} {info['corner']} ({netlist})",
+                 f".lib cornerMOSlv.lib {info['model']}", text,
+                 f".temp {info['temperature']:g}",
+                 f"vvdd vdd 0 {self.vdd:g}"]
+        for p in spec.inputs:
+            lines.append(f"v_{p.lower()} i_{p.lower()} 0 dc 0 pulse(0 0 0 1p 1p 1n 2n)")
+        for p in self.outs:
+            q = p.lower()
+            lines += [f"vm_{q} o_{q} l_{q} 0", f"c_{q} l_{q} 0 1f", f"r_{q} l_{q} pl_{q} {ROFF:g}",
+                      f"vp_{q} pl_{q} 0 dc 0 ac 0"]
+        lines += [f"xdut {' '.join(nets)} {subckt}", ".end"]
+        deckdir.mkdir(parents=True, exist_ok=True)
+        self.deck = deckdir / f"{spec.name}_{info['corner']}.cir"
+        paths.write_atomic(self.deck, "\n".join(lines) + "\n")
+        self.s.load(self.deck)
+        self.runs = 0
+        self.sim_time = 0.0
+
+    # ------------------------------------------------------------------ primitive runs
+    def _set(self, levels, pulse=None, loads=None, pulls=None):
+        """levels: {pin: 0/1}; pulse: (pin, v1, v2, td, ramp, pw); loads {out: F}; pulls {out: (R, V)}."""
+        for p in self.spec.inputs:
+            q = p.lower()
+            if pulse and pulse[0] == p:
+                _, v1, v2, td, r, pw = pulse
+                self.s.cmd(f"alter @v_{q}[pulse] = [ {v1:g} {v2:g} {td:g} {r:g} {r:g} {pw:g} {2 * pw + 4 * r + td:g} ]")
+            else:
+                v = self.vdd * levels.get(p, 0)
+                self.s.cmd(f"alter @v_{q}[pulse] = [ {v:g} {v:g} 0 1e-12 1e-12 1 2 ]")
+                self.s.cmd(f"alter @v_{q}[dc] = {v:g}")
+        for o in self.outs:
+            q = o.lower()
+            c = (loads or {}).get(o, 1e-18)
+            r, v = (pulls or {}).get(o, (ROFF, 0.0))
+            self.s.cmd(f"alter c_{q} = {c:g}")
+            self.s.cmd(f"alter r_{q} = {r:g}")
+            self.s.cmd(f"alter @vp_{q}[dc] = {v:g}")
+
+    def tran(self, tstop, tmax, extra=()):
+        names = ["vvdd#branch"] + [f"v_{p.lower()}#branch" for p in self.spec.inputs] + \
+                [f"o_{o.lower()}" for o in self.outs] + [f"vm_{o.lower()}#branch" for o in self.outs]
+        self.s.cmd("save " + " ".join(names))
+        t0 = time.time()
+        self.s.cmd(f"tran {min(tmax, 1e-12):g} {tstop:g} 0 {tmax:g}")
+        self.sim_time += time.time() - t0
+        self.runs += 1
+        res = {"time": self.s.vec("time")}
+        for n in names:
+            res[n] = self.s.vec(n)
+        self.s.cmd("destroy all")
+        return res
+
+    def op(self):
+        self.s.cmd("op")
+        r = {"vvdd#branch": float(self.s.vec("vvdd#branch")[0])}
+        for o in self.outs:
+            r[f"o_{o.lower()}"] = float(self.s.vec(f"o_{o.lower()}")[0])
+            r[f"vm_{o.lower()}#branch"] = float(self.s.vec(f"vm_{o.lower()}#branch")[0])
+        self.s.cmd("destroy all")
+        return r
+
+    # ------------------------------------------------------------------ thresholds
+    def ramp(self, slew):
+        i = self.info
+        frac = (i["slew_upper_threshold_pct_rise"] - i["slew_lower_threshold_pct_rise"]) / 100.0
+        return slew * 1e-9 * i["slew_derate_from_library"] / frac
+
+    def _t_in(self, start, r, in_rise):
+        """When a ramp starting at `start` crosses the input threshold."""
+        if in_rise:
+            return start + r * self.info["input_threshold_pct_rise"] / 100.0
+        return start + r * (1 - self.info["input_threshold_pct_fall"] / 100.0)
+
+    def _lv(self, key):
+        return self.vdd * self.info[key] / 100.0
+
+    # ------------------------------------------------------------------ one table point
+    def point_comb(self, arc, slew, load, guess):
+        """(rise dict, fall dict, guess) at one point. Each dict: delay, trans, energy, qin (s, J, C)."""
+        vec = arc.vectors["both"]
+        out = arc.to
+        r = self.ramp(slew)
+        pos = arc.sense == "positive_unate"
+        H = guess
+        for _ in range(8):
+            self._set(vec, pulse=(arc.frm, 0.0, self.vdd, T0, r, H), loads={out: load})
+            t2 = T0 + r + H
+            tstop = t2 + r + H
+            w = self.tran(tstop, self._tmax(r, guess))
+            t, vo = w["time"], w[f"o_{out.lower()}"]
+            end1, end2 = _at(t, vo, t2), vo[-1]
+            hi1 = pos  # output level after the input rise
+            ok1 = abs(end1 - (self.vdd if hi1 else 0.0)) < SETTLE * self.vdd
+            ok2 = abs(end2 - (0.0 if hi1 else self.vdd)) < SETTLE * self.vdd
+            if ok1 and ok2:
+                break
+            H *= 3
+        else:
+            raise TallyError(self.deck, f"{arc.key()}: output does not settle (slew {slew}, load {load})")
+        res = {}
+        ivdd = -w["vvdd#branch"] * self.vdd
+        iin = -w[f"v_{arc.frm.lower()}#branch"]
+        for half, (a, b, in_rise) in enumerate(((T0, t2, True), (t2, tstop, False))):
+            o_rise = in_rise == pos
+            t_in = self._t_in(a, r, in_rise)
+            res["rise" if o_rise else "fall"] = self._edge(t, w[f"o_{out.lower()}"], ivdd, iin, a, b, t_in,
+                                                            o_rise, load, in_rise)
+        d = max(res["rise"]["delay"] + res["rise"]["trans"], res["fall"]["delay"] + res["fall"]["trans"])
+        self.tscale = min(res["rise"]["trans"], res["fall"]["trans"])
+        return res["rise"], res["fall"], max(H / 3, r + 6 * d)
+
+    def _edge(self, t, vo, ivdd, iin, a, b, t_in, o_rise, load, in_rise):
+        thr = self._lv("output_threshold_pct_rise" if o_rise else "output_threshold_pct_fall")
+        lo = self._lv("slew_lower_threshold_pct_rise" if o_rise else "slew_lower_threshold_pct_fall")
+        hi = self._lv("slew_upper_threshold_pct_rise" if o_rise else "slew_upper_threshold_pct_fall")
+        tc = _cross(t, vo, thr, a, b, o_rise)
+        tl, th = _cross(t, vo, lo, a, b, o_rise), _cross(t, vo, hi, a, b, o_rise)
+        if tc is None or tl is None or th is None:
+            raise TallyError(self.deck, "output does not cross its thresholds")
+        leak = _at(t, ivdd, b)
+        e = _integral(t, ivdd, a, b) - leak * (b - a)
+        if o_rise:
+            e -= load * self.vdd ** 2
+        q = _integral(t, iin, a, b)
+        return {"delay": tc - t_in, "trans": abs(th - tl) / self.info["slew_derate_from_library"],
+                "energy": e, "qin": q if in_rise else -q}
+
+    def point_enable(self, arc, edge, slew, load, guess):
+        vec = arc.vectors[edge]
+        out = arc.to
+        v1, v2 = (self.vdd * x for x in arc.from_edge[edge])
+        o_rise = edge == "rise"
+        pull = {out: (RPULL_EN, 0.0 if o_rise else self.vdd)}
+        r = self.ramp(slew)
+        H = guess
+        for _ in range(8):
+            self._set(vec, pulse=(arc.frm, v1, v2, T0, r, 1.0), loads={out: load}, pulls=pull)
+            tstop = T0 + r + H
+            w = self.tran(tstop, self._tmax(r, guess))
+            t, vo = w["time"], w[f"o_{out.lower()}"]
+            if abs(vo[-1] - (self.vdd if o_rise else 0.0)) < SETTLE * self.vdd:
+                break
+            H *= 3
+        else:
+            raise TallyError(self.deck, f"{arc.key()}: output does not settle (slew {slew}, load {load})")
+        in_rise = v2 > v1
+        t_in = self._t_in(T0, r, in_rise)
+        ivdd = -w["vvdd#branch"] * self.vdd
+        iin = -w[f"v_{arc.frm.lower()}#branch"]
+        res = self._edge(t, vo, ivdd, iin, T0, tstop, t_in, o_rise, load, in_rise)
+        res["in_rise"] = in_rise
+        self.tscale = res["trans"]
+        return res, max(H / 3, r + 6 * (res["delay"] + res["trans"]))
+
+    def point_disable(self, arc, edge, slew, load, guess):
+        vec = arc.vectors[edge]
+        out = arc.to
+        v1, v2 = (self.vdd * x for x in arc.from_edge[edge])
+        o_rise = edge == "rise"           # driven 0, pulled up
+        pull = {out: (RPULL_DIS_1 / self.spec.drive, self.vdd if o_rise else 0.0)}
+        r = self.ramp(slew)
+        H = guess
+        for _ in range(8):
+            self._set(vec, pulse=(arc.frm, v1, v2, T0, r, 1.0), loads={out: load}, pulls=pull)
+            tstop = T0 + r + H
+            w = self.tran(tstop, self._tmax(r, guess))
+            t, vo = w["time"], w[f"o_{out.lower()}"]
+            v0 = _at(t, vo, T0)
+            level = v0 + (1 if o_rise else -1) * DIS_FRACTION * self.vdd
+            tc = _cross(t, vo, level, T0, tstop, o_rise)
+            lo = self._lv("slew_lower_threshold_pct_rise" if o_rise else "slew_lower_threshold_pct_fall")
+            hi = self._lv("slew_upper_threshold_pct_rise" if o_rise else "slew_upper_threshold_pct_fall")
+            tl, th = _cross(t, vo, lo, T0, tstop, o_rise), _cross(t, vo, hi, T0, tstop, o_rise)
+            if tc is not None and tl is not None and th is not None:
+                break
+            H *= 3
+        else:
+            raise TallyError(self.deck, f"{arc.key()}: output never leaves its driven level (slew {slew}, load {load})")
+        in_rise = v2 > v1
+        t_in = self._t_in(T0, r, in_rise)
+        q = _integral(t, -w[f"v_{arc.frm.lower()}#branch"], T0, tstop)
+        d = tc - t_in
+        tr = abs(th - tl) / self.info["slew_derate_from_library"]
+        self.tscale = max(abs(d), 5e-12)
+        return {"delay": d, "trans": tr, "qin": q if in_rise else -q, "in_rise": in_rise}, max(H / 3, r + 2 * (d + tr))
+
+    tscale = None     # shortest output event seen at the previous table point (s)
+
+    def _tmax(self, r, guess):
+        """Largest step: an eighth of the shortest output event at the previous table point
+        (the input ramp's corners are breakpoints, so the ramp itself needs no small step)."""
+        ts = self.tscale if self.tscale else 15e-12
+        return min(max(ts / 8, 0.5e-12), 100e-12)
+
+    # ------------------------------------------------------------------ DC and AC
+    def leakage(self, vec, held=None):
+        """VDD * I(VDD) in W for an input vector; `held` {out: level 0/1} forces outputs."""
+        pulls = {o: (1.0, self.vdd * v) for o, v in (held or {}).items()}
+        self._set(vec, pulls=pulls)
+        r = self.op()
+        return -r["vvdd#branch"] * self.vdd, r
+
+    def out_cap(self, vec, out):
+        """Output pin capacitance (F) by AC at 0 V and VDD through a 1 Ohm source."""
+        cs = []
+        for lvl in (0, 1):
+            self._set(vec, pulls={out: (1.0, lvl * self.vdd)})
+            q = out.lower()
+            self.s.cmd(f"alter @vp_{q}[acmag] = 1")
+            self.s.cmd(f"save vm_{q}#branch")
+            self.s.cmd(f"ac lin 1 {F_AC:g} {F_AC:g}")
+            i = self.s.vec(f"vm_{q}#branch")[0]
+            self.s.cmd("destroy all")
+            self.s.cmd(f"alter @vp_{q}[acmag] = 0")
+            cs.append(abs(i.imag) / (2 * math.pi * F_AC))
+        return sum(cs) / len(cs)

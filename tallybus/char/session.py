@@ -1,0 +1,106 @@
+"""One libngspice session (ngspice 45 shared library through ctypes).
+
+A worker process holds one session for its whole life: it loads a circuit once
+and loops over table points with `alter` / `tran`, reading the vectors back
+directly instead of starting a simulator process per point.
+"""
+import ctypes
+import ctypes.util
+import os
+from pathlib import Path
+
+import numpy as np
+
+from ..errors import TallyError
+
+
+class _VecInfo(ctypes.Structure):
+    _fields_ = [("vname", ctypes.c_char_p), ("vtype", ctypes.c_int), ("vflags", ctypes.c_short),
+                ("vrealdata", ctypes.POINTER(ctypes.c_double)), ("vcompdata", ctypes.c_void_p),
+                ("vlength", ctypes.c_int)]
+
+
+_SendChar = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_SendStat = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+_Exit = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int,
+                         ctypes.c_void_p)
+
+
+def _libname():
+    for name in ("ngspice", "libngspice.so.0"):
+        p = ctypes.util.find_library(name) if "/" not in name else None
+        if p:
+            return p
+    return "libngspice.so.0"
+
+
+class Session:
+    """A libngspice instance. Only one per process (the library keeps global state)."""
+
+    _instance = None
+
+    def __init__(self, workdir):
+        if Session._instance is not None:
+            raise RuntimeError("one libngspice session per process")
+        self.workdir = Path(workdir)
+        self.log = []
+        self._cb = (_SendChar(self._on_char), _SendStat(lambda *a: 0), _Exit(self._on_exit))
+        os.chdir(self.workdir)  # libngspice reads .spiceinit from the working folder at init
+        try:
+            self.lib = ctypes.CDLL(_libname())
+        except OSError as e:
+            raise TallyError("libngspice", f"cannot load the ngspice shared library: {e}")
+        self.lib.ngSpice_Init.argtypes = [_SendChar, _SendStat, _Exit, ctypes.c_void_p,
+                                          ctypes.c_void_p, ctypes.c_void_p, ctypes.c_void_p]
+        self.lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VecInfo)
+        self.lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
+        self.lib.ngSpice_Init(self._cb[0], self._cb[1], self._cb[2], None, None, None, None)
+        Session._instance = self
+
+    def _on_char(self, text, ident, user):
+        self.log.append(text.decode(errors="replace"))
+        if len(self.log) > 2000:
+            del self.log[:1000]
+        return 0
+
+    def _on_exit(self, status, unload, quit_, ident, user):
+        self.log.append(f"ngspice exit {status}")
+        return 0
+
+    def cmd(self, line):
+        self.log.clear() if len(self.log) > 1500 else None
+        mark = len(self.log)
+        rc = self.lib.ngSpice_Command(line.encode())
+        out = self.log[mark:]
+        bad = [l for l in out if l.startswith("stderr Error") or "simulation(s) aborted" in l
+               or "Timestep too small" in l or "doAnalyses: TRAN" in l]
+        if rc != 0 or bad:
+            raise TallyError(self.workdir, f"ngspice '{line}' failed: {' | '.join(bad or out[-5:])}")
+        return out
+
+    def load(self, deck_path):
+        """Load a deck (replacing any earlier circuit)."""
+        self.cmd("remcirc") if getattr(self, "_loaded", False) else None
+        lines = Path(deck_path).read_text().splitlines()
+        arr = (ctypes.c_char_p * (len(lines) + 1))(*[l.encode() for l in lines], None)
+        mark = len(self.log)
+        self.lib.ngSpice_Circ(arr)
+        errs = [l for l in self.log[mark:] if "Error" in l or "error" in l]
+        if errs:
+            raise TallyError(deck_path, "ngspice cannot load the deck: " + " | ".join(errs[:5]))
+        self._loaded = True
+
+    def vec(self, name):
+        p = self.lib.ngGet_Vec_Info(name.encode())
+        if not p:
+            raise TallyError(self.workdir, f"ngspice has no vector {name}")
+        v = p.contents
+        if v.vrealdata:
+            return np.ctypeslib.as_array(v.vrealdata, shape=(v.vlength,)).copy()
+        if v.vcompdata:
+            a = np.ctypeslib.as_array(ctypes.cast(v.vcompdata, ctypes.POINTER(ctypes.c_double)),
+                                      shape=(2 * v.vlength,)).copy()
+            return a[0::2] + 1j * a[1::2]
+        raise TallyError(self.workdir, f"vector {name} is empty")

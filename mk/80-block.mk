@@ -55,7 +55,7 @@ $(BLOCK)/%/lvs.json: $(BLOCK)/%/flow.done
 	$(BLOCKPY) lvs $*
 
 BLOCK_RESULTS := $(foreach s,counts sta sim drc lvs,$(BLOCK)/arbiter/$(s).json) \
-                 $(foreach s,counts sta,$(BLOCK)/arbiter_kit/$(s).json)
+                 $(foreach s,counts sta lvs,$(BLOCK)/arbiter_kit/$(s).json)
 
 reports/block.md: $(BLOCK_RESULTS) tallybus/block.py
 	$(BLOCKPY) report

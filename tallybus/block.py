@@ -540,6 +540,8 @@ def report(args):
           "| | tally-bus cells | kit cells only |", "|---|---|---|"]
     def row(label, f):
         L.append(f"| {label} | {f(tb)} | {f(kit)} |")
+    lv = {n: load(n, "lvs") for n in (tb, kit)}
+    row("LVS (kit deck, deep)", lambda n: "match" if lv[n]["match"] else f"MISMATCH ({lv[n]['n_problems']})")
     row("core area (um^2)", lambda n: fmt(c[n]["core_area"], 1))
     row("std-cell area (um^2, ORFS)", lambda n: fmt(c[n]["instance_area"], 1))
     row("utilisation", lambda n: fmt(c[n]["utilization"], 3))

@@ -1,5 +1,5 @@
 # bus_arbiter timing: one clock; inputs arrive and outputs leave 20 % into the period.
-set clk_period 10.0
+set clk_period 5.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 set non_clk_inputs [lsearch -inline -all -not -exact [all_inputs] [get_ports clk]]

@@ -577,7 +577,7 @@ def run(args):
             _save("extract.json", {"seconds": times, "lvs": lvs})
         for c, t in sorted(times.items()):
             print(f"pex: {c}: " + ", ".join(f"{k} {v:.1f}s" for k, v in t.items())
-                  + f"; kpex LVS: {lvs[c][1]}")
+                  + "; kpex LVS: " + "; ".join(lvs[c][1].split("; ")[:2]))
     if act in ("compare", "all"):
         cells = _cells(args)
         data = [compare_cell(c, root) for c in cells]

@@ -237,6 +237,7 @@ def _extract(times, data):
            "the extracted netlists.", "",
            "| cell | kpex LVS | devices kpex/Magic | R kpex/Magic | C kpex/Magic | seconds kpex typ+min+max | seconds Magic x3 |",
            "|---|---|---|---|---|---|---|"]
+    nomatch = []
     for d in data:
         c = d["counts"]
         t = (times or {}).get("seconds", {}).get(d["cell"], {})
@@ -250,10 +251,22 @@ def _extract(times, data):
             lvs = f"{reasons[0]} ({len(reasons)} differences)"
         kt = sum(t.get(k, 0) for k in pex.KPEX_CORNERS)
         mt = sum(t.get(k, 0) for k in pex.MAGIC_CORNERS)
+        if lvs not in ("-", "match"):
+            nomatch.append(d["cell"])
         out.append(f"| {d['cell']} | {lvs} | {c['typ']['devices']}/{c['magic']['devices']} | "
                    f"{c['typ']['R']}/{c['magic']['R']} | {c['typ']['C']}/{c['magic']['C']} | "
                    f"{kt:.1f} | {mt:.1f} |")
     out.append("")
+    if nomatch:
+        from .. import cdl as cdlmod
+        multi = [c for c in nomatch
+                 if any(dv.nf > 1 for dv in cdlmod.parse(paths.CELLS / f"{c}.cdl").devices)]
+        allmulti = [d["cell"] for d in data
+                    if any(dv.nf > 1 for dv in cdlmod.parse(paths.CELLS / f"{d['cell']}.cdl").devices)]
+        out.append(f"kpex's LVS step does not match on {len(nomatch)} cells; {len(multi)} of them have "
+                   f"multi-finger (ng > 1) devices in their CDL, and {len(allmulti)} cells have such "
+                   f"devices in all. The kit's own LVS deck is the one the library is judged by.")
+        out.append("")
     return out
 
 

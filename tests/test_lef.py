@@ -131,8 +131,8 @@ def test_pins_on_drawn_metal1_and_directions(cell):
         assert p["direction"] == want, (pin, p["direction"])
         if d in ("power", "ground"):
             assert p["shape"] == "ABUTMENT"
-        if d == "input":
-            assert p.get("antennagatearea", 0) > 0
+        if d == "input":  # a gate, or a pass-gate diffusion (tmux2)
+            assert p.get("antennagatearea", 0) > 0 or p.get("antennadiffarea", 0) > 0, pin
     assert m["size"][1] == KIT["sg13g2_inv_1"]["size"][1] and m["symmetry"] == "X Y"
     if sp.family == "einv":
         assert m["pins"]["Z"]["direction"] == "OUTPUT TRISTATE"
@@ -141,7 +141,7 @@ def test_pins_on_drawn_metal1_and_directions(cell):
 
 
 def test_moved_pin_is_caught_on_our_cell():
-    cell = CELLS[0]
+    cell = next(c for c in CELLS if "input" in spec.load(c).pins.values())
     ly, c = lef.read_gds(_gds(cell), cell)
     text = (LEFDIR / f"{cell}.lef").read_text()
     m = lef.parse(text)[cell]

@@ -371,18 +371,30 @@ def extract(root=None):
             continue
         rec = {"value": vals[0], "values": vals, "unit": entries[0]["unit"],
                "decks": sorted({e["deck"] for e in entries}),
-               "where": [{k: e[k] for k in ("deck", "file", "line", "message")} | ({"read": e["read"]} if "read" in e else {})
+               "where": [{k: e[k] for k in ("deck", "file", "line", "message")}
+                         | ({"read": e["read"], "value": e["values"][0]} if "read" in e else {})
                          for e in entries]}
         mains = [e["values"][0] for e in out["main"].get(name, []) if "values" in e]
         extras = [e["values"][0] for e in out["extra"].get(name, []) if "values" in e]
         if mains and extras and set(mains) != set(extras):
             rec["conflict"] = f"main deck {sorted(set(mains))} vs extra deck {sorted(set(extras))}"
         rules[name] = rec
+    # JSON keys named like an extra-deck rule but holding another value: the extra deck checks
+    # its own literal; the main deck's use of the key (if any) is listed with the rule.
+    used = {k for r in rules.values() for w in r["where"] for rd in w.get("read", []) for k in rd.get("keys", [])}
+    conflicts = []
+    for name, ents in sorted(out["extra"].items()):
+        key = name.replace(".", "_")
+        ev = [e["values"][0] for e in ents if "values" in e]
+        if key in table and _is_num(table[key]) and ev and float(table[key]) != ev[0]:
+            conflicts.append({"key": key, "json": table[key], "rule": name, "extra_deck": ev[0],
+                              "json_key_used_by_main_deck": key in used,
+                              "where": f"{ents[0]['file']}:{ents[0]['line']}"})
     grid = _grid(root)
     if "grid" in table and table["grid"] != grid["value"]:
         grid["json_grid"] = table["grid"]
     return {"source": str(root), "grid": grid, "rules": rules, "unresolved": unresolved,
-            "families": out["families"]}
+            "families": out["families"], "json_conflicts": conflicts}
 
 
 # ---- loader -------------------------------------------------------------------------
@@ -415,8 +427,10 @@ class Rules:
     def strict(self, name):
         """The value both decks accept: largest of a minimum rule, smallest of a maximum rule."""
         r = self._get(name)
-        vals = [float(v) for v in r["values"]]
-        is_max = all(w["message"].lstrip(" 0123456789.:").lower().find("max.") != -1 for w in r["where"])
+        # each deck's own limit (the first value of each place that checks the rule), not the
+        # auxiliary values such as a wide-metal width or a run length
+        vals = [float(w["value"]) for w in r["where"] if "value" in w] or [float(r["value"])]
+        is_max = all("max." in w["message"].lower() and "min." not in w["message"].lower() for w in r["where"])
         return min(vals) if is_max else max(vals)
 
     def where(self, name):
@@ -526,7 +540,8 @@ def run(args):
     out = Path(args.out) if args.out else table_path()
     paths.write_atomic(out, json.dumps(data, indent=1, sort_keys=True, ensure_ascii=False) + "\n")
     print(f"{out}: {len(data['rules'])} rules with values, {len(data['unresolved'])} unresolved, "
-          f"{len(data['families'])} run-time rule families, grid {data['grid']['value']:g} um")
+          f"{len(data['families'])} run-time rule families, {len(data['json_conflicts'])} JSON keys that "
+          f"disagree with the extra deck, grid {data['grid']['value']:g} um")
     if args.check_claims:
         claims, seed = read_claims(args.seed)
         text, rows = check_claims(Rules(data, out), claims, seed)

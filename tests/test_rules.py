@@ -212,3 +212,11 @@ def test_committed_report_is_current(tmp_path, table):
     claims, seed = rules.read_claims()
     text, _ = rules.check_claims(rules.Rules(table, tmp_path / "r.json"), claims, seed)
     assert (paths.REPORTS / "rules-vs-claims.md").read_text() == text
+
+
+def test_json_keys_that_disagree_with_the_extra_deck(kit_drc, table):
+    js = json.loads((kit_drc / "rule_decks" / rules.JSON_NAME).read_text())["drc_rules"]
+    conf = {c["key"]: c for c in table["json_conflicts"]}
+    assert "AFil_b" in conf  # the example
+    for k, c in conf.items():
+        assert c["json"] == js[k] and c["extra_deck"] == table["rules"][c["rule"]]["value"] != js[k]

@@ -6,7 +6,7 @@
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block
 FLOWGEN := build/flow/gen
-ARB_SRC := $(wildcard flow/arbiter/*.v flow/arbiter/*.sdc flow/arbiter/*.mk flow/arbiter/*.tcl)
+ARB_SRC := $(filter-out flow/arbiter/arbiter_test.v,$(wildcard flow/arbiter/*.v flow/arbiter/*.sdc flow/arbiter/*.mk flow/arbiter/*.tcl))
 TB_VIEWS := lib/lef/tally_bus.lef build/gds/tally_bus.gds \
             $(foreach c,typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C,lib/liberty/tally_bus_$(c).lib)
 # other stages' targets, by name, once their mk files exist

@@ -78,6 +78,14 @@ def kit_env():
     return env
 
 
+def write_if_changed(path, text):
+    """Keep the file (and its time stamp) when the content is unchanged, so that make
+    reruns the flow only for a real change."""
+    path = Path(path)
+    if not path.is_file() or path.read_text() != text:
+        write_atomic(path, text)
+
+
 def need(path, what):
     path = Path(path)
     if not path.is_file() or path.stat().st_size == 0:
@@ -95,7 +103,7 @@ def gen_synth(args):
     old = "\n  check -assert -mapped\n"
     if text.count(old) != 1:
         raise TallyError(src, f"expected exactly one '{old.strip()}' line to relax, found {text.count(old)}")
-    write_atomic(BUILD / "flow" / "gen" / "synth.tcl", text.replace(old, "\n  check -mapped\n"))
+    write_if_changed(BUILD / "flow" / "gen" / "synth.tcl", text.replace(old, "\n  check -mapped\n"))
 
 
 def gen_cdl(args):
@@ -105,7 +113,7 @@ def gen_cdl(args):
     if nick == "arbiter":
         for cell in FIRST_RELEASE:
             parts.append(need(REPO / "cells" / f"{cell}.cdl", "cell CDL").read_text())
-    write_atomic(BUILD / "flow" / "gen" / f"{nick}_cells.cdl", "\n".join(parts))
+    write_if_changed(BUILD / "flow" / "gen" / f"{nick}_cells.cdl", "\n".join(parts))
 
 
 def views_stamp(args):
@@ -115,11 +123,7 @@ def views_stamp(args):
     h = hashlib.sha256()
     for f in args.files:
         h.update(f.encode() + b"\0" + need(REPO / f, "tally-bus view (build it with its stage)").read_bytes())
-    stamp = odir(args.variant) / "views.sha"
-    new = h.hexdigest() + "\n"
-    if not stamp.is_file() or stamp.read_text() != new:
-        write_atomic(stamp, new)
-        print(f"views-stamp {args.variant}: views changed")
+    write_if_changed(odir(args.variant) / "views.sha", h.hexdigest() + "\n")
 
 
 # ---------------------------------------------------------------- synthesis check

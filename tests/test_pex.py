@@ -182,6 +182,7 @@ def test_kit_cell_postlayout_passes(kit_extraction):
                           specs={KIT_CELL: CASES / f"{KIT_CELL}.yaml"})
     assert len(rows) == len(pex.POSTLAYOUT_RUNS)
     assert all(r["ok"] for r in rows), [r["detail"] for r in rows if not r["ok"]]
+    assert all(r["dc_ok"] and r["tran_ok"] and r["tran_checked"] == 8 for r in rows)
 
 
 def test_swapped_pins_fail_postlayout(kit_extraction):
@@ -193,9 +194,21 @@ def test_swapped_pins_fail_postlayout(kit_extraction):
     runs = (("typ", "tt", 27), ("magic", "tt", 27))
     rows = pex.postlayout([KIT_CELL], root, runs, specs={KIT_CELL: CASES / f"{KIT_CELL}.yaml"})
     assert rows and not any(r["ok"] for r in rows)
+    assert not any(r["dc_ok"] for r in rows) and all(r["tran_ok"] is False for r in rows)
     ok, detail = pex.lvs_verdict(KIT_CELL, root)
     assert not ok and "A0" in detail
     assert pex.lvs_verdict(KIT_CELL, tmp / "root") == (True, "match")
+
+
+def test_tranbench_gray_order_and_spec_errors(tmp_path):
+    from tallybus.verify import tranbench
+    g = tranbench.gray(3)
+    assert sorted(g) == list(range(8))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(g, g[1:]))
+    p = tmp_path / "x.spice"
+    p.write_text(".subckt other A Y VDD VSS\n.ends\n")
+    with pytest.raises(TallyError, match="no .subckt"):
+        tranbench.run(CASES / f"{KIT_CELL}.yaml", p, KIT_CELL)
 
 
 # ------------------------------------------------------------------ the planted faults

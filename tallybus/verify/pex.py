@@ -403,13 +403,21 @@ def postlayout(cells, root=None, runs=POSTLAYOUT_RUNS, specs=None):
             keys.append((cell, corner, dev, temp, p))
     t0 = time.time()
     results = funcbench.run_many(work, processes=jobs())
+    from . import tranbench
+    tjobs = [(w[0], w[1], w[2], w[3], w[4], Path(w[1]).parent / f"tran_{w[3]}_{w[4]:g}") for w in work]
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs(), len(tjobs)))) as ex:
+        trans = list(ex.map(tranbench.job, tjobs))
     rows = []
-    for (cell, corner, dev, temp, p), res in zip(keys, results):
+    for (cell, corner, dev, temp, p), res, tr in zip(keys, results, trans):
         fails = res.failures()
+        dc_ok = bool(res.ok)
         rows.append({"cell": cell, "netlist": corner, "corner": dev, "temp": temp, "vdd": res.vdd,
-                     "path": str(p), "ok": bool(res.ok), "vectors": len(res.vectors),
-                     "checks": len(res.checks), "failing": len(fails),
-                     "detail": "; ".join(fails[:3])[:600], "summary": res.summary()})
+                     "path": str(p), "dc_ok": dc_ok, "tran_ok": tr["ok"],
+                     "ok": dc_ok and tr["ok"] is not False,
+                     "vectors": len(res.vectors), "checks": len(res.checks), "failing": len(fails),
+                     "detail": "; ".join(fails[:3])[:600], "summary": res.summary(),
+                     "tran_checked": tr["checked"], "tran_failing": tr["failing"],
+                     "tran_detail": tr["detail"]})
     for r in rows:
         r["seconds_total"] = round(time.time() - t0, 1)
     return rows
@@ -594,7 +602,8 @@ def run(args):
             _save("postlayout.json", rows)
         bad = [r for r in rows if not r["ok"]]
         for r in bad:
-            print(f"pex: FAIL {r['cell']} {r['netlist']} {r['corner']} {r['temp']}C: {r['detail']}")
+            print(f"pex: FAIL {r['cell']} {r['netlist']} {r['corner']} {r['temp']}C: "
+                  f"DC: {r['detail'] or 'pass'}; transient: {r['tran_detail'] or 'pass'}")
         print(f"pex: post-layout function: {len(rows) - len(bad)}/{len(rows)} runs pass")
         status |= 1 if bad else 0
     if act in ("faults", "all"):

@@ -7,7 +7,7 @@ from pathlib import Path
 from .. import paths
 from ..errors import TallyError
 from . import corners as cornmod
-from . import pex
+from . import pex, tranbench
 
 INTRO = """# Parasitic extraction and post-layout function
 
@@ -174,8 +174,14 @@ def _postlayout(rows):
            "Every input vector of each cell is applied with `tallybus.funcbench` (DC settled "
            "output against the spec's Liberty function; a weak pull-down then pull-up on each "
            "output tells 0/1/Z; the keeper gets its DC hold/release test), on the extracted "
-           "netlists, instance line from the netlist's own `.subckt` port order. Device corners "
-           f"(`.lib cornerMOSlv.lib`): {volts}.", "",
+           "netlists, instance line from the netlist's own `.subckt` port order. A DC point "
+           "cannot see capacitance, so `tallybus/verify/tranbench.py` also runs a transient: "
+           f"inputs walk all vectors in Gray-code order, each held {tranbench.PERIOD * 1e9:g} ns "
+           f"({tranbench.RISE * 1e12:g} ps edges), and every driven output must be at its rail "
+           "at the end of each period (Z vectors are left to the DC bench, the keeper to its DC "
+           "test). Device corners "
+           f"(`.lib cornerMOSlv.lib`): {volts}. A cell shows DC vectors passing / transient "
+           "samples passing.", "",
            f"| cell | {head} |", "|---|" + "---|" * len(runs)]
     by = {}
     for r in rows:
@@ -188,12 +194,15 @@ def _postlayout(rows):
                 cells.append("-")
             else:
                 n = r["vectors"] or r["checks"]
-                cells.append(("pass" if r["ok"] else "**FAIL**") + f" ({n - r['failing']}/{n})")
+                tr = (f", {r['tran_checked'] - r['tran_failing']}/{r['tran_checked']}"
+                      if r.get("tran_checked") else "")
+                cells.append(("pass" if r["ok"] else "**FAIL**") + f" ({n - r['failing']}/{n}{tr})")
         out.append(f"| {cell} | " + " | ".join(cells) + " |")
     bad = [r for r in rows if not r["ok"]]
     out += ["", f"{len(rows) - len(bad)} of {len(rows)} runs pass."]
     for r in bad:
-        out.append(f"* FAIL {r['cell']} {r['netlist']} {r['corner']} {r['temp']:g} C: {r['detail']}")
+        out.append(f"* FAIL {r['cell']} {r['netlist']} {r['corner']} {r['temp']:g} C: "
+                   f"DC: {r['detail'] or 'pass'}; transient: {r.get('tran_detail') or 'pass'}")
     out.append("")
     return out
 
@@ -217,7 +226,8 @@ def _faults(res):
     for name, r in res.items():
         ex = next((x for x in r["runs"] if not x["ok"]), None)
         if ex:
-            out.append(f"* {name}, e.g. {ex['netlist']} {ex['corner']} {ex['temp']:g} C: {ex['detail'][:300]}")
+            out.append(f"* {name}, e.g. {ex['netlist']} {ex['corner']} {ex['temp']:g} C: DC: "
+                       f"{ex['detail'][:250]}; transient: {ex.get('tran_detail', '')[:200]}")
     out.append("")
     return out
 

@@ -76,11 +76,11 @@ class Bench:
     """One cell at one corner inside an open Session."""
 
     def __init__(self, sess, spec, netlist, subckt, info, deckdir):
-        from ..funcbench import _pinmap, prepare
+        from ..funcbench import pinmap, prepare
         self.s, self.spec, self.info = sess, spec, info
         self.vdd = info["voltage"]
         text, ports = prepare(netlist, subckt)
-        nets = _pinmap(spec, ports, netlist)
+        nets = pinmap(spec, ports, netlist)
         self.outs = spec.output_pins
         lines = [f"* tallybus char {spec.name} {info['corner']} ({netlist})",
                  f".lib cornerMOSlv.lib {info['model']}", text,

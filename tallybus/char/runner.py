@@ -26,6 +26,9 @@ def session_dir():
 def _init(d):
     global _SESSION
     os.environ["PDK"] = "ihp-sg13g2"
+    # ngspice's OSDI devices evaluate in OpenMP threads; with one session per core, extra
+    # threads per process only contend (measured: tens of times slower on a loaded machine)
+    os.environ["OMP_NUM_THREADS"] = "1"
     from .session import Session
     _SESSION = Session(d)
 

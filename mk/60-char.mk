@@ -1,0 +1,50 @@
+# Characterisation and Liberty (issue 7). One libngspice session per worker process
+# (tallybus/char), the kit's grid and thresholds, kpex typical netlists when `make pex` has run
+# (hand CDL otherwise). Raw results: build/char/<corner>/<cell>.json.
+.PHONY: char liberty liberty-check keeper resim bench-char leakage char-vs-kit datasheets
+CHAR_SRC := $(wildcard tallybus/char/*.py) tallybus/liberty.py templates/liberty.lib.j2
+LIBERTY_FILES := lib/liberty/tally_bus_typ_1p20V_25C.lib lib/liberty/tally_bus_slow_1p08V_125C.lib \
+                 lib/liberty/tally_bus_fast_1p32V_m40C.lib
+
+# Every cell at typ, slow and fast, all in parallel (JOBS sessions).
+build/char/.done: $(VENV)/.done $(CHAR_SRC) $(wildcard cells/tb_*.yaml cells/tb_*.cdl) \
+		$(wildcard build/pex/extract.json)
+	$(TB) char -j $(JOBS)
+	touch $@
+char: pex build/char/.done
+
+# lib/liberty/*.lib (committed): parse-back with liberty-parser and OpenSTA inside the writer.
+$(LIBERTY_FILES) &: build/char/.done build/gds/tally_bus.gds
+	$(TB) liberty
+liberty: char layout $(LIBERTY_FILES)
+LIBRARY += liberty
+
+# The regenerated Liberty equals the committed files.
+liberty-check: liberty
+	git diff --exit-code --stat -- $(LIBERTY_FILES)
+
+# Keeper DC tests (hold at slow 150 C, overpower at fast -40 C) -> reports/keeper.md
+keeper: venv pex
+	$(TB) char --keeper
+
+# One arc per cell re-simulated independently within 10 % of each committed file.
+resim: liberty
+	for f in $(LIBERTY_FILES); do $(TB) char --resim $$f -j $(JOBS) || exit 1; done
+
+CHECKS += liberty-check keeper resim
+
+# ngspice -b per point vs the session loop -> reports/char-speed.md
+bench-char: venv
+	$(TB) char --bench
+
+# Tri-state off-leakage -40..150 C -> reports/leakage.md
+leakage: venv pex
+	$(TB) char --leakage -j $(JOBS)
+
+# Kit cells characterised here vs the kit Liberty -> reports/char-vs-kit.md
+char-vs-kit: venv
+	$(TB) char --vs-kit -j $(JOBS)
+
+# build/datasheets/<cell>.pdf and docs/datasheets/<cell>.md
+datasheets: liberty leakage keeper
+	$(TB) datasheet

@@ -1,0 +1,20 @@
+"""Keeper DC tests: the report from `make keeper` passes; without the keeper the bus of 16
+disabled tb_ebuf_16 does not hold both levels at slow 150 C (so the test can fail)."""
+from tallybus import paths
+from tallybus.char import keeper
+
+
+def test_keeper_report_passes():
+    text = (paths.REPORTS / "keeper.md").read_text()
+    assert "Result: PASS" in text
+    assert "LOST" not in text and "FAIL" not in text.replace("Result: PASS", "")
+
+
+def test_keeper_holds_with_margin():
+    rows = keeper.hold_test(wd=paths.BUILD / "keeper-test")
+    assert all(m > 0 for *_, m in rows)
+
+
+def test_without_keeper_a_level_is_lost():
+    rows = keeper.hold_test(keeper=False, wd=paths.BUILD / "keeper-test")
+    assert any(m <= 0 for *_, m in rows)

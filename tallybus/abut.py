@@ -127,21 +127,28 @@ def build(sources, out, chunks):
     return tops, walk, where
 
 
-def blame(run_dir, placed, dbu=0.001):
-    """Which placed cells each DRC marker of a run touches: {(category, cells...): count}."""
+def blame(run_dir, top, placed, dbu=0.001):
+    """Where each DRC marker of a run lies: {(category, cells...): count}. The deck runs deep
+    (hierarchical): a marker found inside one cell is reported in that cell ("inside <cell>",
+    the cell's own error); a marker across cells is reported in the top cell, where the placed
+    cells it touches are looked up."""
     out = {}
     for f in sorted(Path(run_dir).glob("*.lyrdb")):
         root = ET.parse(f).getroot()
         for it in root.find("items") or []:
             cat = (it.findtext("category") or "?").strip().strip("'")
-            nums = [float(v) for v in re.findall(r"-?\d+(?:\.\d+)?", " ".join(v.text or "" for v in it.iter("value")))]
-            pts = [db.Point(round(x / dbu), round(y / dbu)) for x, y in zip(nums[0::2], nums[1::2])]
-            if not pts:
-                continue
-            box = db.Box(min(p.x for p in pts), min(p.y for p in pts), max(p.x for p in pts), max(p.y for p in pts))
-            hit = sorted({f"{n}{'/mx' if mx else ''}{'/fy' if fy else ''}" for n, mx, fy, b in placed
-                          if b.touches(box)})
-            key = (cat, tuple(hit))
+            cell = (it.findtext("cell") or top).split(":")[0]
+            if cell != top:
+                key = (cat, (f"inside {cell}",))
+            else:
+                text = " ".join(v.text or "" for v in it.iter("value"))
+                nums = [float(v) for v in re.findall(r"-?\d+(?:\.\d+)?", text)]
+                pts = [db.Point(round(x / dbu), round(y / dbu)) for x, y in zip(nums[0::2], nums[1::2])]
+                box = db.Box()
+                for p in pts:
+                    box += p
+                key = (cat, tuple(sorted({f"{n}{'/mx' if mx else ''}{'/fy' if fy else ''}"
+                                          for n, mx, fy, b in placed if b.touches(box)})))
             out[key] = out.get(key, 0) + 1
     return out
 
@@ -161,7 +168,7 @@ def check(sources, out, run_root, jobs, chunks=None):
     blamed = {}
     for t, counts in res:
         if counts:
-            for k, n in blame(Path(run_root) / t, where[t]).items():
+            for k, n in blame(Path(run_root) / t, t, where[t]).items():
                 blamed[k] = blamed.get(k, 0) + n
     return res, walk, blamed
 

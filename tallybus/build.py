@@ -15,7 +15,7 @@ from .errors import TallyError
 
 LIB_NAME = "tally_bus.gds"
 # routing attempts: (spare columns the placement adds, Metal2 trunks allowed). Metal1 first.
-ATTEMPTS = [(0, False), (2, False), (4, False), (0, True), (2, True), (4, True), (8, True)]
+ATTEMPTS = [(0, False), (2, False), (0, True), (2, True), (4, True), (8, True)]
 
 
 def gds_dir():
@@ -26,7 +26,7 @@ def json_dir():
     return paths.BUILD / "layout"
 
 
-def build_cell(cell, fault=None, out=None, place_time=20.0, route_time=30.0):
+def build_cell(cell, fault=None, out=None, place_time=20.0, route_time=20.0):
     t0 = time.time()
     R, T = rules.load(), template.load()
     plan = layout.Plan(R, T)
@@ -58,9 +58,10 @@ def build_cell(cell, fault=None, out=None, place_time=20.0, route_time=30.0):
 def solve(net, R, T, place_time=20.0, route_time=30.0):
     """Placement then routing; on a routing failure, spare columns, then Metal2 trunks."""
     plan = layout.Plan(R, T)
+    cache = {}
     # the narrowest placement first; if z3 finds no routing, re-place with two more
     # columns (a diffusion break the router can use) and try again
-    pl = place.place(net, plan, time_limit=place_time)
+    pl = place.place(net, plan, time_limit=place_time, cache=cache)
     rt, tries, troute = None, [], 0.0
     min_last = pl.objective
     base = pl
@@ -68,11 +69,11 @@ def solve(net, R, T, place_time=20.0, route_time=30.0):
         if m2 and not plan.via_grid:
             # Metal2 trunks need Via1 pads beside branches: the wider column grid, placed anew
             plan = layout.Plan(R, T, via_grid=True)
-            base = place.place(net, plan, time_limit=place_time)
+            base = place.place(net, plan, time_limit=place_time, cache=cache)
             min_last = base.objective
         if extra:
             try:
-                pl = place.place(net, plan, time_limit=place_time, extra_cols=extra, min_last=min_last)
+                pl = place.place(net, plan, time_limit=place_time, extra_cols=extra, cache=cache)
             except TallyError as e:
                 tries.append({"spare_cols": extra, "metal2": m2, "routed": False, "seconds": 0.0,
                               "placement": str(e)})
@@ -84,7 +85,7 @@ def solve(net, R, T, place_time=20.0, route_time=30.0):
         rt = route.route(pl, plan, net, time_limit=route_time, metal2=m2)
         troute += time.time() - tr0
         tries.append({"spare_cols": extra, "metal2": m2, "routed": rt is not None,
-                      "seconds": round(time.time() - tr0, 3)})
+                      "z3": route.LAST["status"], "seconds": round(time.time() - tr0, 3)})
         if rt is not None:
             break
     if rt is None:
@@ -208,13 +209,19 @@ def width_report(cells):
           "parallel across cores): " + ", ".join(f"{k} {v:.1f}" for k, v in tot.items()) + ".", ""]
     L += ["Metal2 inside cells: " + (", ".join(m2cells) if m2cells else "none") + ".", ""]
     if m2cells:
-        L += ["Why: the architecture has one gate-contact track between the N and P rows and the kit's "
-              "fixed 9-track row; z3 proved these cells unroutable on Metal1 alone for the narrowest "
-              "placement and for placements with 2 and 4 spare columns (see `route_attempts` in "
-              "build/layout/<cell>.json), so trunks that are not pins may run on Metal2 (horizontal, "
-              "on the Metal1 track positions, Via1 at each branch), with the column grid widened for "
-              "the Via1 pads. Pins stay on Metal1 and each keeps a Via1 landing with a clear Metal2 "
-              "escape up or down.", ""]
+        L += ["Why: the architecture has one gate-contact track between the N and P rows within the "
+              "kit's fixed 9-track row. For each of these cells the Metal1-only routing attempts below "
+              "ended without a routing (z3's verdict per attempt), so trunks that are not pins may run "
+              "on Metal2 (horizontal, on the Metal1 track positions, a Via1 at each branch), with the "
+              "column grid widened for the Via1 pads. Pins stay on Metal1, each with a Via1 landing on "
+              "the Metal2 grid and no in-cell Metal2 above or below it (the LEF must carry that Metal2 "
+              "as an obstruction).", ""]
+        for c in m2cells:
+            d = json.loads((json_dir() / f"{c}.json").read_text())
+            att = "; ".join(f"{a['spare_cols']} spare columns, Metal2 {'allowed' if a['metal2'] else 'no'}: "
+                            f"{a.get('z3') or a.get('placement')}" for a in d["route_attempts"])
+            L.append(f"- {c}: {att}")
+        L.append("")
     L += ["Failing cells: " + ("; ".join(fails) if fails else "none") + ".", ""]
     return "\n".join(L)
 

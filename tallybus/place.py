@@ -52,6 +52,7 @@ class Placement:
         return {"status": self.status, "seconds": round(self.seconds, 3), "last_col": self.last_col,
                 "min_last_col": self.objective, "extra_cols": getattr(self, "extra_cols", 0),
                 "phase1": getattr(self, "phase1", None), "span_status": getattr(self, "span_status", None),
+                "pairing": getattr(self, "pairing", None),
                 "slots": [{"gate_col": s["gate"], "m": s["m"],
                            **{t: (None if s[t] is None else {"dev": self.fingers[s[t][0]].dev,
                                                              "w_nm": self.fingers[s[t][0]].w,
@@ -83,142 +84,213 @@ def fingers_of(cdl, plan):
     return out
 
 
-def place(cdl, plan, time_limit=20.0, workers=2, extra_slots=2, extra_cols=0, min_last=None):
-    """Phase 1 finds the minimum width (unless min_last is given); phase 2 keeps the width at
-    minimum + extra_cols (spare columns are diffusion breaks the router may use) and minimises
-    the total column span of the nets, which keeps nets short and easier to route."""
+MAX_NODES = 160   # circuit nodes (column candidates x orientations) for the full pairing choice
+
+
+def units_of(F):
+    """Gate columns: the N and P fingers of one gate net (and length) paired in CDL order;
+    the rest stand alone."""
+    keys = []
+    for f in F:
+        if (f.g, f.l) not in keys:
+            keys.append((f.g, f.l))
+    units = []
+    for k in keys:
+        ns = [f for f in F if f.typ == "n" and (f.g, f.l) == k]
+        ps = [f for f in F if f.typ == "p" and (f.g, f.l) == k]
+        for i in range(max(len(ns), len(ps))):
+            n = ns[i] if i < len(ns) else None
+            p = ps[i] if i < len(ps) else None
+            units.append((n, p, (n or p).m))
+    return units
+
+
+def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, max_cols=None, cache=None,
+          _units=False):
+    """CP-SAT orders the gate columns and flips each finger: every column in every allowed
+    orientation is a node of a circuit (AddMultipleCircuit picks one orientation per column);
+    an arc costs a diffusion break (two half-pitch columns) when a row's facing nets differ.
+    Phase 1 finds the minimum width; with extra_cols the width is the minimum plus that many
+    spare columns (breaks the router may use, or a tail), never less."""
     from ortools.sat.python import cp_model
     t0 = time.time()
     F = fingers_of(cdl, plan)
-    N = [f for f in F if f.typ == "n"]
-    P = [f for f in F if f.typ == "p"]
-    keys = sorted({(f.g, f.l) for f in F})
-    S = sum(max(sum(1 for f in N if (f.g, f.l) == k), sum(1 for f in P if (f.g, f.l) == k)) for k in keys)
-    S += extra_slots
-    nets = sorted({n for f in F for n in (f.a, f.b)})
-    nid = {n: i for i, n in enumerate(nets)}
-    kid = {k: i for i, k in enumerate(keys)}
-    mdl = cp_model.CpModel()
-    x = {(f.id, s): mdl.NewBoolVar(f"x{f.id}_{s}") for f in F for s in range(S)}
-    flip = {f.id: mdl.NewBoolVar(f"f{f.id}") for f in F}
-    pos = {}
+    # candidate columns: every N/P pair with one gate and every lone finger (the solver picks
+    # the pairing) while the model stays small; else the N and P fingers of a gate paired in
+    # CDL order, the surplus alone
+    keys = []
     for f in F:
-        mdl.AddExactlyOne(x[f.id, s] for s in range(S))
-        pos[f.id] = mdl.NewIntVar(0, S - 1, f"pos{f.id}")
-        mdl.Add(pos[f.id] == sum(s * x[f.id, s] for s in range(S)))
-    # fingers of one device are interchangeable: keep them in order
-    for f1, f2 in zip(F, F[1:]):
-        if f1.dev == f2.dev and f1.w == f2.w:
-            mdl.Add(pos[f1.id] < pos[f2.id])
-    occ, lnet, rnet = {}, {}, {}
-    for typ, fs in (("n", N), ("p", P)):
-        for s in range(S):
-            o = mdl.NewBoolVar(f"occ{typ}{s}")
-            mdl.Add(sum(x[f.id, s] for f in fs) == o)
-            occ[typ, s] = o
-            lnet[typ, s] = mdl.NewIntVar(0, len(nets), f"l{typ}{s}")
-            rnet[typ, s] = mdl.NewIntVar(0, len(nets), f"r{typ}{s}")
-            for f in fs:
-                xs = x[f.id, s]
-                mdl.Add(lnet[typ, s] == nid[f.a]).OnlyEnforceIf([xs, flip[f.id].Not()])
-                mdl.Add(rnet[typ, s] == nid[f.b]).OnlyEnforceIf([xs, flip[f.id].Not()])
-                mdl.Add(lnet[typ, s] == nid[f.b]).OnlyEnforceIf([xs, flip[f.id]])
-                mdl.Add(rnet[typ, s] == nid[f.a]).OnlyEnforceIf([xs, flip[f.id]])
-    used, half, gk = [], [], []
-    mmax = max(f.m for f in F)
-    for s in range(S):
-        u = mdl.NewBoolVar(f"u{s}")
-        mdl.AddMaxEquality(u, [occ["n", s], occ["p", s]])
-        used.append(u)
-        hv = mdl.NewIntVar(0, mmax, f"h{s}")
-        k = mdl.NewIntVar(0, len(keys), f"k{s}")
-        for f in F:
-            mdl.Add(hv == f.m).OnlyEnforceIf(x[f.id, s])
-            mdl.Add(k == kid[(f.g, f.l)]).OnlyEnforceIf(x[f.id, s])   # one gate line per column
-        mdl.Add(hv == 0).OnlyEnforceIf(u.Not())
-        half.append(hv)
-        gk.append(k)
-    for s in range(S - 1):
-        mdl.AddImplication(used[s + 1], used[s])
-    brk = []
-    for s in range(S - 1):
-        b = mdl.NewBoolVar(f"b{s}")
-        for typ in ("n", "p"):
-            eq = mdl.NewBoolVar(f"eq{typ}{s}")
-            mdl.Add(rnet[typ, s] == lnet[typ, s + 1]).OnlyEnforceIf(eq)
-            # both occupied and not sharing -> break
-            mdl.AddBoolOr([occ[typ, s].Not(), occ[typ, s + 1].Not(), eq, b])
-        mdl.AddImplication(b, used[s + 1])
-        brk.append(b)
-    last = mdl.NewIntVar(0, 4 * S * mmax + 2 * S, "last")
-    tail = mdl.NewIntVar(0, 8, "tail")       # spare column pairs after the last slot
-    mdl.Add(last == sum(2 * hv for hv in half) + sum(2 * b for b in brk) + 2 * tail)
-    # net spans (in slots) for phase 2
-    span_terms = []
-    for n in sorted({n for f in F for n in (f.a, f.b, f.g)} - {"VDD", "VSS"}):
-        fs = [f for f in F if n in (f.a, f.b, f.g)]
-        if len(fs) < 2:
+        if (f.g, f.l) not in keys:
+            keys.append((f.g, f.l))
+    cands = []
+    for key in keys:
+        ns = [f for f in F if f.typ == "n" and (f.g, f.l) == key]
+        ps = [f for f in F if f.typ == "p" and (f.g, f.l) == key]
+        cands += [(n, p) for n in ns for p in ps] + [(n, None) for n in ns] + [(None, p) for p in ps]
+    rich = not _units and sum(4 if n and p else 2 for n, p in cands) <= MAX_NODES
+    if not rich:
+        cands = [(n, p) for n, p, _ in units_of(F)]
+    nodes = []      # (candidate index, nflip, pflip, (left n, left p), (right n, right p))
+    for ci, (n, p) in enumerate(cands):
+        for nf in ((0, 1) if n else (0,)):
+            for pf in ((0, 1) if p else (0,)):
+                ln = (n.b if nf else n.a) if n else None
+                rn = (n.a if nf else n.b) if n else None
+                lp = (p.b if pf else p.a) if p else None
+                rp = (p.a if pf else p.b) if p else None
+                nodes.append((ci, nf, pf, (ln, lp), (rn, rp)))
+
+    def brk(k1, k2):
+        (rn, rp), (ln, lp) = nodes[k1][4], nodes[k2][3]
+        return int((rn is not None and ln is not None and rn != ln) or
+                   (rp is not None and lp is not None and rp != lp))
+
+    mdl = cp_model.CpModel()
+    K = len(nodes)
+    arcs, cost_terms, brk_lits = [], [], []
+    inn = [mdl.NewBoolVar(f"in{k}") for k in range(K)]
+    arcv = {}
+    for k in range(K):
+        arcs.append((k + 1, k + 1, inn[k].Not()))
+        a0 = mdl.NewBoolVar(f"s{k}")     # depot -> k: k is the first column
+        a1 = mdl.NewBoolVar(f"e{k}")     # k -> depot: k is the last column
+        arcs += [(0, k + 1, a0), (k + 1, 0, a1)]
+        arcv[(None, k)], arcv[(k, None)] = a0, a1
+    for k1 in range(K):
+        for k2 in range(K):
+            c1, c2 = cands[nodes[k1][0]], cands[nodes[k2][0]]
+            if k1 == k2 or any(f is not None and f in c2 for f in c1):
+                continue
+            lit = mdl.NewBoolVar(f"a{k1}_{k2}")
+            arcs.append((k1 + 1, k2 + 1, lit))
+            arcv[(k1, k2)] = lit
+            if brk(k1, k2):
+                brk_lits.append(lit)
+    mdl.AddCircuit(arcs)
+    # each finger in exactly one chosen column
+    for f in F:
+        mdl.AddExactlyOne(inn[k] for k in range(K) if f in cands[nodes[k][0]])
+    cm = [(c[0] or c[1]).m for c in cands]
+    nbrk = mdl.NewIntVar(0, len(F), "breaks")
+    mdl.Add(nbrk == sum(brk_lits))
+    tail = mdl.NewIntVar(0, 8, "tail")
+    last = mdl.NewIntVar(0, 4 * sum(f.m for f in F) + 2 * len(F) + 16, "last")
+    mdl.Add(last == sum(2 * cm[nodes[k][0]] * inn[k] for k in range(K)) + 2 * nbrk + 2 * tail)
+    # column positions (for net spans): a chosen arc k1 -> k2 puts k2 one column after k1
+    pos = [mdl.NewIntVar(0, len(F), f"pos{k}") for k in range(K)]
+    for (k1, k2), lit in arcv.items():
+        if k1 is None:
+            mdl.Add(pos[k2] == 0).OnlyEnforceIf(lit)
+        elif k2 is not None:
+            mdl.Add(pos[k2] == pos[k1] + 1).OnlyEnforceIf(lit)
+    span_terms, spans = [], []
+    for net in sorted({x for f in F for x in (f.a, f.b, f.g)} - {"VDD", "VSS"}):
+        ks = [k for k in range(K) if any(f is not None and net in (f.a, f.b, f.g) for f in cands[nodes[k][0]])]
+        if len(ks) < 2:
             continue
-        lo_, hi_ = mdl.NewIntVar(0, S, f"slo{n}"), mdl.NewIntVar(0, S, f"shi{n}")
-        for f in fs:
-            for s_ in range(S):
-                mdl.Add(lo_ <= s_).OnlyEnforceIf(x[f.id, s_])
-                mdl.Add(hi_ >= s_).OnlyEnforceIf(x[f.id, s_])
+        lo_, hi_ = mdl.NewIntVar(0, len(F), f"lo{net}"), mdl.NewIntVar(0, len(F), f"hi{net}")
+        for k in ks:
+            mdl.Add(lo_ <= pos[k]).OnlyEnforceIf(inn[k])
+            mdl.Add(hi_ >= pos[k]).OnlyEnforceIf(inn[k])
         span_terms.append(hi_ - lo_)
+        spans.append((lo_, hi_))
+    if max_cols is not None:
+        mdl.Add(last <= max_cols)
     solver = cp_model.CpSolver()
     solver.parameters.num_search_workers = workers
     solver.parameters.random_seed = 1
-
-    def solve(limit):
-        solver.parameters.max_time_in_seconds = limit
-        return solver.Solve(mdl)
-
-    if min_last is None:
+    solver.parameters.max_time_in_seconds = time_limit
+    phase1 = None
+    ckey = (cdl.name, plan.h, max_cols, rich)
+    if cache is not None and ("units",) + ckey[:3] in cache:
+        # the full pairing model timed out before: go straight to the paired model
+        if rich:
+            return place(cdl, plan, time_limit, workers, extra_cols, min_last, max_cols, cache, _units=True)
+    if cache is not None and ckey in cache and min_last is None:
+        # phase 1 of this model was solved before: reuse its answer (variables are created
+        # in the same order every time)
+        min_last, phase1, hint = cache[ckey]
+        allv = list(arcv.values()) + inn + pos
+        for var in allv:
+            mdl.AddHint(var, hint[var.Index()])
+        mdl.AddHint(tail, hint[tail.Index()] + extra_cols // 2)
+        keep = {var: hint[var.Index()] for var in list(arcv.values()) + inn + [nbrk]}
+        keep[tail] = hint[tail.Index()] + extra_cols // 2
+    elif min_last is None:
         mdl.Minimize(last)
-        st = solve(time_limit)
+        st = solver.Solve(mdl)
         status = solver.StatusName(st)
+        if st == cp_model.UNKNOWN and rich:
+            # the full pairing choice found nothing in time: pair in CDL order instead
+            if cache is not None:
+                cache[("units",) + ckey[:3]] = True
+            return place(cdl, plan, time_limit, workers, extra_cols, min_last, max_cols, cache, _units=True)
         if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             raise TallyError(cdl.path, f"placement of {cdl.name} is {status}: no column order fits the "
-                             f"{len(N)} NMOS and {len(P)} PMOS fingers")
+                             f"{sum(f.typ == 'n' for f in F)} NMOS and {sum(f.typ == 'p' for f in F)} PMOS fingers"
+                             + (f" in {max_cols} half-pitch columns" if max_cols is not None else ""))
         min_last = int(solver.Value(last))
         phase1 = (status, round(time.time() - t0, 3), min_last)
-    else:
-        phase1 = None
-    mdl.Add(last == min_last + extra_cols)
-    if phase1 is not None and extra_cols == 0:
-        # phase 1's answer is a valid start for phase 2
-        for var in list(x.values()) + list(flip.values()) + brk + used:
+        if cache is not None:
+            allv = list(arcv.values()) + inn + pos + [tail, nbrk]
+            cache[ckey] = (min_last, phase1, {v.Index(): solver.Value(v) for v in allv})
+        value = solver.Value
+        span_status = None
+        mdl.ClearObjective()
+        # phase 1's answer plus a tail is a valid start
+        for var in list(arcv.values()) + inn + pos:
             mdl.AddHint(var, solver.Value(var))
-        keep = {var: solver.Value(var) for var in list(x.values()) + list(flip.values()) + brk + used + half + [tail]}
+        mdl.AddHint(tail, solver.Value(tail) + extra_cols // 2)
+        keep = {var: solver.Value(var) for var in list(arcv.values()) + inn + [nbrk]}
+        keep[tail] = solver.Value(tail) + extra_cols // 2
     else:
         keep = None
-    # keep N/P pairs in one column (fewer columns, spare width goes to breaks), then short nets
-    mdl.Minimize(len(F) * 4 * sum(used) + sum(span_terms) + tail)
-    st = solve(time_limit / 2)
-    if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        if keep is None:
+    if True:
+        mdl.Add(last == min_last + extra_cols)
+        # channel density: how many nets run past each column boundary (tracks the router needs)
+        npos = len(F)
+        dens = mdl.NewIntVar(0, len(spans), "density")
+        for q in range(npos):
+            cross = []
+            for lo_, hi_ in spans:
+                b1, b2, d = mdl.NewBoolVar(""), mdl.NewBoolVar(""), mdl.NewBoolVar("")
+                mdl.Add(lo_ <= q).OnlyEnforceIf(b1)
+                mdl.Add(lo_ > q).OnlyEnforceIf(b1.Not())
+                mdl.Add(hi_ >= q + 1).OnlyEnforceIf(b2)
+                mdl.Add(hi_ < q + 1).OnlyEnforceIf(b2.Not())
+                mdl.AddBoolOr([b1.Not(), b2.Not(), d])
+                cross.append(d)
+            mdl.Add(sum(cross) <= dens)
+        # phase 2: short nets (easier routing); spare width as breaks rather than a tail
+        mdl.Minimize(1000 * dens + 4 * sum(span_terms) + tail)
+        solver.parameters.max_time_in_seconds = time_limit / 2
+        st = solver.Solve(mdl)
+        if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            value = solver.Value
+            span_status = solver.StatusName(st)
+        elif keep is not None:
+            value, span_status = keep.__getitem__, "phase-1 answer kept (spare columns as a tail)"
+        else:
             raise TallyError(cdl.path, f"placement of {cdl.name} with {extra_cols} spare columns is "
                              f"{solver.StatusName(st)}")
-        value = keep.__getitem__          # keep phase 1's answer
-        span_status = "phase-1 answer kept"
-    else:
-        value = solver.Value
-        span_status = solver.StatusName(st)
     status = phase1[0] if phase1 else "given"
+    # walk the circuit from the depot
+    succ = {}
+    for (k1, k2), lit in arcv.items():
+        if value(lit):
+            succ[k1] = k2
+    order, k = [], succ[None]
+    while k is not None:
+        order.append(k)
+        k = succ[k]
     slots, col, breaks = [], 0, []
-    for s in range(S):
-        if not value(used[s]):
-            continue
-        ent = {"n": None, "p": None}
-        for f in F:
-            if value(x[f.id, s]):
-                ent[f.typ] = (f.id, value(flip[f.id]))
-        m = value(half[s])
-        ent["m"] = m
-        ent["gate"] = col + m
+    for i, k in enumerate(order):
+        ci, nf, pf, _, _ = nodes[k]
+        n, p = cands[ci]
+        m = (n or p).m
+        ent = {"n": (n.id, nf) if n else None, "p": (p.id, pf) if p else None, "m": m, "gate": col + m}
         col += 2 * m
-        if s < S - 1 and value(used[s + 1]) and value(brk[s]):
-            # a break is needed only if some row really has two different facing nets
+        if i + 1 < len(order) and value(arcv[(k, order[i + 1])]) and brk(k, order[i + 1]):
             col += 2
             breaks.append(len(slots))
         slots.append(ent)
@@ -227,7 +299,10 @@ def place(cdl, plan, time_limit=20.0, workers=2, extra_slots=2, extra_cols=0, mi
     pl.phase1 = phase1
     pl.span_status = span_status
     pl.extra_cols = extra_cols
+    pl.pairing = "solver" if rich else "CDL order"
     check(pl)
+    if col != min_last + extra_cols:
+        raise TallyError(cdl.path, f"placement of {cdl.name}: columns {col} disagree with the model")
     return pl
 
 

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from .errors import TallyError
 
 RAILS = ("VSS", "VDD")
+LAST = {"status": None}      # z3's verdict of the last route() call: sat, unsat or unknown
 
 
 @dataclass
@@ -63,7 +64,7 @@ def terminals(pl, plan, cdl):
     return out
 
 
-def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, K=2, metal2=False):
+def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, K=2, metal2=False, _skip=()):
     """Each signal net has up to K trunks (trunk 0 carries the pin); trunk k>0 joins trunk 0
     by a vertical jog at a column both span (a dogleg). With metal2, a trunk that is not a
     pin may run on Metal2 (Via1 at each branch end), at a cost, for cells that Metal1 alone
@@ -72,6 +73,7 @@ def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, 
     t0 = time.time()
     last_col = pl.last_col if last_col is None else last_col
     terms = terminals(pl, plan, cdl)
+    time_limit = time_limit + 0.5 * len(terms)      # large cells get more time
     h, v = plan.h, plan.v
     sep = 2 * plan.pad_x + v["m1_space"]
     dmin = -(-sep // h)                       # columns apart for two nets on one Metal1 track
@@ -102,17 +104,27 @@ def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, 
     vias = []    # (net, col expr, row expr, condition)
     cost = []
     jogs = []
-    nterm = {}
+    nterm, tcols = {}, {}
     for t in terms:
         nterm[t.net] = nterm.get(t.net, 0) + 1
+        tcols.setdefault(t.net, []).append(t.col)
     for n in signal:
-        kk = K if nterm.get(n, 0) >= 2 else 1
+        kk = K if (nterm.get(n, 0) >= 2 and (n in pins or not metal2)) else 1
         tk[n], use[n] = [], []
         for k in range(kk):
             T, lo, hi = z3.Int(f"T{k}_{n}"), z3.Int(f"lo{k}_{n}"), z3.Int(f"hi{k}_{n}")
             m2 = z3.Bool(f"m2{k}_{n}") if (metal2 and not (k == 0 and n in pins)) else F
             s.add(z3.Or([T == r for r in rows]), lo >= 0, hi <= last_col, hi - lo >= 1)
             s.add(z3.Implies(m2, hi - lo >= m2min))
+            if kk == 1 and n not in pins and metal2:
+                # a single trunk spans exactly its terminals (stretched to the minimum length):
+                # a small finite model z3 settles quickly on large cells
+                a, b = min(tcols[n]), max(tcols[n])
+                need1, need2 = max(0, 1 - (b - a)), max(0, m2min - (b - a))
+                for need, cond in ((need1, z3.Not(m2)), (need2, m2)):
+                    lo_c = max(0, a - need)
+                    hi_c = min(last_col, lo_c + max(b - a, (b - a) + need))
+                    s.add(z3.Implies(cond, z3.And(lo == lo_c, hi == max(hi_c, b))))
             tk[n].append((T, lo, hi, m2))
             if k == 0:
                 cost.append(hi - lo + z3.If(m2, 20, 0))
@@ -159,12 +171,25 @@ def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, 
                 # a contact cannot sit under its own via: the branch needs length
                 s.add(z3.Implies(Mt, vv != Tt))
             cost.append(zmax - zmin)
+    add = s.add
+    track = {}
+
+    def s_add(grp):  # debugging aid: drop a group, or track it for an unsat core
+        if grp in _skip:
+            return lambda *a: None
+        if "core:" + grp in _skip:
+            def tr(e):
+                nm_ = f"{grp}{len(track)}"
+                track[nm_] = e
+                s.assert_and_track(e, nm_)
+            return tr
+        return add
     # spacing between different nets: Metal1 trunks
     for i, a in enumerate(signal):
         for b in signal[i + 1:]:
             for (Ta, loa, hia, ma) in tk[a]:
                 for (Tb, lob, hib, mb) in tk[b]:
-                    s.add(z3.Or(Ta != Tb, ma != mb,
+                    s_add('tt')(z3.Or(Ta != Tb, ma != mb,
                                 z3.And(z3.Not(ma), z3.Or(lob - hia >= dmin, loa - hib >= dmin)),
                                 z3.And(ma, z3.Or(lob - hia >= m2dmin, loa - hib >= m2dmin))))
     for (n, c, zmin, zmax, *_) in br:
@@ -172,7 +197,7 @@ def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, 
             if a == n:
                 continue
             for (Ta, loa, hia, ma) in tk[a]:
-                s.add(z3.Or(ma, Ta < zmin, Ta > zmax, c <= loa - dmin, c >= hia + dmin))
+                s_add('tb')(z3.Or(ma, Ta < zmin, Ta > zmax, c <= loa - dmin, c >= hia + dmin))
 
     def gap(top_c, bot_c):
         # two contact endcaps facing each other need rgap rows, otherwise one row
@@ -185,22 +210,22 @@ def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, 
             if f1 is not None and f2 is not None:
                 if abs(f1 - f2) >= dmin:
                     continue
-                s.add(z3.Or(b1 + gap(ct1, cb2) <= a2, b2 + gap(ct2, cb1) <= a1))
+                s_add('bb')(z3.Or(b1 + gap(ct1, cb2) <= a2, b2 + gap(ct2, cb1) <= a1))
             else:
-                s.add(z3.Or(b1 + gap(ct1, cb2) <= a2, b2 + gap(ct2, cb1) <= a1, c1 - c2 >= dmin, c2 - c1 >= dmin))
+                s_add('bb')(z3.Or(b1 + gap(ct1, cb2) <= a2, b2 + gap(ct2, cb1) <= a1, c1 - c2 >= dmin, c2 - c1 >= dmin))
     # Via1 pads are wider than a branch: keep other nets' Metal1 off the neighbouring columns
     for (n, c, r, cond) in vias:
         for a in signal:
             if a == n:
                 continue
             for (Ta, loa, hia, ma) in tk[a]:
-                s.add(z3.Or(z3.Not(cond), ma, Ta != r, c <= loa - vdmin, c >= hia + vdmin))
+                s_add('vt')(z3.Or(z3.Not(cond), ma, Ta != r, c <= loa - vdmin, c >= hia + vdmin))
         for (n2, c2, a2, b2, f2, *_) in br:
             if n2 == n:
                 continue
             if f2 is not None and isinstance(c, int) and abs(c - f2) >= vdmin:
                 continue
-            s.add(z3.Or(z3.Not(cond), r < a2, r > b2, c - c2 >= vdmin, c2 - c >= vdmin))
+            s_add('vb')(z3.Or(z3.Not(cond), r < a2, r > b2, c - c2 >= vdmin, c2 - c >= vdmin))
     # pins: a Via1 landing on the Metal2 grid inside trunk 0, clear of in-cell Metal2
     land = {}
     xs = plan.landing_xs(width)
@@ -215,8 +240,9 @@ def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, 
                 continue
             opts.append(z3.And(L == X, lo0 <= max(maxlo), hi0 >= min(minhi)))
         if not opts:
+            LAST["status"] = "no Metal2 grid line fits a pin"
             return None
-        s.add(z3.Or(opts))
+        s_add('land')(z3.Or(opts))
         land[p] = L
         if metal2:
             # the router's Metal2 leaves the landing up or down; no in-cell Metal2 on that side
@@ -226,13 +252,17 @@ def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, 
                 if a == p:
                     continue
                 for (Ta, loa, hia, ma) in tk[a]:
-                    s.add(z3.Or(z3.Not(ma), plan.x0 + hia * h + clear <= L, plan.x0 + loa * h - clear >= L,
+                    s_add('esc')(z3.Or(z3.Not(ma), plan.x0 + hia * h + clear <= L, plan.x0 + loa * h - clear >= L,
                                 z3.And(up, Ta < T0), z3.And(z3.Not(up), Ta > T0)))
     if distinct_landing and len(pins) > 1:
-        s.add(z3.Distinct(*[land[p] for p in pins]))
+        s_add('land')(z3.Distinct(*[land[p] for p in pins]))
     wire = z3.Sum(cost)
     r = s.check()
+    LAST["status"] = str(r)
     if r != z3.sat:
+        if track and r == z3.unsat:
+            for c in s.unsat_core():
+                print("core:", track[str(c)])
         return None
     best = s.model()
     bestv = best.eval(wire, model_completion=True).as_long()

@@ -72,12 +72,12 @@ def test_narrow_finger_is_refused(plan):
 
 
 def test_unsatisfiable_placement_is_an_error(plan):
-    # fewer columns than fingers that cannot share one: CP-SAT proves it infeasible
+    # two gates cannot share one column: CP-SAT proves that two columns do not fit in one
     net = cdlmod.parse(CASES / "inv.cdl")
     net.devices = [copy.copy(net.devices[0]), copy.copy(net.devices[1])]
     net.devices[1].g = "B"
     with pytest.raises(TallyError) as e:
-        place.place(net, plan, time_limit=5, extra_slots=-1)
+        place.place(net, plan, time_limit=5, max_cols=2)
     assert "INFEASIBLE" in str(e.value) and "inv.cdl" in str(e.value)
 
 

@@ -33,6 +33,11 @@ def build_cell(cell, fault=None, out=None, place_time=20.0, route_time=20.0):
     sp = spec.load(cell)
     net = cdlmod.parse(paths.REPO / sp.cdl if not Path(sp.cdl).is_absolute() else sp.cdl, sp)
     fault = draw.parse_fault(fault) if isinstance(fault, str) else fault
+    if not out:
+        # a failed build leaves no stale layout behind for the checks to pass on
+        for old in (gds_dir() / f"{cell}.gds", json_dir() / f"{cell}.json"):
+            if old.exists():
+                old.unlink()
     t1 = time.time()
     plan, pl, rt, tries = solve(net, R, T, place_time, route_time)
     troute = sum(t["seconds"] for t in tries)
@@ -146,9 +151,10 @@ def run(args):
         else:
             print(f"{r['cell']}: {r['sites']} sites, placement {r['placement']['status']} "
                   f"{r['times']['place']}s, route {r['times']['route']}s -> {r['gds']}")
-    if args.cell == "all" and not bad:
-        library(cells)
-        print(f"library -> {gds_dir() / LIB_NAME}")
+    if args.cell == "all":
+        ok = [r["cell"] for r in res if "error" not in r]
+        library(ok)
+        print(f"library ({len(ok)} of {len(cells)} cells) -> {gds_dir() / LIB_NAME}")
     return 1 if bad else 0
 
 

@@ -155,7 +155,8 @@ class Drawer:
                 rows = []
             else:
                 # every track the branch crosses inside this diffusion gets a contact
-                rows = [r for r in t["allowed"] if a <= r <= b]
+                # (not at the trunk end, where the Metal1 has no endcap past the contact)
+                rows = [r for r in t["allowed"] if a < r < b or r == t["row"]]
             for r in rows:
                 y = self.ty(r)
                 self.box("Cont", x - c2, y - c2, x + c2, y + c2)

@@ -49,6 +49,7 @@ class Plan:
         v["m1_end"] = nm(s("M1.c1"))
         v["v1"] = nm(s("V1.a"))
         v["v1_enc"] = nm(s("V1.c"))
+        v["v1_space"] = nm(s("V1.b"))
         v["v1_end"] = nm(s("V1.c1"))
         v["psd_pgate"] = nm(s("pSD.i"))
         v["psd_ngate"] = nm(s("pSD.j"))
@@ -123,7 +124,8 @@ class Plan:
         # may run a branch on each column next to another net's)
         hh = self.snap_up(max(math.ceil(v["gat_w"] / 2) + v["cnt_gate"] + v["cont"] // 2,
                               self.wv + v["m1_space"],
-                              (self.pad_x + v["m1_space"] + self.via_half) if self.via_grid else 0))
+                              (self.pad_x + v["m1_space"] + self.via_half) if self.via_grid else 0,
+                              (v["v1"] + v["v1_space"]) if self.via_grid else 0))
         if 2 * hh - v["cont"] < v["cnt_space"] or 2 * hh - self.pad < v["gat_space"] \
                 or 2 * hh - 2 * self.ce < v["act_space"] or hh - 2 * self.pad_x < v["m1_space"]:
             raise TallyError("rules", "the column grid cannot meet Cnt.b/Gat.b/Act.b/M1.b")

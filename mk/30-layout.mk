@@ -12,7 +12,7 @@ template: build/template.json
 LAYOUT_SRC := tallybus/layout.py tallybus/place.py tallybus/route.py tallybus/draw.py tallybus/build.py
 build/gds/tally_bus.gds: $(VENV)/.done build/rules.json build/template.json $(LAYOUT_SRC) \
 		$(wildcard cells/*.yaml cells/*.cdl)
-	$(TB) build all --jobs $(JOBS)
+	$(TB) build all --jobs $(JOBS) --keep-going
 layout: build/gds/tally_bus.gds
 
 # Each runs every cell (in parallel) and fails if any cell has a DRC item or an LVS mismatch.

@@ -15,7 +15,9 @@ from .errors import TallyError
 
 LIB_NAME = "tally_bus.gds"
 # routing attempts: (spare columns the placement adds, Metal2 trunks allowed). Metal1 first.
-ATTEMPTS = [(0, False), (2, False), (0, True), (2, True), (4, True), (8, True)]
+# (spare columns, Metal2 allowed, doglegs for every net)
+ATTEMPTS = [(0, False, False), (2, False, False), (0, True, False), (0, True, True), (2, True, True),
+            (4, True, True), (8, True, True)]
 
 
 def gds_dir():
@@ -70,7 +72,7 @@ def solve(net, R, T, place_time=20.0, route_time=30.0):
     rt, tries, troute = None, [], 0.0
     min_last = pl.objective
     base = pl
-    for extra, m2 in ATTEMPTS:
+    for extra, m2, flex in ATTEMPTS:
         if m2 and not plan.via_grid:
             # Metal2 trunks need Via1 pads beside branches: the wider column grid, placed anew
             plan = layout.Plan(R, T, via_grid=True)
@@ -80,22 +82,22 @@ def solve(net, R, T, place_time=20.0, route_time=30.0):
             try:
                 pl = place.place(net, plan, time_limit=place_time, extra_cols=extra, cache=cache)
             except TallyError as e:
-                tries.append({"spare_cols": extra, "metal2": m2, "routed": False, "seconds": 0.0,
+                tries.append({"spare_cols": extra, "metal2": m2, "doglegs_all": flex, "routed": False, "seconds": 0.0,
                               "placement": str(e)})
                 continue
             pl.status, pl.phase1 = base.status, base.phase1
         else:
             pl = base
         tr0 = time.time()
-        rt = route.route(pl, plan, net, time_limit=route_time, metal2=m2)
+        rt = route.route(pl, plan, net, time_limit=route_time * (2 if flex else 1), metal2=m2, flex=flex)
         troute += time.time() - tr0
-        tries.append({"spare_cols": extra, "metal2": m2, "routed": rt is not None,
+        tries.append({"spare_cols": extra, "metal2": m2, "doglegs_all": flex, "routed": rt is not None,
                       "z3": route.LAST["status"], "seconds": round(time.time() - tr0, 3)})
         if rt is not None:
             break
     if rt is None:
         raise TallyError(net.path, f"routing of {net.name} found no solution in {len(tries)} attempts "
-                         f"(up to {ATTEMPTS[-1][0]} spare columns, Metal1 then Metal1+Metal2)")
+                         f"(up to {ATTEMPTS[-1][0]} spare columns, Metal1, then Metal1+Metal2 with doglegs)")
     return plan, pl, rt, tries
 
 
@@ -122,6 +124,8 @@ def add_arguments(p):
     p.add_argument("--fault", default=None, help=f"damage the layout: {', '.join(draw.FAULTS)} (see draw.py)")
     p.add_argument("--out", default=None, help="GDS path for a damaged copy")
     p.add_argument("-j", "--jobs", type=int, default=0)
+    p.add_argument("--keep-going", action="store_true",
+                   help="exit 0 although some cells failed (they stay missing, so drc/lvs fail on them)")
     p.add_argument("--width-report", action="store_true",
                    help="only write reports/width.md from the build, DRC and LVS results")
 
@@ -155,6 +159,9 @@ def run(args):
         ok = [r["cell"] for r in res if "error" not in r]
         library(ok)
         print(f"library ({len(ok)} of {len(cells)} cells) -> {gds_dir() / LIB_NAME}")
+    if bad and args.keep_going:
+        print(f"{len(bad)} cell(s) failed to build; `tallybus drc/lvs all` will fail on them")
+        return 0
     return 1 if bad else 0
 
 
@@ -224,7 +231,8 @@ def width_report(cells):
               "as an obstruction).", ""]
         for c in m2cells:
             d = json.loads((json_dir() / f"{c}.json").read_text())
-            att = "; ".join(f"{a['spare_cols']} spare columns, Metal2 {'allowed' if a['metal2'] else 'no'}: "
+            att = "; ".join(f"{a['spare_cols']} spare columns, Metal2 {'allowed' if a['metal2'] else 'no'}"
+                            f"{', doglegs for all nets' if a.get('doglegs_all') else ''}: "
                             f"{a.get('z3') or a.get('placement')}" for a in d["route_attempts"])
             L.append(f"- {c}: {att}")
         L.append("")

@@ -199,6 +199,7 @@ def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, ma
     solver = cp_model.CpSolver()
     solver.parameters.num_search_workers = workers
     solver.parameters.random_seed = 1
+    time_limit = max(time_limit, float(len(F)))     # large cells get more time
     solver.parameters.max_time_in_seconds = time_limit
     phase1 = None
     ckey = (cdl.name, plan.h, max_cols, rich)
@@ -218,6 +219,23 @@ def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, ma
         keep[tail] = hint[tail.Index()] + extra_cols // 2
     elif min_last is None:
         mdl.Minimize(last)
+        if not rich:
+            # a greedy start (columns in CDL order, each flipped to share with its left
+            # neighbour when it can) so that CP-SAT always has a solution to improve
+            prev, chosen = None, []
+            for ci in range(len(cands)):
+                ks = [k for k in range(K) if nodes[k][0] == ci]
+                k = min(ks, key=lambda k: brk(prev, k) if prev is not None else 0)
+                chosen.append(k)
+                prev = k
+            on = set(chosen)
+            for k in range(K):
+                mdl.AddHint(inn[k], k in on)
+            nxt = {a: b for a, b in zip([None] + chosen, chosen + [None])}
+            for (k1, k2), lit in arcv.items():
+                mdl.AddHint(lit, nxt.get(k1, "x") == k2 and (k1 is None or k1 in on))
+            for i, k in enumerate(chosen):
+                mdl.AddHint(pos[k], i)
         st = solver.Solve(mdl)
         status = solver.StatusName(st)
         if st == cp_model.UNKNOWN and rich:

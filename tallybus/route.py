@@ -64,7 +64,8 @@ def terminals(pl, plan, cdl):
     return out
 
 
-def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, K=2, metal2=False, _skip=()):
+def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, K=2, metal2=False, flex=False,
+          _skip=()):
     """Each signal net has up to K trunks (trunk 0 carries the pin); trunk k>0 joins trunk 0
     by a vertical jog at a column both span (a dogleg). With metal2, a trunk that is not a
     pin may run on Metal2 (Via1 at each branch end), at a cost, for cells that Metal1 alone
@@ -109,7 +110,8 @@ def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, 
         nterm[t.net] = nterm.get(t.net, 0) + 1
         tcols.setdefault(t.net, []).append(t.col)
     for n in signal:
-        kk = K if (nterm.get(n, 0) >= 2 and (n in pins or not metal2)) else 1
+        # with Metal2, non-pin nets first get one fixed-span trunk (fast); flex gives them doglegs
+        kk = K if (nterm.get(n, 0) >= 2 and (n in pins or not metal2 or flex)) else 1
         tk[n], use[n] = [], []
         for k in range(kk):
             T, lo, hi = z3.Int(f"T{k}_{n}"), z3.Int(f"lo{k}_{n}"), z3.Int(f"hi{k}_{n}")

@@ -36,6 +36,9 @@ def test_plan_follows_rules(R, T, tmp_path):
     r = d2["rules"]["M1.b"]
     r["value"] = round(r["value"] + 0.02, 3)
     r["values"] = [round(v + 0.02, 3) for v in r["values"]]
+    for w in r["where"]:
+        if "value" in w:
+            w["value"] = round(w["value"] + 0.02, 3)
     q = tmp_path / "rules.json"
     q.write_text(json.dumps(d2))
     p2 = layout.Plan(rules.load(q), T)

@@ -437,7 +437,8 @@ def check(out, cells):
     probs = []
     with tempfile.TemporaryDirectory(dir=paths.BUILD if paths.BUILD.exists() else None) as tmp:
         fresh = Path(tmp) / "lef"
-        run(type("A", (), {"cells": [], "out": str(fresh), "check": False})())
+        if run(type("A", (), {"cells": [], "out": str(fresh), "check": False})()):
+            probs.append("regeneration failed for some cells (see the errors above)")
         for f in sorted(fresh.glob("*.lef")):
             old = out / f.name
             if not old.exists():
@@ -469,23 +470,33 @@ def run(args):
         return check(out, sorted(specmod.cell_names()))
     every = sorted(specmod.cell_names())
     cells = args.cells or every
-    texts = {}
+    texts, failed = {}, []
     for cell in cells:
-        texts[cell] = cell_lef(cell)
+        try:
+            texts[cell] = cell_lef(cell)
+        except TallyError as e:
+            failed.append(str(e))  # reported below and in the exit code; the other cells go on
+            stale = out / f"{cell}.lef"
+            if stale.exists():
+                stale.unlink()  # never leave a LEF that no longer matches a layout
     for cell, t in texts.items():
         paths.write_atomic(out / f"{cell}.lef", lef_file([t]))
         print(out / f"{cell}.lef")
-    # the merged file always holds every specified cell: each from its fresh or committed LEF
+    # the merged file holds every specified cell that has a LEF (fresh, or written before)
     merged = []
     for cell in every:
         t = texts.get(cell)
-        if t is None:
-            f = out / f"{cell}.lef"
-            if not f.exists():
-                raise TallyError(f, f"LEF of {cell} missing: run `tallybus lef` for every cell")
+        f = out / f"{cell}.lef"
+        if t is None and f.exists() and not any(cell in x for x in failed):
             body = f.read_text()
             t = body[body.index("MACRO"):body.rindex("END LIBRARY")].rstrip("\n") + "\n"
+        if t is None:
+            if not any(cell in x for x in failed):
+                failed.append(f"{f}: LEF of {cell} missing: run `tallybus lef` for every cell")
+            continue
         merged.append(t)
     paths.write_atomic(out / MERGED, lef_file(merged))
-    print(out / MERGED)
-    return 0
+    print(f"{out / MERGED}: {len(merged)} of {len(every)} cells")
+    for e in failed:
+        print(f"error: {e}")
+    return 1 if failed else 0

@@ -107,12 +107,19 @@ def run(args):
     names = kit_cell_names(kly)
     if not names:
         raise TallyError(kit_gds, "no kit cells with a prBoundary")
-    rows = compare(cells, kly, names, lambda c: paths.BUILD / "gds" / f"{c}.gds")
-    text, equal = report(rows, kly.dbu, len(cells), len(names))
+    gds = {c: paths.BUILD / "gds" / f"{c}.gds" for c in cells}
+    missing = [c for c in cells if not gds[c].exists()]
+    have = [c for c in cells if gds[c].exists()]
+    rows = compare(have, kly, names, gds.get)
+    text, equal = report(rows, kly.dbu, len(have), len(names))
+    if missing:
+        text += f"\nNot compared, no layout built: {', '.join(missing)}.\n"
     rep = Path(args.report) if args.report else paths.REPORTS / "xor.md"
     paths.write_atomic(rep, text)
     print(text.splitlines()[4] if len(text.splitlines()) > 4 else text)
     for r in equal:
         print(f"EQUAL: {r[0]} equals kit cell {r[1]} ({r[2]}) on {', '.join(LAYERS)}")
     print(rep)
-    return 1 if equal else 0
+    for c in missing:
+        print(f"error: {gds[c]}: layout missing, {c} not compared")
+    return 1 if equal or missing else 0

@@ -184,13 +184,16 @@ def run(args):
     cells = args.cells or spec.cell_names()
     out = paths.BUILD / "gds" / OUT
     sources = sources_for(cells)
+    missing = [c for c, g in sources.items() if not Path(g).exists()]
+    for c in missing:
+        del sources[c]
     if args.no_drc:
         tops, walk, _ = build(sources, out, args.jobs)
         print(f"{out}: {len(tops)} arrays, {len(walk)} placements per row pair")
         return 0
     res, walk, blamed = check(sources, out, paths.BUILD / "abut", args.jobs)
     total = 0
-    summary = {"cells": list(sources), "placements": len(walk), "arrays": {}}
+    summary = {"cells": list(sources), "missing": missing, "placements": len(walk), "arrays": {}}
     for top, counts in res:
         n = sum(counts.values())
         total += n
@@ -202,4 +205,6 @@ def run(args):
     paths.write_atomic(paths.BUILD / "abut" / "summary.json", json.dumps(summary, indent=1, sort_keys=True) + "\n")
     print(f"{out}: {len(sources)} cells ({len(sources) * 2} orientations), {len(walk) - 1} ordered pairs, "
           f"{len(res)} arrays, {total} DRC items")
-    return 1 if total else 0
+    for c in missing:
+        print(f"error: build/gds/{c}.gds: layout missing, {c} not in the array")
+    return 1 if total or missing else 0

@@ -89,7 +89,7 @@ def solve(net, R, T, place_time=20.0, route_time=30.0):
         else:
             pl = base
         tr0 = time.time()
-        rt = route.route(pl, plan, net, time_limit=route_time * (2 if flex else 1), metal2=m2, flex=flex)
+        rt = route.route(pl, plan, net, time_limit=route_time * (3 if flex else 1), metal2=m2, flex=flex)
         troute += time.time() - tr0
         tries.append({"spare_cols": extra, "metal2": m2, "doglegs_all": flex, "routed": rt is not None,
                       "z3": route.LAST["status"], "seconds": round(time.time() - tr0, 3)})
@@ -142,12 +142,15 @@ def run(args):
     if args.out and len(cells) != 1:
         raise TallyError("--out", "--out takes one cell")
     jobs = args.jobs or None
-    work = [(c, args.fault, args.out) for c in cells]
+    # the largest cells first, so that they do not finish last on one core
+    size = lambda c: (paths.CELLS / f"{c}.cdl").stat().st_size if (paths.CELLS / f"{c}.cdl").exists() else 0
+    work = [(c, args.fault, args.out) for c in sorted(cells, key=size, reverse=True)]
     if len(work) == 1:
         res = [_one(work[0])]
     else:
         with Pool(jobs) as pool:
             res = pool.map(_one, work, chunksize=1)
+    res.sort(key=lambda r: r["cell"])
     bad = [r for r in res if "error" in r]
     for r in res:
         if "error" in r:

@@ -28,10 +28,26 @@ class Drawer:
             if c % g:
                 raise TallyError(self.cdl.name, f"coordinate {c} nm off the {g} nm grid on {layer}")
         b = self.db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.L[layer]).insert(b)
         if net is not None and layer == "Metal1":
-            self.shapes_by_net.setdefault(net, []).append(b)
+            self.shapes_by_net.setdefault(net, []).append(b)    # drawn per net in metal1()
+        else:
+            self.top.shapes(self.L[layer]).insert(b)
         return b
+
+    def metal1(self):
+        """Each net's Metal1, with gaps narrower than M1.b between its own shapes filled
+        (two Via1 pads of one net on neighbouring columns), so no same-net notch is left."""
+        db = self.db
+        half = -(-self.plan.v["m1_space"] // 2)
+        self.m1 = {}
+        for net, boxes in self.shapes_by_net.items():
+            reg = db.Region()
+            for b in boxes:
+                reg.insert(b)
+            reg = reg.merged().sized(half).sized(-half).merged()
+            self.m1[net] = reg
+            for p in reg.each():
+                self.top.shapes(self.L["Metal1"]).insert(p)
 
     def ty(self, row):
         P = self.plan
@@ -198,9 +214,7 @@ class Drawer:
                     raise TallyError(self.cdl.name, f"fault swap-pins: no pin {p}")
             names[a], names[b] = b, a
         for p in self.cdl.ports:
-            reg = db.Region()
-            for b in self.shapes_by_net.get(p, []):
-                reg.insert(b)
+            reg = self.m1.get(p, db.Region()).dup()
             if p in ("VDD", "VSS"):
                 key = "rail_vss" if p == "VSS" else "rail_vdd"
                 y = [int(round(v * 1000)) for v in T[key]]
@@ -246,6 +260,7 @@ class Drawer:
             if self.fault[1] not in (None, "M1.b"):
                 raise TallyError(self.cdl.name, f"fault cut-space: only M1.b is implemented, not {self.fault[1]}")
             self.space_cut()
+        self.metal1()
         self.pins()
         return self.ly
 

@@ -116,10 +116,44 @@ def gen_cdl(args):
     write_if_changed(BUILD / "flow" / "gen" / f"{nick}_cells.cdl", "\n".join(parts))
 
 
+def check_views(lef_path, gds_path):
+    """Every macro of our LEF must exist in our GDS with the same size (prBoundary,
+    else the cell's bounding box): a stale LEF beside a rebuilt GDS places cells on
+    top of each other. Returns the list of disagreements."""
+    import klayout.db as kdb
+    text = need(lef_path, "tally-bus LEF").read_text()
+    sizes = dict((m.group(1), (float(m.group(2)), float(m.group(3)))) for m in
+                 re.finditer(r"MACRO (\S+).*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S))
+    ly = kdb.Layout()
+    ly.read(str(need(gds_path, "tally-bus GDS")))
+    bnd = ly.find_layer(189, 4)
+    bad = []
+    for name, (w, h) in sorted(sizes.items()):
+        cell = ly.cell(name)
+        if cell is None:
+            bad.append(f"{name}: in the LEF, not in the GDS")
+            continue
+        box = cell.dbbox_per_layer(bnd) if bnd is not None else cell.dbbox()
+        if box.empty():
+            box = cell.dbbox()
+        if abs(box.width() - w) > 1e-3 or abs(box.height() - h) > 1e-3:
+            bad.append(f"{name}: LEF SIZE {w} x {h}, GDS boundary {box.width():.3f} x {box.height():.3f}")
+    missing = [c for c in FIRST_RELEASE if c not in sizes]
+    if missing:
+        bad.append(f"cells without LEF macro: {missing}")
+    return bad
+
+
 def views_stamp(args):
     """Hash of the views the flow reads; rewritten only when the content changes, so
-    that make reruns ORFS only then."""
+    that make reruns ORFS only then. The LEF and GDS must agree first."""
     import hashlib
+    if args.variant == "arbiter":
+        bad = check_views(REPO / "lib" / "lef" / "tally_bus.lef", BUILD / "gds" / "tally_bus.gds")
+        if bad:
+            for b in bad:
+                print("  " + b, file=sys.stderr)
+            raise TallyError(REPO / "lib" / "lef" / "tally_bus.lef", f"{len(bad)} disagreements with build/gds/tally_bus.gds")
     h = hashlib.sha256()
     for f in args.files:
         h.update(f.encode() + b"\0" + need(REPO / f, "tally-bus view (build it with its stage)").read_bytes())
@@ -297,7 +331,8 @@ def drc(args):
     run = odir(nick) / "drc"
     rc, secs = run_kit(run, "drc", [f"--path={gds}", "--no_density", f"--mp={args.mp}"])
     dbs = sorted(run.glob("*.lyrdb"))
-    if rc or not dbs:
+    # run_drc.py exits 1 when it finds violations; the markers are the verdict
+    if rc not in (0, 1) or not dbs:
         raise TallyError(gds, f"run_drc.py failed (exit {rc}, {len(dbs)} lyrdb files); see {odir(nick) / 'drc.log'}")
     if not any("maximal" in p.name for p in run.glob("*.log")):
         raise TallyError(run, "the extra (maximal) rule deck did not run")

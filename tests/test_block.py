@@ -97,6 +97,21 @@ def test_lvsdb_reader_catches_swapped_inputs(tmp_path):
     assert verdicts["swapped"][1], "a swapped-input mux still reads as a match"
 
 
+def test_check_views_catches_stale_lef(tmp_path):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("tb_x_1")
+    c.shapes(ly.layer(189, 4)).insert(kdb.DBox(0, 0, 4.8, 3.78))
+    gds = tmp_path / "x.gds"
+    ly.write(str(gds))
+    lef = tmp_path / "x.lef"
+    lef.write_text("MACRO tb_x_1\n  SIZE 4.8 BY 3.78 ;\nEND tb_x_1\n")
+    assert not [b for b in block.check_views(lef, gds) if b.startswith("tb_x_1")]
+    lef.write_text("MACRO tb_x_1\n  SIZE 5.28 BY 3.78 ;\nEND tb_x_1\n")
+    assert [b for b in block.check_views(lef, gds) if b.startswith("tb_x_1")]
+
+
 def test_synth_copy_changes_one_line():
     orig = (block.flow_home() / "scripts" / "synth.tcl").read_text().splitlines()
     copy = (BUILD / "flow" / "gen" / "synth.tcl")

@@ -57,13 +57,17 @@ def characterise(sess, spec, netlist, subckt, corner, deckdir, points=None):
             for (i, j) in grid:
                 slew, load = idx1[i], idx2[j] / PF
                 r = b.ramp(slew)
+                # hold time after an edge: 6x the output event (delay + transition) expected here
                 if (i, j - 1) in guess:
-                    g = guess[(i, j - 1)] * min(4.0, idx2[j] / idx2[j - 1])
+                    ratio = idx2[j] / idx2[j - 1]
+                    g = r + 6 * guess[(i, j - 1)] * min(4.0, ratio)
+                    # the output event grows with the load: step limit from a scaled estimate
+                    b.tscale = b.tscale * max(1.0, 0.5 * ratio) if b.tscale else None
                 elif (i - 1, j) in guess:
-                    g = guess[(i - 1, j)] + r
+                    g = 2 * r + 6 * guess[(i - 1, j)]
                     b.tscale = row_scale
                 else:
-                    g = r + 1e-9
+                    g = r + 0.3e-9
                 if a.type == "combinational":
                     rise, fall, g2 = b.point_comb(a, slew, load, g)
                     per = {"rise": rise, "fall": fall}

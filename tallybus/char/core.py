@@ -160,7 +160,9 @@ class Bench:
 
     # ------------------------------------------------------------------ one table point
     def point_comb(self, arc, slew, load, guess):
-        """(rise dict, fall dict, guess) at one point. Each dict: delay, trans, energy, qin (s, J, C)."""
+        """(rise dict, fall dict, event) at one point. Each dict: delay, trans, energy, qin (s, J, C);
+        `guess` is the hold time after each edge (tripled until the output settles), `event` the
+        output's delay + transition (the caller's next guess)."""
         vec = arc.vectors["both"]
         out = arc.to
         r = self.ramp(slew)
@@ -191,7 +193,7 @@ class Bench:
                                                             o_rise, load, in_rise)
         d = max(res["rise"]["delay"] + res["rise"]["trans"], res["fall"]["delay"] + res["fall"]["trans"])
         self.tscale = min(res["rise"]["trans"], res["fall"]["trans"])
-        return res["rise"], res["fall"], max(H / 3, r + 6 * d)
+        return res["rise"], res["fall"], max(d, 1e-12)
 
     def _edge(self, t, vo, ivdd, iin, a, b, t_in, o_rise, load, in_rise):
         thr = self._lv("output_threshold_pct_rise" if o_rise else "output_threshold_pct_fall")
@@ -234,7 +236,7 @@ class Bench:
         res = self._edge(t, vo, ivdd, iin, T0, tstop, t_in, o_rise, load, in_rise)
         res["in_rise"] = in_rise
         self.tscale = res["trans"]
-        return res, max(H / 3, r + 6 * (res["delay"] + res["trans"]))
+        return res, max(res["delay"] + res["trans"], 1e-12)
 
     def point_disable(self, arc, edge, slew, load, guess):
         vec = arc.vectors[edge]
@@ -266,7 +268,7 @@ class Bench:
         d = tc - t_in
         tr = abs(th - tl) / self.info["slew_derate_from_library"]
         self.tscale = max(abs(d), 5e-12)
-        return {"delay": d, "trans": tr, "qin": q if in_rise else -q, "in_rise": in_rise}, max(H / 3, r + 2 * (d + tr))
+        return {"delay": d, "trans": tr, "qin": q if in_rise else -q, "in_rise": in_rise}, max(d + tr, 1e-12) / 3
 
     tscale = None     # shortest output event seen at the previous table point (s)
 

@@ -51,7 +51,7 @@ def _ngspice(wd, deck):
     shutil.copy(paths.kit("libs.tech", "ngspice", ".spiceinit"), wd / ".spiceinit")
     (wd / "deck.sp").write_text(deck)
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=wd, capture_output=True, text=True, timeout=900,
-                       env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+                       env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"})
     out = p.stdout + p.stderr
     (wd / "deck.log").write_text(out)
     vals = {}

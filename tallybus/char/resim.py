@@ -82,7 +82,7 @@ def _simulate(spec, netlist, corner, frm, to, vec, slew_ns, load_pf, hold_ns, ta
     shutil.copy(paths.kit("libs.tech", "ngspice", ".spiceinit"), d / ".spiceinit")
     (d / "resim.sp").write_text(_deck(spec, netlist, info, frm, to, vec, slew_ns, load_pf, hold_ns))
     p = subprocess.run([NGSPICE, "-b", "resim.sp"], cwd=d, capture_output=True, text=True, timeout=900,
-                       env={**__import__("os").environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+                       env={**__import__("os").environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"})
     (d / "resim.log").write_text(p.stdout + p.stderr)
     vals = {}
     for m in re.finditer(r"^(d_in\w+)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M):

@@ -29,6 +29,7 @@ def _init(d):
     # ngspice's OSDI devices evaluate in OpenMP threads; with one session per core, extra
     # threads per process only contend (measured: tens of times slower on a loaded machine)
     os.environ["OMP_NUM_THREADS"] = "1"
+    os.environ["OMP_WAIT_POLICY"] = "PASSIVE"
     from .session import Session
     _SESSION = Session(d)
 

@@ -57,6 +57,10 @@ class Session:
         self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VecInfo)
         self.lib.ngSpice_Circ.argtypes = [ctypes.POINTER(ctypes.c_char_p)]
         self.lib.ngSpice_Init(self._cb[0], self._cb[1], self._cb[2], None, None, None, None)
+        # ngspice evaluates OSDI devices in OpenMP threads (2 by default, whatever
+        # OMP_NUM_THREADS says); with one session per core they only spin against each other
+        # (measured: 4 sessions side by side ran 4.5x slower than with one thread each)
+        self.cmd("set num_threads=1")
         Session._instance = self
 
     def _on_char(self, text, ident, user):

@@ -38,9 +38,9 @@ MACRO tb_mux2_4
       ANTENNAGATEAREA 0.3978 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.38 1.575 8.95 1.785 ;
+        RECT 8.38 1.995 8.95 2.205 ;
         RECT 8.725 1.155 9.015 1.365 ;
-        RECT 8.79 1.155 8.95 1.81 ;
+        RECT 8.79 1.155 8.95 2.205 ;
     END
   END S
   PIN X
@@ -49,10 +49,10 @@ MACRO tb_mux2_4
     ANTENNADIFFAREA 2.5668 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.92 0.735 6.08 2.65 ;
-        RECT 5.92 0.735 6.49 0.945 ;
+        RECT 5.92 1.13 6.08 2.65 ;
         RECT 5.92 2.415 7.72 2.625 ;
-        RECT 7.56 1.13 7.72 2.65 ;
+        RECT 7.15 0.735 8.13 0.945 ;
+        RECT 7.56 0.735 7.72 2.65 ;
     END
   END X
   PIN VDD
@@ -63,7 +63,7 @@ MACRO tb_mux2_4
       LAYER Metal1 ;
         RECT 0 3.56 9.6 4 ;
         RECT 2.64 2.81 2.8 4 ;
-        RECT 5.1 2.39 5.26 4 ;
+        RECT 5.1 2.81 5.26 4 ;
         RECT 6.74 2.81 6.9 4 ;
         RECT 8.38 2.39 8.54 4 ;
     END

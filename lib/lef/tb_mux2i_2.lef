@@ -16,10 +16,10 @@ MACRO tb_mux2i_2
       ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
+        RECT 4.28 1.575 4.85 1.785 ;
         RECT 4.69 0.735 4.85 1.81 ;
         RECT 4.69 0.735 5.67 0.945 ;
         RECT 5.51 0.735 5.67 1.81 ;
-        RECT 5.51 1.575 6.08 1.785 ;
     END
   END A0
   PIN A1
@@ -41,9 +41,9 @@ MACRO tb_mux2i_2
       ANTENNAGATEAREA 0.7254 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 7.15 2.415 8.13 2.625 ;
         RECT 7.905 1.155 8.195 1.365 ;
-        RECT 7.97 1.155 8.13 2.625 ;
+        RECT 7.97 0.735 8.13 1.81 ;
+        RECT 7.97 0.735 8.54 0.945 ;
     END
   END S
   PIN Y
@@ -52,8 +52,8 @@ MACRO tb_mux2i_2
     ANTENNADIFFAREA 3.1248 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 0.735 0.34 2.65 ;
-        RECT 0.18 0.735 3.62 0.945 ;
+        RECT 0.18 0.735 0.34 3.07 ;
+        RECT 0.18 0.735 4.03 0.945 ;
         RECT 1.82 0.735 1.98 3.045 ;
         RECT 1.82 2.835 3.62 3.045 ;
         RECT 3.46 0.735 3.62 1.39 ;
@@ -68,8 +68,8 @@ MACRO tb_mux2i_2
       LAYER Metal1 ;
         RECT 0 3.56 9.12 4 ;
         RECT 4.28 2.81 4.44 4 ;
-        RECT 5.92 2.81 6.08 4 ;
-        RECT 7.56 2.81 7.72 4 ;
+        RECT 5.92 2.39 6.08 4 ;
+        RECT 7.56 2.39 7.72 4 ;
     END
   END VDD
   PIN VSS
@@ -86,14 +86,14 @@ MACRO tb_mux2i_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.525 2.835 0.815 3.045 ;
-      RECT 0.59 1.55 0.75 3.045 ;
+      RECT 0.525 1.995 0.815 2.205 ;
+      RECT 0.59 1.55 0.75 2.205 ;
       RECT 0.935 1.575 1.225 1.785 ;
       RECT 0.935 2.415 1.225 2.625 ;
       RECT 1 1.13 1.16 1.785 ;
       RECT 1 2.415 1.16 3.07 ;
-      RECT 1.345 2.835 1.635 3.045 ;
-      RECT 1.41 1.55 1.57 3.045 ;
+      RECT 1.345 1.995 1.635 2.205 ;
+      RECT 1.41 1.55 1.57 2.205 ;
       RECT 2.165 1.155 2.455 1.365 ;
       RECT 2.23 1.155 2.39 1.81 ;
       RECT 2.64 1.13 2.8 2.205 ;
@@ -108,21 +108,21 @@ MACRO tb_mux2i_2
       RECT 6.675 2.415 6.965 2.625 ;
       RECT 6.74 1.13 6.9 2.205 ;
       RECT 6.74 2.415 6.9 3.07 ;
-      RECT 8.315 2.835 8.605 3.045 ;
-      RECT 8.38 1.13 8.54 3.045 ;
+      RECT 8.315 1.995 8.605 2.205 ;
+      RECT 8.38 1.13 8.54 2.65 ;
     LAYER Via1 ;
-      RECT 0.575 2.845 0.765 3.035 ;
+      RECT 0.575 2.005 0.765 2.195 ;
       RECT 0.985 1.585 1.175 1.775 ;
       RECT 0.985 2.425 1.175 2.615 ;
-      RECT 1.395 2.845 1.585 3.035 ;
+      RECT 1.395 2.005 1.585 2.195 ;
       RECT 2.215 1.165 2.405 1.355 ;
       RECT 3.035 1.165 3.225 1.355 ;
       RECT 5.085 1.585 5.275 1.775 ;
       RECT 6.725 2.425 6.915 2.615 ;
       RECT 7.955 1.165 8.145 1.355 ;
-      RECT 8.365 2.845 8.555 3.035 ;
+      RECT 8.365 2.005 8.555 2.195 ;
     LAYER Metal2 ;
-      RECT 0.525 2.84 8.605 3.04 ;
+      RECT 0.525 2 8.605 2.2 ;
       RECT 0.935 1.58 5.325 1.78 ;
       RECT 0.935 2.42 6.965 2.62 ;
       RECT 2.165 1.16 8.195 1.36 ;

@@ -16,7 +16,10 @@ MACRO tb_tmux2_1
     PORT
       LAYER Metal1 ;
         RECT 2.64 1.13 2.8 2.205 ;
-        RECT 2.64 1.995 3.275 2.205 ;
+        RECT 2.64 1.995 3.21 2.205 ;
+        RECT 3.05 1.995 3.21 3.045 ;
+        RECT 3.05 2.835 4.44 3.045 ;
+        RECT 4.28 2.81 4.44 3.07 ;
     END
   END A0
   PIN A1
@@ -25,10 +28,9 @@ MACRO tb_tmux2_1
     ANTENNADIFFAREA 0.9207 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.165 1.575 2.455 1.785 ;
-        RECT 2.23 1.575 2.39 2.625 ;
-        RECT 2.23 2.415 2.8 2.625 ;
-        RECT 2.64 2.39 2.8 2.65 ;
+        RECT 2.23 2.835 2.8 3.045 ;
+        RECT 2.575 2.415 2.865 2.625 ;
+        RECT 2.64 2.415 2.8 3.07 ;
     END
   END A1
   PIN S
@@ -38,10 +40,8 @@ MACRO tb_tmux2_1
       ANTENNAGATEAREA 0.3978 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1 1.995 1.57 2.205 ;
-        RECT 1.41 1.55 1.57 3.045 ;
-        RECT 1.41 2.835 4.03 3.045 ;
-        RECT 3.87 1.55 4.03 3.045 ;
+        RECT 0.59 1.995 1.635 2.205 ;
+        RECT 1.41 1.55 1.57 2.205 ;
     END
   END S
   PIN Y
@@ -51,7 +51,7 @@ MACRO tb_tmux2_1
     PORT
       LAYER Metal1 ;
         RECT 0.18 1.13 0.34 2.65 ;
-        RECT 0.18 1.995 0.75 2.205 ;
+        RECT 0.18 2.415 0.75 2.625 ;
     END
   END Y
   PIN VDD
@@ -83,21 +83,21 @@ MACRO tb_tmux2_1
       RECT 3.05 0.735 3.21 1.81 ;
       RECT 3.395 0.735 3.685 0.945 ;
       RECT 3.46 0.735 3.62 2.65 ;
-      RECT 4.215 1.575 4.505 1.785 ;
-      RECT 4.215 1.995 4.505 2.205 ;
-      RECT 4.28 1.13 4.44 1.785 ;
-      RECT 4.28 1.995 4.44 2.65 ;
+      RECT 3.805 1.995 4.095 2.205 ;
+      RECT 3.87 1.55 4.03 2.205 ;
+      RECT 4.215 2.415 4.505 2.625 ;
+      RECT 4.28 1.13 4.44 2.625 ;
     LAYER Via1 ;
       RECT 0.575 0.745 0.765 0.935 ;
-      RECT 2.215 1.585 2.405 1.775 ;
-      RECT 3.035 2.005 3.225 2.195 ;
+      RECT 1.395 2.005 1.585 2.195 ;
+      RECT 2.625 2.425 2.815 2.615 ;
       RECT 3.445 0.745 3.635 0.935 ;
-      RECT 4.265 1.585 4.455 1.775 ;
-      RECT 4.265 2.005 4.455 2.195 ;
+      RECT 3.855 2.005 4.045 2.195 ;
+      RECT 4.265 2.425 4.455 2.615 ;
     LAYER Metal2 ;
       RECT 0.525 0.74 3.685 0.94 ;
-      RECT 2.165 1.58 4.505 1.78 ;
-      RECT 2.985 2 4.505 2.2 ;
+      RECT 1.345 2 4.095 2.2 ;
+      RECT 2.575 2.42 4.505 2.62 ;
   END
 END tb_tmux2_1
 

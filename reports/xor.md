@@ -1,6 +1,6 @@
 # KLayout XOR of tb_ cells against same-width kit cells
 
-Written by `tallybus xor`: 10 tb_ cells, 84 kit cells (`sg13g2_stdcell.gds`), 72 comparisons (kit cell as drawn, R0, and mirrored in X, MX) on Activ, GatPoly, Metal1.
+Written by `tallybus xor`: 11 tb_ cells, 84 kit cells (`sg13g2_stdcell.gds`), 72 comparisons (kit cell as drawn, R0, and mirrored in X, MX) on Activ, GatPoly, Metal1.
 
 Closest pair: `tb_einv_1` vs `sg13g2_xnor2_1` (MX), width 3.84 um: remaining XOR area 8.9863 um2 (Activ 2.2907, GatPoly 2.7192, Metal1 3.9763).
 
@@ -8,15 +8,16 @@ Pairs with an empty XOR (equal to a kit cell): 0.
 
 | tb_ cell | width um | same-width kit cells | closest kit cell | XOR area um2 (Activ / GatPoly / Metal1) |
 |---|---|---|---|---|
-| tb_buskeep_1 | 3.36 | 7 | sg13g2_a21o_1 (R0) | 9.4412 (3.1042 / 2.6834 / 3.6535) |
+| tb_buskeep_1 | 3.36 | 7 | sg13g2_a21o_1 (R0) | 9.3998 (3.1042 / 2.6834 / 3.6122) |
 | tb_ebuf_1 | 4.32 | 5 | sg13g2_nor3_2 (MX) | 11.1143 (2.1567 / 3.3630 / 5.5946) |
-| tb_ebuf_2 | 7.2 | 3 | sg13g2_lgcp_1 (R0) | 19.6673 (4.6492 / 5.3918 / 9.6264) |
-| tb_ebuf_4 | 12 | 2 | sg13g2_buf_16 (R0) | 34.5275 (6.6468 / 10.9991 / 16.8816) |
+| tb_ebuf_2 | 7.2 | 3 | sg13g2_lgcp_1 (R0) | 19.6485 (4.6492 / 5.3918 / 9.6075) |
+| tb_ebuf_4 | 12 | 2 | sg13g2_buf_16 (R0) | 34.4395 (6.6468 / 10.9991 / 16.7936) |
 | tb_ebuf_8 | 23.04 | 0 | none of this width | - |
 | tb_einv_1 | 3.84 | 13 | sg13g2_xnor2_1 (MX) | 8.9863 (2.2907 / 2.7192 / 3.9763) |
 | tb_mux2_4 | 9.6 | 0 | none of this width | - |
-| tb_mux2i_1 | 5.76 | 1 | sg13g2_nor4_2 (MX) | 14.2180 (1.9269 / 4.6948 / 7.5962) |
-| tb_mux2i_2 | 9.12 | 2 | sg13g2_inv_16 (R0) | 24.7874 (3.3869 / 8.7820 / 12.6185) |
-| tb_tmux2_1 | 4.8 | 3 | sg13g2_mux2_1 (MX) | 11.8970 (2.6884 / 3.8319 / 5.3767) |
+| tb_mux2i_1 | 5.76 | 1 | sg13g2_nor4_2 (MX) | 14.1952 (1.9269 / 4.6948 / 7.5736) |
+| tb_mux2i_2 | 9.12 | 2 | sg13g2_inv_16 (R0) | 24.6348 (3.3869 / 8.7820 / 12.4659) |
+| tb_mux2i_4 | 17.76 | 0 | none of this width | - |
+| tb_tmux2_1 | 4.8 | 3 | sg13g2_mux2_1 (MX) | 11.9751 (2.6884 / 3.8319 / 5.4548) |
 
-Not compared, no layout built: tb_ebuf_16, tb_mux2_8, tb_mux2i_4, tb_mux3_1, tb_mux3_2, tb_mux4_2, tb_mux4_4, tb_mux4i_1.
+Not compared, no layout built: tb_ebuf_16, tb_mux2_8, tb_mux3_1, tb_mux3_2, tb_mux4_2, tb_mux4_4, tb_mux4i_1.

@@ -240,6 +240,10 @@ def width_report(cells):
             L.append(f"- {c}: {att}")
         L.append("")
     L += ["Failing cells: " + ("; ".join(fails) if fails else "none") + ".", ""]
+    L += ["Damaged copies for the checks (never the library): `tallybus build <cell> --fault F --out "
+          "build/faults/<name>.gds`, F one of `cut-space:M1.b` (a Metal1 gap one grid step below M1.b), "
+          "`drop-contact[:NET]` (the only contact of one diffusion node removed), `swap-pins:A,B` (pin "
+          "labels exchanged), `cut-net:NET` (the net's trunks and jogs removed, its loads float).", ""]
     return "\n".join(L)
 
 

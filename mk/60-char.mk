@@ -1,17 +1,18 @@
 # Characterisation and Liberty (issue 7). One libngspice session per worker process
-# (tallybus/char), the kit's grid and thresholds, kpex typical netlists when `make pex` has run
-# (hand CDL otherwise). Raw results: build/char/<corner>/<cell>.json.
+# (tallybus/char), the kit's grid and thresholds. CHAR_SOURCE: cdl (the hand CDL; what the
+# committed Liberty was made from) or auto (kpex typical netlist where `make pex` wrote one).
+# Raw results: build/char/<corner>/<cell>.json.
+CHAR_SOURCE ?= cdl
 .PHONY: char liberty liberty-check keeper resim bench-char leakage char-vs-kit datasheets
 CHAR_SRC := $(wildcard tallybus/char/*.py) tallybus/liberty.py templates/liberty.lib.j2
 LIBERTY_FILES := lib/liberty/tally_bus_typ_1p20V_25C.lib lib/liberty/tally_bus_slow_1p08V_125C.lib \
                  lib/liberty/tally_bus_fast_1p32V_m40C.lib
 
 # Every cell at typ, slow and fast, all in parallel (JOBS sessions).
-build/char/.done: $(VENV)/.done $(CHAR_SRC) $(wildcard cells/tb_*.yaml cells/tb_*.cdl) \
-		$(wildcard build/pex/extract.json)
-	$(TB) char -j $(JOBS)
+build/char/.done: $(VENV)/.done $(CHAR_SRC) $(wildcard cells/tb_*.yaml cells/tb_*.cdl)
+	$(TB) char --source $(CHAR_SOURCE) -j $(JOBS)
 	touch $@
-char: pex build/char/.done
+char: build/char/.done
 
 # lib/liberty/*.lib (committed): parse-back with liberty-parser and OpenSTA inside the writer.
 $(LIBERTY_FILES) &: build/char/.done build/gds/tally_bus.gds
@@ -35,7 +36,7 @@ CHECKS += liberty-check keeper resim
 
 # ngspice -b per point vs the session loop -> reports/char-speed.md
 bench-char: venv
-	$(TB) char --bench
+	$(TB) char --bench --source $(CHAR_SOURCE)
 
 # Tri-state off-leakage -40..150 C -> reports/leakage.md
 leakage: venv pex

@@ -55,7 +55,7 @@ def main(args):
     from .core import T0
     sp = specmod.load(CELL)
     info = kitlib.corner_info(CORNER)
-    net = default_netlist(CELL)
+    net = default_netlist(CELL, args.source)
     arc = next(a for a in arcmod.expand(sp) if a.type == "combinational" and not a.default_of)
     runner._init(runner.session_dir())
     from .core import Bench
@@ -102,6 +102,8 @@ def main(args):
         s_first = sess[k][0] if pos else sess[k][1]
         s_second = sess[k][1] if pos else sess[k][0]
         errs.append(max(abs(float(m["d1"]) - s_first) / abs(s_first), abs(float(m["d2"]) - s_second) / abs(s_second)))
+        if os.environ.get("TB_BENCH_DEBUG"):
+            print(i, j, m, s_first, s_second, errs[-1])
     t_batch = time.time() - t0
     ratio = t_batch / t_sess
     L = ["# Characterisation speed: session loop vs one ngspice process per point", "",

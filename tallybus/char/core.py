@@ -16,8 +16,9 @@ Measured (kit thresholds: delay at 50 % of VDD, transition 20-80 % of VDD):
     resistor RPULL_DIS_1 / drive (10 kOhm for drive 1, so that the pull's RC on the kit's load
     axis of that drive is the same for every drive) to the other rail; the enable moves to its
     disabling value; the delay runs from the enable's 50 % point to the output moving 10 % of
-    VDD away from its driven level towards the pull; its transition is the output's 20-80 %
-    time as the pull takes it over (set mostly by the pull and the load, not by the cell).
+    VDD away from its driven level towards the pull; its transition is the time between 20 %
+    and 80 % of the way from the driven level to the pull's rail (set mostly by the pull and
+    the load, not by the cell).
   * internal energy per edge (pJ): VDD's energy over the half-window, minus the settled
     leakage over the same time, minus C*VDD^2 for an output rise (the charge that the
     switching power 1/2 C V^2 per edge accounts for);
@@ -42,6 +43,7 @@ DIS_FRACTION = 0.1
 T0 = 20e-12          # first edge starts here
 SETTLE = 0.02        # output within 2 % of VDD of its final level before the next edge
 F_AC = 1e6
+RELTOL = 1e-4        # ngspice's 1e-3 let 1 fF delays move by up to 10 % with the step sequence
 
 
 def _cross(t, y, level, t_from, t_to, rising):
@@ -84,7 +86,7 @@ class Bench:
         self.outs = spec.output_pins
         lines = [f"* tallybus char {spec.name} {info['corner']} ({netlist})",
                  f".lib cornerMOSlv.lib {info['model']}", text,
-                 f".temp {info['temperature']:g}",
+                 f".temp {info['temperature']:g}", f".option reltol={RELTOL:g}",
                  f"vvdd vdd 0 {self.vdd:g}"]
         for p in spec.inputs:
             lines.append(f"v_{p.lower()} i_{p.lower()} 0 dc 0 pulse(0 0 0 1p 1p 1n 2n)")
@@ -254,8 +256,10 @@ class Bench:
             v0 = _at(t, vo, T0)
             level = v0 + (1 if o_rise else -1) * DIS_FRACTION * self.vdd
             tc = _cross(t, vo, level, T0, tstop, o_rise)
-            lo = self._lv("slew_lower_threshold_pct_rise" if o_rise else "slew_lower_threshold_pct_fall")
-            hi = self._lv("slew_upper_threshold_pct_rise" if o_rise else "slew_upper_threshold_pct_fall")
+            # 20 % and 80 % of the way from the driven level to the pull's rail
+            vp = pull[out][1]
+            lo = v0 + (vp - v0) * self.info["slew_lower_threshold_pct_rise" if o_rise else "slew_upper_threshold_pct_fall"] / 100
+            hi = v0 + (vp - v0) * self.info["slew_upper_threshold_pct_rise" if o_rise else "slew_lower_threshold_pct_fall"] / 100
             tl, th = _cross(t, vo, lo, T0, tstop, o_rise), _cross(t, vo, hi, T0, tstop, o_rise)
             if tc is not None and tl is not None and th is not None:
                 break

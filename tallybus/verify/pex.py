@@ -482,8 +482,10 @@ def build_fault(name, force=False):
     r = subprocess.run(cmd, capture_output=True, text=True, cwd=paths.REPO, timeout=1800)
     (out / "build.log").write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
     if r.returncode != 0 or not gds.is_file():
-        raise TallyError(out / "build.log", f"`tallybus build {cell} --fault {spec}` failed "
-                                            f"(exit {r.returncode})")
+        last = ((r.stdout + r.stderr).strip().splitlines() or [""])[-1].replace(str(paths.REPO) + "/", "")
+        raise TallyError(out.relative_to(paths.REPO) / "build.log" if out.is_relative_to(paths.REPO)
+                         else out / "build.log",
+                         f"`tallybus build {cell} --fault {spec}` failed (exit {r.returncode}): {last}")
     stamp.write_text(spec)
     return cell, spec, gds
 
@@ -518,12 +520,20 @@ def faults(names=None, runs=POSTLAYOUT_RUNS):
             try:
                 built[name] = f.result()
             except TallyError as e:
-                errors.append(str(e))
-    if errors:
-        raise TallyError(pex_root() / "faults", "planted faults not built:\n  " + "\n  ".join(errors))
+                errors.append((name, str(e)))
     root = pex_root() / "faults"
     corners.build_techs()
     results = {}
+    for name, err in errors:            # reported (and failing), never skipped silently
+        cell, spec = FAULTS[name][0], FAULTS[name][1]
+        try:
+            cell, spec = fault_args(name)
+        except TallyError:
+            pass
+        results[name] = {"cell": cell, "fault": spec, "built": False, "error": err, "runs": [],
+                         "lvs_match": None, "lvs_detail": "", "good_lvs_match": None,
+                         "good_lvs_detail": "", "function_caught": False, "lvs_caught": False,
+                         "caught": False}
     for name, (cell, spec, gds) in built.items():
         froot = root / name / "pex"
         cdl = paths.CELLS / f"{cell}.cdl"
@@ -533,7 +543,7 @@ def faults(names=None, runs=POSTLAYOUT_RUNS):
         # the LVS verdict only tells if the unfaulted layout matches: check it the same way
         good_gds, _ = cell_inputs(cell)
         good_ok, good_detail = kit_lvs(cell, good_gds, cdl, root / name / "lvs-good")
-        results[name] = {"cell": cell, "fault": spec, "gds": str(gds), "runs": rows,
+        results[name] = {"cell": cell, "fault": spec, "built": True, "gds": str(gds), "runs": rows,
                          "lvs_match": lvs_ok, "lvs_detail": lvs_detail,
                          "good_lvs_match": good_ok, "good_lvs_detail": good_detail,
                          "function_caught": bool(rows) and all(not r["ok"] for r in rows),
@@ -610,6 +620,10 @@ def run(args):
         res = faults()
         _save("faults.json", res)
         for name, r in res.items():
+            if not r["built"]:
+                print(f"pex: fault {name} ({r['fault']}): NOT BUILT: {r['error']}")
+                status = 1
+                continue
             npass = sum(r["runs"][i]["ok"] for i in range(len(r["runs"])))
             print(f"pex: fault {name} ({r['fault']}): {npass}/{len(r['runs'])} function runs pass, "
                   f"LVS of the fault: {r['lvs_detail'][:120]}; LVS of the unfaulted cell: "

@@ -217,6 +217,9 @@ def _faults(res):
            "| fault | cell | `--fault` | function runs failing | LVS of the fault | LVS of the unfaulted cell | caught |",
            "|---|---|---|---|---|---|---|"]
     for name, r in res.items():
+        if not r.get("built", True):
+            out.append(f"| {name} | {r['cell']} | `{r['fault']}` | not built | - | - | **NO** |")
+            continue
         nfail = sum(not x["ok"] for x in r["runs"])
         lvs = {True: "match", False: "mismatch", None: "not run"}[r["lvs_match"]]
         good = {True: "match", False: "**mismatch**", None: "not run"}[r.get("good_lvs_match")]
@@ -224,6 +227,8 @@ def _faults(res):
                    f"{'yes' if r['caught'] else '**NO**'} |")
     out.append("")
     for name, r in res.items():
+        if not r.get("built", True):
+            out.append(f"* {name}: the generator could not build the layout: {r['error'][:300]}")
         ex = next((x for x in r["runs"] if not x["ok"]), None)
         if ex:
             out.append(f"* {name}, e.g. {ex['netlist']} {ex['corner']} {ex['temp']:g} C: DC: "
@@ -286,7 +291,13 @@ def render():
     data = _load("compare.json")
     rows = _load("postlayout.json")
     fres = _load("faults.json", required=False)
-    lines = [INTRO] + _corner_table(c) + [""] + _extract(times, data["cells"]) + _compare(data) + _postlayout(rows)
+    from .. import spec as specmod
+    have = {d["cell"] for d in data["cells"]}
+    missing = [x for x in specmod.cell_names() if x not in have]
+    cover = [f"**Coverage: {len(have)} of {len(have) + len(missing)} cells.**" +
+             (f" Not extracted (no layout from `make layout` at this run): {', '.join(missing)}."
+              if missing else ""), ""]
+    lines = [INTRO] + cover + _corner_table(c) + [""] + _extract(times, data["cells"]) + _compare(data) + _postlayout(rows)
     if fres is not None:
         lines += _faults(fres)
     else:

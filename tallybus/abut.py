@@ -181,7 +181,7 @@ def add_arguments(p):
 
 def run(args):
     from . import spec
-    cells = args.cells or spec.cell_names()
+    cells = args.cells or spec.layout_cells()
     out = paths.BUILD / "gds" / OUT
     sources = sources_for(cells)
     missing = [c for c, g in sources.items() if not Path(g).exists()]

@@ -194,7 +194,7 @@ def add_arguments(ap):
 
 
 def run(args):
-    for cell in args.cells or specmod.cell_names():
+    for cell in args.cells or specmod.layout_cells():
         d = collect(cell)
         paths.write_atomic(paths.REPO / "docs" / "datasheets" / f"{cell}.md", markdown(d))
         pdf(d, paths.BUILD / "datasheets" / f"{cell}.pdf")

@@ -467,8 +467,8 @@ def run(args):
     from . import spec as specmod
     out = Path(args.out) if args.out else paths.LIB / "lef"
     if getattr(args, "check", False):
-        return check(out, sorted(specmod.cell_names()))
-    every = sorted(specmod.cell_names())
+        return check(out, sorted(specmod.layout_cells()))
+    every = sorted(specmod.layout_cells())
     cells = args.cells or every
     texts, failed = {}, []
     for cell in cells:

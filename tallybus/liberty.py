@@ -67,7 +67,7 @@ def model(corner, cells=None, results=None, no_area=False):
     """The data the template renders, and the same values as a flat dict for the parse-back."""
     from .char import load_result
     info = kitlib.corner_info(corner)
-    cells = cells or specmod.cell_names()
+    cells = cells or specmod.layout_cells()
     results = results or {c: load_result(c, corner) for c in cells}
     sources = sorted({("kpex typ" if "/pex/" in r["netlist"] else "CDL") for r in results.values()})
     lib = {"name": lib_name(corner), "corner": corner, "model": info["model"],

@@ -19,6 +19,10 @@ SENSES = ("positive_unate", "negative_unate", "non_unate")
 ARC_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 DRIVER_TYPES = (None, "bus_hold")
 FIELDS = ("name", "family", "drive", "pins", "outputs", "arcs", "cdl")
+# `layout_pending: <reason>` marks a cell whose layout the generator cannot yet produce: the
+# layout-based stages leave it out, and the layout check fails as soon as it builds (remove
+# the mark then) or when any other cell stops building.
+OPTIONAL = ("layout_pending",)
 
 
 # ---------------------------------------------------------------- Liberty expressions
@@ -188,6 +192,7 @@ class Spec:
     cdl: Path
     path: Path
     lines: dict = field(default_factory=dict, repr=False)  # key path -> line number in the YAML
+    layout_pending: str = None
 
     @property
     def inputs(self):
@@ -281,7 +286,7 @@ def load(cell_or_path):
         if f not in d:
             err(f"missing field '{f}'")
     for f in d:
-        if f not in FIELDS:
+        if f not in FIELDS + OPTIONAL:
             err(f"unknown field '{f}'", f)
     if d["name"] != p.stem:
         err(f"name '{d['name']}' differs from the file name '{p.stem}'", "name")
@@ -355,11 +360,20 @@ def load(cell_or_path):
     cdl = Path(d["cdl"])
     if not cdl.is_absolute():
         cdl = paths.REPO / cdl
-    return Spec(d["name"], d["family"], d["drive"], dict(pins), outputs, arcs, cdl, p, lines)
+    pending = d.get("layout_pending")
+    if pending is not None and (not isinstance(pending, str) or not pending.strip()):
+        err("layout_pending must state the reason", "layout_pending")
+    return Spec(d["name"], d["family"], d["drive"], dict(pins), outputs, arcs, cdl, p, lines,
+                layout_pending=pending)
 
 
 def cell_names():
     return sorted(q.stem for q in paths.CELLS.glob("tb_*.yaml"))
+
+
+def layout_cells():
+    """The cells that the layout-based stages (DRC, LVS, LEF, PEX, Liberty, block) take."""
+    return [s.name for s in all_cells() if not s.layout_pending]
 
 
 def all_cells():

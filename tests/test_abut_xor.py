@@ -9,7 +9,7 @@ from tallybus import abut, lef, paths, rules, spec
 from tallybus.verify import xor
 
 KIT_GDS = paths.stdcell("gds", "sg13g2_stdcell.gds")
-CELLS = spec.cell_names()
+CELLS = spec.layout_cells()
 
 
 def test_euler_cover():

@@ -10,7 +10,7 @@ from tallybus import lef, paths, spec
 
 KIT_GDS = paths.stdcell("gds", "sg13g2_stdcell.gds")
 KIT = lef.parse(paths.stdcell("lef", "sg13g2_stdcell.lef").read_text())
-CELLS = spec.cell_names()
+CELLS = spec.layout_cells()
 LEFDIR = paths.LIB / "lef"
 
 

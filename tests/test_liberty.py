@@ -15,7 +15,7 @@ VERILOG = paths.LIB / "verilog" / "tally_bus.v"
 
 
 def _have_results(corner):
-    return all((paths.BUILD / "char" / corner / f"{c}.json").is_file() for c in specmod.cell_names())
+    return all((paths.BUILD / "char" / corner / f"{c}.json").is_file() for c in specmod.layout_cells())
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -24,7 +24,7 @@ def test_committed_file_exists_and_named_like_the_kit(corner):
     assert p.is_file(), p
     assert p.name == kitlib.KIT_STEMS[corner].replace("sg13g2_stdcell", "tally_bus") + ".lib"
     text = p.read_text()
-    for c in specmod.cell_names():
+    for c in specmod.layout_cells():
         assert f"cell ({c})" in text
 
 

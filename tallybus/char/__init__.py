@@ -86,7 +86,7 @@ def run(args):
             out = args.out.replace("{corner}", c) if args.out else str(paths.BUILD / "char" / "other" / c / f"{args.cell}.json")
             jobs.append((args.spec, args.netlist, args.cell, c, out, None))
     else:
-        cells = args.cells or specmod.cell_names()
+        cells = args.cells or specmod.layout_cells()
         for cell in cells:
             net = default_netlist(cell, args.source)
             for c in corners:

@@ -105,7 +105,7 @@ def add_arguments(p):
 
 def run(args):
     from .. import spec
-    cells = spec.cell_names() if args.cell == "all" else [args.cell]
+    cells = spec.layout_cells() if args.cell == "all" else [args.cell]
     work = [(c, args.gds, args.cdl) for c in cells]
     if len(work) == 1:
         res = [_one(work[0])]

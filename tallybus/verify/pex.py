@@ -557,7 +557,7 @@ def _cells(args):
     if args.cells:
         return args.cells
     from .. import spec as specmod
-    names = specmod.cell_names()
+    names = specmod.layout_cells()
     if not names:
         raise TallyError(paths.CELLS, "no cells/tb_*.yaml")
     return names

@@ -293,7 +293,7 @@ def render():
     fres = _load("faults.json", required=False)
     from .. import spec as specmod
     have = {d["cell"] for d in data["cells"]}
-    missing = [x for x in specmod.cell_names() if x not in have]
+    missing = [x for x in specmod.layout_cells() if x not in have]
     cover = [f"**Coverage: {len(have)} of {len(have) + len(missing)} cells.**" +
              (f" Not extracted (no layout from `make layout` at this run): {', '.join(missing)}."
               if missing else ""), ""]

@@ -100,7 +100,7 @@ def add_arguments(p):
 
 def run(args):
     from .. import spec
-    cells = args.cells or spec.cell_names()
+    cells = args.cells or spec.layout_cells()
     kit_gds = paths.stdcell("gds", "sg13g2_stdcell.gds")
     kly = db.Layout()
     kly.read(str(kit_gds))

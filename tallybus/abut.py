@@ -193,7 +193,10 @@ def run(args):
         return 0
     res, walk, blamed = check(sources, out, paths.BUILD / "abut", args.jobs)
     total = 0
-    summary = {"cells": list(sources), "missing": missing, "placements": len(walk), "arrays": {}}
+    pending = [] if args.cells else [c for c in spec.cell_names() if c not in cells]
+    for c in pending:
+        print(f"note: {c} is marked layout_pending in its spec: not in the array")
+    summary = {"cells": list(sources), "missing": missing, "layout_pending": pending, "placements": len(walk), "arrays": {}}
     for top, counts in res:
         n = sum(counts.values())
         total += n

@@ -114,6 +114,10 @@ def run(args):
     text, equal = report(rows, kly.dbu, len(have), len(names))
     if missing:
         text += f"\nNot compared, no layout built: {', '.join(missing)}.\n"
+    pending = [] if args.cells else [c for c in spec.cell_names() if c not in cells]
+    if pending:
+        text += (f"\nNot compared, marked `layout_pending` in their specs (no layout yet): "
+                 f"{', '.join(pending)}.\n")
     rep = Path(args.report) if args.report else paths.REPORTS / "xor.md"
     paths.write_atomic(rep, text)
     print(text.splitlines()[4] if len(text.splitlines()) > 4 else text)

@@ -8,7 +8,7 @@ The tally-bus variant (flow/arbiter/config.mk) has not run: its views are not co
 - missing: lib/liberty/tally_bus_typ_1p20V_25C.lib
 - missing: lib/liberty/tally_bus_slow_1p08V_125C.lib
 - missing: lib/liberty/tally_bus_fast_1p32V_m40C.lib
-- cells without LEF macro: ['tb_mux2i_4', 'tb_mux2_8', 'tb_mux3_1', 'tb_mux3_2', 'tb_mux4_2', 'tb_mux4_4', 'tb_mux4i_1', 'tb_ebuf_16']
+- cells without LEF macro: ['tb_mux2_8', 'tb_mux3_1', 'tb_mux3_2', 'tb_mux4_2', 'tb_mux4_4', 'tb_mux4i_1', 'tb_ebuf_16']
 
 ## Kit-only variant (flow/arbiter/config_kit.mk, cells_kit.v)
 

@@ -5,7 +5,7 @@ then parse the file back with liberty-parser and compare every value, and load i
 Every number is rounded to SIG significant digits before it is written, so that a rerun on the
 same results reproduces the file byte for byte, and the parse-back compares exact values.
 Cell area is the prBoundary of the generated layout (build/gds/<cell>.gds); without it the
-writer stops, unless --no-area (never used by make) is given.
+writer stops, unless --no-area [all|missing] (never used by make) is given.
 """
 import re
 import shutil
@@ -87,7 +87,8 @@ def model(corner, cells=None, results=None, no_area=False):
     for cell in cells:
         sp = specmod.load(cell)
         r = results[cell]
-        area = None if no_area else rnd(cell_area(cell))
+        gds = paths.BUILD / "gds" / f"{cell}.gds"
+        area = None if (no_area == "all" or (no_area == "missing" and not gds.is_file())) else rnd(cell_area(cell))
         c = {"name": cell, "area": fmt(area) if area is not None else None,
              "cell_leakage_power": fmt(r["cell_leakage_power"]),
              "leakage": [{"when": l["when"], "value": fmt(l["value"])} for l in r["leakage"]],
@@ -255,7 +256,8 @@ def write(corner, cells=None, out=None, no_area=False, results=None):
 def add_arguments(ap):
     ap.add_argument("--corner", action="append", choices=kitlib.CORNERS)
     ap.add_argument("--out", help="output file (one corner)")
-    ap.add_argument("--no-area", action="store_true", help="write without area (never used by make)")
+    ap.add_argument("--no-area", nargs="?", const="all", choices=("all", "missing"),
+                    help="write without area (all cells, or only those without a layout); never used by make")
     ap.add_argument("cells", nargs="*")
 
 

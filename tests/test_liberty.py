@@ -47,7 +47,7 @@ def test_opensta_check_can_fail(tmp_path):
 def test_parse_back_and_regeneration(corner, tmp_path):
     if not _have_results(corner):
         pytest.skip("no characterisation results in build/char (run `make liberty`)")
-    lib, cells, flat = liberty.model(corner)
+    lib, cells, flat = liberty.model(corner, no_area="missing")
     committed = liberty.lib_path(corner)
     assert liberty.parse_back(committed, flat) == []
     assert liberty.render(lib, cells) == committed.read_text(), "regenerated Liberty differs from the committed file"
@@ -59,6 +59,17 @@ def test_parse_back_and_regeneration(corner, tmp_path):
     f = tmp_path / "bad.lib"
     f.write_text(bad)
     assert liberty.parse_back(f, flat)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_cell_has_its_layout_area(corner):
+    """Fails while a cell has no generated layout (the library was then written with
+    --no-area missing, which make never uses)."""
+    text = liberty.lib_path(corner).read_text()
+    for c in specmod.cell_names():
+        block = text[text.index(f"cell ({c})"):]
+        block = block[:block.index("pin (")]
+        assert "area :" in block, f"{c}: no area (no layout in build/gds yet)"
 
 
 def test_fixed_significant_digits():

@@ -30,7 +30,7 @@ keeper: venv pex
 
 # One arc per cell re-simulated independently within 10 % of each committed file.
 resim: liberty
-	for f in $(LIBERTY_FILES); do $(TB) char --resim $$f -j $(JOBS) || exit 1; done
+	for f in $(LIBERTY_FILES); do $(TB) char --resim $$f --source $(CHAR_SOURCE) -j $(JOBS) || exit 1; done
 
 CHECKS += liberty-check keeper resim
 

@@ -61,11 +61,11 @@ def test_resim_passes_and_catches_a_halved_delay(tmp_path):
     good = tmp_path / "good.lib"
     good.write_text(small)
     parse_liberty(small)
-    corner, rows = resim.check(good)
+    corner, rows = resim.check(good, source="cdl")
     assert corner == "typ" and rows
     assert max(r[-1] for r in rows) <= resim.TOLERANCE
     bad = tmp_path / "bad.lib"
     bad.write_text(_halve_checked_delay(small, "tb_mux2i_1"))
-    _, rows = resim.check(bad)
+    _, rows = resim.check(bad, source="cdl")
     worst = max(rows, key=lambda r: r[-1])
     assert worst[-1] > resim.TOLERANCE and worst[0] == "tb_mux2i_1"

@@ -92,7 +92,7 @@ def _simulate(spec, netlist, corner, frm, to, vec, slew_ns, load_pf, hold_ns, ta
     return vals["d_inrise"], vals["d_infall"]
 
 
-def check(libfile, netlists=None, jobs=None):
+def check(libfile, netlists=None, jobs=None, source="auto"):
     """[(cell, arc text, table, simulated, rel. error)] for every cell with an arc."""
     from liberty.parser import parse_liberty
     libfile = Path(libfile)
@@ -126,7 +126,7 @@ def check(libfile, netlists=None, jobs=None):
         slew = _floats(rise["index_1"][0])[i]
         load = _floats(rise["index_2"][0])[j]
         tab = {"cell_rise": rise.get_array("values")[i][j], "cell_fall": fall.get_array("values")[i][j]}
-        net = (netlists or {}).get(name) or default_netlist(name)
+        net = (netlists or {}).get(name) or default_netlist(name, source)
         todo.append((sp, net, arc, slew, load, tab))
 
     def one(item):
@@ -156,7 +156,7 @@ def report(libfile, corner, rows):
 
 
 def main(args):
-    corner, rows = check(args.resim, jobs=args.jobs)
+    corner, rows = check(args.resim, jobs=args.jobs, source=args.source)
     text, worst = report(args.resim, corner, rows)
     out = Path(args.report) if args.report else paths.BUILD / "resim" / f"{Path(args.resim).stem}.md"
     paths.write_atomic(out, text)

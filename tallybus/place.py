@@ -200,7 +200,10 @@ def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, ma
     solver.parameters.num_search_workers = workers
     solver.parameters.random_seed = 1
     time_limit = max(time_limit, float(len(F)))     # large cells get more time
-    solver.parameters.max_time_in_seconds = time_limit
+    # deterministic time (one worker) so that the same cell places the same way under any load;
+    # the wall clock only guards against a runaway
+    solver.parameters.max_deterministic_time = time_limit
+    solver.parameters.max_time_in_seconds = 20 * time_limit
     phase1 = None
     ckey = (cdl.name, plan.h, max_cols, rich)
     if cache is not None and ("units",) + ckey[:3] in cache:
@@ -281,7 +284,7 @@ def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, ma
             mdl.Add(sum(cross) <= dens)
         # phase 2: short nets (easier routing); spare width as breaks rather than a tail
         mdl.Minimize(1000 * dens + 4 * sum(span_terms) + tail)
-        solver.parameters.max_time_in_seconds = time_limit / 2
+        solver.parameters.max_deterministic_time = time_limit / 2
         st = solver.Solve(mdl)
         if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             value = solver.Value

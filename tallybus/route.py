@@ -64,6 +64,16 @@ def terminals(pl, plan, cdl):
     return out
 
 
+# z3 work is bounded by its resource count, not the clock, so a cell routes (or not) the same
+# way on a loaded machine: about this many units per second of solving, measured here.
+RLIMIT_PER_S = 4_000_000
+
+
+def _rcount(s):
+    st = s.statistics()
+    return st.get_key_value("rlimit count") if "rlimit count" in st.keys() else 0
+
+
 def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, K=2, metal2=False, flex=False,
           _skip=()):
     """Each signal net has up to K trunks (trunk 0 carries the pin); trunk k>0 joins trunk 0
@@ -95,7 +105,7 @@ def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, 
     pins = [p for p in cdl.ports if p not in RAILS]
     width = plan.width(last_col)
     s = z3.Solver()
-    s.set("timeout", int(time_limit * 1000))
+    s.set("rlimit", int(time_limit * RLIMIT_PER_S))
     s.set("random_seed", 1)
     rows = plan.rows
     F = z3.BoolVal(False)
@@ -268,10 +278,11 @@ def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, 
         return None
     best = s.model()
     bestv = best.eval(wire, model_completion=True).as_long()
-    while time.time() - t0 < time_limit * 0.5:
+    budget, start = int(time_limit * 0.5 * RLIMIT_PER_S), _rcount(s)
+    while budget - (_rcount(s) - start) > RLIMIT_PER_S:
         s.push()
         s.add(wire < bestv)
-        s.set("timeout", max(1000, int((time_limit * 0.5 - (time.time() - t0)) * 1000)))
+        s.set("rlimit", budget - (_rcount(s) - start))
         r = s.check()
         if r == z3.sat:
             best = s.model()

@@ -123,6 +123,7 @@ def test_synth_copy_changes_one_line():
 
 
 # ---------------------------------------------------------------- the routed block
+@pytest.mark.block
 def test_tb_ebuf_count_matches_rtl():
     rtl = block.rtl_cells(TB)
     final = block.netlist_cells(result(TB, "6_final.v"))
@@ -132,6 +133,7 @@ def test_tb_ebuf_count_matches_rtl():
     assert final.get("tb_buskeep_1") == rtl.get("tb_buskeep_1") == 16
 
 
+@pytest.mark.block
 def test_kit_variant_driver_count_matches_rtl():
     rtl = block.rtl_cells(KIT)
     final = block.netlist_cells(result(KIT, "6_final.v"))
@@ -139,11 +141,13 @@ def test_kit_variant_driver_count_matches_rtl():
     assert not any(c.startswith("tb_") for c in final)
 
 
+@pytest.mark.block
 def test_every_first_release_cell_in_final_netlist():
     final = block.netlist_cells(result(TB, "6_final.v"))
     assert [c for c in block.FIRST_RELEASE if not final.get(c)] == []
 
 
+@pytest.mark.block
 def test_drc_zero_items():
     run = out(TB, "drc")
     dbs = sorted(run.glob("*.lyrdb"))
@@ -154,6 +158,7 @@ def test_drc_zero_items():
     assert sum(block.lyrdb_items(dbs).values()) == 0
 
 
+@pytest.mark.block
 def test_lvs_match_from_lvsdb():
     dbs = sorted(out(TB, "lvs").glob("*.lvsdb"))
     assert dbs
@@ -161,6 +166,7 @@ def test_lvs_match_from_lvsdb():
     assert circuits > 0 and problems == []
 
 
+@pytest.mark.block
 def test_timing_positive_slack_and_enable_arcs():
     sta = json.loads(out(TB, "sta.json").read_text())
     for corner in ("typ", "slow"):
@@ -174,12 +180,14 @@ def test_timing_positive_slack_and_enable_arcs():
         assert "tristate enable" in log
 
 
+@pytest.mark.block
 def test_gate_level_simulation_passes():
     log = out(TB, "gl_sim.log").read_text()
     assert re.search(r"^PASS \d+ cycles, \d+ grants", log, re.M)
     assert "FAIL" not in log
 
 
+@pytest.mark.block
 def test_report_lists_both_variants():
     text = (REPO / "reports" / "block.md").read_text()
     assert "| tally-bus cells | kit cells only |" in text

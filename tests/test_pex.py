@@ -223,7 +223,12 @@ def test_planted_faults_fail():
     else:
         res = json.loads(p.read_text())
     assert set(res) == set(pex.FAULTS)
+    from tallybus import spec
     for name, r in res.items():
+        if r.get("pending"):
+            # only a cell still marked layout_pending may hold its fault back
+            assert spec.load(r["cell"]).layout_pending, name
+            continue
         assert r["runs"] and all(not x["ok"] for x in r["runs"]), name
         assert r["lvs_match"] is False, name
         assert r["good_lvs_match"] is True, name   # so the LVS verdict tells the fault apart

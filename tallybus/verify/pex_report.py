@@ -217,6 +217,9 @@ def _faults(res):
            "| fault | cell | `--fault` | function runs failing | LVS of the fault | LVS of the unfaulted cell | caught |",
            "|---|---|---|---|---|---|---|"]
     for name, r in res.items():
+        if r.get("pending"):
+            out.append(f"| {name} | {r['cell']} | `{r['fault']}` | pending: the cell has no layout yet | - | - | - |")
+            continue
         if not r.get("built", True):
             out.append(f"| {name} | {r['cell']} | `{r['fault']}` | not built | - | - | **NO** |")
             continue
@@ -227,6 +230,8 @@ def _faults(res):
                    f"{'yes' if r['caught'] else '**NO**'} |")
     out.append("")
     for name, r in res.items():
+        if r.get("pending"):
+            continue
         if not r.get("built", True):
             out.append(f"* {name}: the generator could not build the layout: {r['error'][:300]}")
         ex = next((x for x in r["runs"] if not x["ok"]), None)

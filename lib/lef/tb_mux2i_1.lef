@@ -38,10 +38,9 @@ MACRO tb_mux2i_1
       ANTENNAGATEAREA 0.3978 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.23 0.735 2.39 1.81 ;
-        RECT 2.23 0.735 4.03 0.945 ;
-        RECT 3.805 1.155 4.095 1.365 ;
-        RECT 3.87 0.735 4.03 1.365 ;
+        RECT 2.165 1.155 2.455 1.365 ;
+        RECT 2.23 1.155 2.39 1.81 ;
+        RECT 2.23 1.575 2.8 1.785 ;
     END
   END S
   PIN Y
@@ -94,10 +93,10 @@ MACRO tb_mux2i_1
       RECT 4.69 1.155 4.85 1.81 ;
       RECT 5.1 1.13 5.26 2.65 ;
     LAYER Via1 ;
-      RECT 3.855 1.165 4.045 1.355 ;
+      RECT 2.215 1.165 2.405 1.355 ;
       RECT 4.675 1.165 4.865 1.355 ;
     LAYER Metal2 ;
-      RECT 3.805 1.16 4.915 1.36 ;
+      RECT 2.165 1.16 4.915 1.36 ;
   END
 END tb_mux2i_1
 

@@ -131,7 +131,7 @@ def add_arguments(p):
 
 
 def run(args):
-    cells = spec.cell_names() if args.cell == "all" else [args.cell]
+    cells = spec.layout_cells() if args.cell == "all" else [args.cell]
     if args.width_report:
         out = paths.REPORTS / "width.md"
         paths.write_atomic(out, width_report(cells))

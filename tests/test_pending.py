@@ -1,5 +1,6 @@
-"""A cell marked `layout_pending` in its spec must still fail to build, and every other cell
-must build: the mark can neither hide a new failure nor outlive a fix."""
+"""Every cell not marked `layout_pending` must build. `make layout` does not try the marked
+cells (their routing attempts alone would take most of CI's hour): try one with
+`tallybus build <cell>` and remove its mark when it builds."""
 import pytest
 
 from tallybus import paths, spec
@@ -10,9 +11,7 @@ SPECS = spec.all_cells()
 @pytest.mark.parametrize("s", SPECS, ids=[s.name for s in SPECS])
 def test_layout_matches_pending_mark(s):
     gds = paths.BUILD / "gds" / f"{s.name}.gds"
-    if s.layout_pending:
-        assert not gds.exists(), f"{s.name} now builds: remove its layout_pending mark"
-    else:
+    if not s.layout_pending:
         assert gds.is_file(), f"{s.name} has no layout ({gds}) and is not marked layout_pending"
 
 

@@ -16,8 +16,8 @@ MACRO tb_ebuf_2
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.92 2.415 6.49 2.625 ;
-        RECT 6.33 1.55 6.49 2.625 ;
+        RECT 6.33 0.735 6.49 1.81 ;
+        RECT 6.33 0.735 6.9 0.945 ;
     END
   END A
   PIN EN
@@ -50,7 +50,7 @@ MACRO tb_ebuf_2
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 7.2 4 ;
-        RECT 2.64 2.39 2.8 4 ;
+        RECT 2.64 2.81 2.8 4 ;
         RECT 5.1 2.39 5.26 4 ;
         RECT 5.92 2.81 6.08 4 ;
     END

@@ -40,9 +40,10 @@ MACRO tb_mux2i_2
       ANTENNAGATEAREA 0.7254 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 6.265 1.155 6.555 1.365 ;
-        RECT 6.33 0.735 6.49 1.365 ;
-        RECT 6.33 0.735 6.9 0.945 ;
+        RECT 7.085 1.155 7.375 1.365 ;
+        RECT 7.15 0.735 7.31 1.81 ;
+        RECT 7.15 0.735 8.13 0.945 ;
+        RECT 7.97 0.735 8.13 1.81 ;
     END
   END S
   PIN Y
@@ -65,8 +66,8 @@ MACRO tb_mux2i_2
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 9.12 4 ;
-        RECT 1 2.39 1.16 4 ;
-        RECT 2.64 2.39 2.8 4 ;
+        RECT 1 2.81 1.16 4 ;
+        RECT 2.64 2.81 2.8 4 ;
         RECT 4.28 2.81 4.44 4 ;
     END
   END VDD
@@ -108,14 +109,10 @@ MACRO tb_mux2i_2
       RECT 5.92 1.995 6.08 2.65 ;
       RECT 6.265 2.415 6.555 2.625 ;
       RECT 6.33 1.55 6.49 2.625 ;
-      RECT 7.085 1.155 7.375 1.365 ;
-      RECT 7.15 1.155 7.31 1.81 ;
       RECT 7.495 1.575 7.785 1.785 ;
       RECT 7.495 2.835 7.785 3.045 ;
       RECT 7.56 1.13 7.72 1.785 ;
       RECT 7.56 2.39 7.72 3.045 ;
-      RECT 7.905 1.155 8.195 1.365 ;
-      RECT 7.97 1.155 8.13 1.81 ;
     LAYER Via1 ;
       RECT 0.165 2.425 0.355 2.615 ;
       RECT 0.575 0.745 0.765 0.935 ;
@@ -129,16 +126,14 @@ MACRO tb_mux2i_2
       RECT 5.495 2.425 5.685 2.615 ;
       RECT 5.905 0.745 6.095 0.935 ;
       RECT 5.905 2.005 6.095 2.195 ;
-      RECT 6.315 1.165 6.505 1.355 ;
       RECT 6.315 2.425 6.505 2.615 ;
       RECT 7.135 1.165 7.325 1.355 ;
       RECT 7.545 1.585 7.735 1.775 ;
       RECT 7.545 2.845 7.735 3.035 ;
-      RECT 7.955 1.165 8.145 1.355 ;
     LAYER Metal2 ;
       RECT 0.115 2.42 6.555 2.62 ;
       RECT 0.525 0.74 2.455 0.94 ;
-      RECT 0.525 1.16 8.195 1.36 ;
+      RECT 0.525 1.16 7.375 1.36 ;
       RECT 1.755 1.58 7.785 1.78 ;
       RECT 1.755 2 6.145 2.2 ;
       RECT 3.395 0.74 6.145 0.94 ;

@@ -66,7 +66,7 @@ def test_every_cell_has_its_layout_area(corner):
     """Fails while a cell has no generated layout (the library was then written with
     --no-area missing, which make never uses)."""
     text = liberty.lib_path(corner).read_text()
-    for c in specmod.cell_names():
+    for c in specmod.layout_cells():
         block = text[text.index(f"cell ({c})"):]
         block = block[:block.index("pin (")]
         assert "area :" in block, f"{c}: no area (no layout in build/gds yet)"

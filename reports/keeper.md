@@ -17,7 +17,7 @@ Worst-case hold margin: 0.5298 V.
 
 | bus starts at | V(bus) before | flip time (EN 50 % to bus at VM) | V(bus) after the driver is disabled again | result |
 |---|---|---|---|---|
-| 0 | 0.0000 V | 2.693 ns | 1.3199 V | flips and stays |
-| 1 | 1.3200 V | 1.416 ns | 0.0002 V | flips and stays |
+| 0 | 0.0000 V | 2.739 ns | 1.3200 V | flips and stays |
+| 1 | 1.3200 V | 1.392 ns | 0.0002 V | flips and stays |
 
 Result: PASS

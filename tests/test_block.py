@@ -112,6 +112,7 @@ def test_check_views_catches_stale_lef(tmp_path):
     assert [b for b in block.check_views(lef, gds) if b.startswith("tb_x_1")]
 
 
+@pytest.mark.block
 def test_synth_copy_changes_one_line():
     orig = (block.flow_home() / "scripts" / "synth.tcl").read_text().splitlines()
     copy = (BUILD / "flow" / "gen" / "synth.tcl")

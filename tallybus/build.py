@@ -41,28 +41,104 @@ def build_cell(cell, fault=None, out=None, place_time=20.0, route_time=20.0):
             if old.exists():
                 old.unlink()
     t1 = time.time()
-    plan, pl, rt, tries = solve(net, R, T, place_time, route_time)
+    cached = _Cache(cell, sp, place_time, route_time)
+    if sp.stages:
+        return _build_staged(cell, sp, net, R, T, fault, out, t0, t1, place_time, route_time, cached)
+    plan, pl, rt, tries = cached(solve, net, R, T, place_time, route_time)
     troute = sum(t["seconds"] for t in tries)
+    cached.save()
     t3 = time.time()
     ly = draw.draw(plan, T, pl, rt, net, fault)
-    gds = Path(out) if out else gds_dir() / f"{cell}.gds"
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    tmp = gds.with_name(gds.name + ".tmp.gds")
-    ly.write(str(tmp))
-    tmp.replace(gds)
     t4 = time.time()
-    info = {"cell": cell, "gds": str(gds), "fault": list(fault) if fault else None,
+    info = {"cell": cell, "fault": list(fault) if fault else None,
             "width_nm": rt["width"], "sites": rt["width"] // plan.site,
             "placement": pl.to_json(), "routing": rt, "route_attempts": tries, "metal2": rt["metal2"],
             "plan": plan.summary(),
             "times": {"load": round(t1 - t0, 3), "place": round(t3 - t1 - troute, 3), "route": round(troute, 3),
                       "draw": round(t4 - t3, 3)}}
+    return _write(cell, ly, info, out)
+
+
+class _Cache:
+    """The solvers' answers for one cell, kept in build/layout/<cell>.solve.pkl under a key of
+    everything they depend on (CDL, spec, rule table, row template, solver sources, budgets),
+    so that the damaged copies of a cell built in the same run redraw the library's placement
+    and routing instead of solving again. A changed input changes the key."""
+
+    SRC = ("layout.py", "place.py", "route.py", "build.py", "compose.py", "cdl.py")
+
+    def __init__(self, cell, sp, *budget):
+        import hashlib
+        h = hashlib.sha256()
+        for f in [sp.cdl, sp.path, paths.BUILD / "rules.json", paths.BUILD / "template.json"] + \
+                [Path(__file__).parent / m for m in self.SRC]:
+            h.update(Path(f).read_bytes())
+        h.update(repr(budget).encode())
+        self.key = h.hexdigest()
+        self.path = json_dir() / f"{cell}.solve.pkl"
+        self.answers, self.n = [], 0
+        try:
+            import pickle
+            key, answers = pickle.loads(self.path.read_bytes())
+            if key == self.key:
+                self.answers = answers
+        except (OSError, ValueError, EOFError, ImportError, AttributeError, TypeError):
+            pass
+        self.fresh = not self.answers
+
+    def __call__(self, fn, *a, **k):
+        if not self.fresh and self.n < len(self.answers):
+            r = self.answers[self.n]
+        else:
+            r = fn(*a, **k)
+            self.fresh = True
+            self.answers = self.answers[:self.n] + [r]
+        self.n += 1
+        return r
+
+    def save(self):
+        import pickle
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        tmp = self.path.with_name(self.path.name + ".tmp")
+        tmp.write_bytes(pickle.dumps((self.key, self.answers)))
+        tmp.replace(self.path)
+
+
+def _build_staged(cell, sp, net, R, T, fault, out, t0, t1, place_time, route_time, cached):
+    """A cell of abutted stages (spec `stages`), joined over Metal2/Metal3 (compose.py)."""
+    from . import compose
+    ly, cinfo = compose.build(net, sp, R, T, lambda *a, **k: cached(solve, *a, **k), fault, place_time, route_time)
+    cached.save()
+    t4 = time.time()
+    st = cinfo["stages"]
+    troute = sum(a["seconds"] for s_ in st for a in s_["route_attempts"]) + cinfo["join"]["seconds"]
+    statuses = [s_["placement"]["phase1"][0] if s_["placement"].get("phase1") else s_["placement"]["status"] for s_ in st]
+    site = layout.Plan(R, T).site
+    info = {"cell": cell, "fault": list(fault) if fault else None,
+            "width_nm": cinfo["width"], "sites": cinfo["width"] // site,
+            "placement": {"status": "OPTIMAL" if all(x == "OPTIMAL" for x in statuses) else "FEASIBLE",
+                          "stage_status": statuses,
+                          "extra_cols": sum(s_["placement"].get("extra_cols", 0) for s_ in st)},
+            "route_attempts": [dict(a, stage=i) for i, s_ in enumerate(st) for a in s_["route_attempts"]],
+            "metal2": True, "metal3": True, "stages": st, "join": cinfo["join"],
+            "times": {"load": round(t1 - t0, 3), "place": round(t4 - t1 - troute, 3), "route": round(troute, 3),
+                      "draw": 0.0}}
+    return _write(cell, ly, info, out)
+
+
+def _write(cell, ly, info, out):
+    gds = Path(out) if out else gds_dir() / f"{cell}.gds"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    tmp = gds.with_name(gds.name + ".tmp.gds")
+    ly.write(str(tmp))
+    tmp.replace(gds)
+    info["gds"] = str(gds)
     jpath = gds.with_suffix(".json") if out else json_dir() / f"{cell}.json"
     paths.write_atomic(jpath, json.dumps(info, indent=1))
     return info
 
 
-def solve(net, R, T, place_time=20.0, route_time=30.0):
+def solve(net, R, T, place_time=20.0, route_time=30.0, escape=None):
     """Placement then routing; on a routing failure, spare columns, then Metal2 trunks."""
     plan = layout.Plan(R, T)
     cache = {}
@@ -89,7 +165,8 @@ def solve(net, R, T, place_time=20.0, route_time=30.0):
         else:
             pl = base
         tr0 = time.time()
-        rt = route.route(pl, plan, net, time_limit=route_time * (3 if flex else 1), metal2=m2, flex=flex)
+        rt = route.route(pl, plan, net, time_limit=route_time * (3 if flex else 1), metal2=m2, flex=flex,
+                         escape=escape)
         troute += time.time() - tr0
         tries.append({"spare_cols": extra, "metal2": m2, "doglegs_all": flex, "routed": rt is not None,
                       "z3": route.LAST["status"], "seconds": round(time.time() - tr0, 3)})
@@ -182,6 +259,7 @@ def width_report(cells):
     kit = kitcheck.kit_cells()
     kw = kit_widths()
     site = template.load()["site"]["width"]
+    site_nm = int(round(site * 1000))
     L = ["# Cell widths: solver result against the nearest kit cell", "",
          "Generated by `tallybus build all --width-report` from build/layout/<cell>.json (placement and "
          "routing), build/drc/<cell>.json and build/lvs/<cell>.json (kit DRC with --no_density and the "
@@ -233,11 +311,25 @@ def width_report(cells):
               "the Metal2 grid and no in-cell Metal2 above or below it (the LEF must carry that Metal2 "
               "as an obstruction).", ""]
         for c in m2cells:
-            d = json.loads((json_dir() / f"{c}.json").read_text())
-            att = "; ".join(f"{a['spare_cols']} spare columns, Metal2 {'allowed' if a['metal2'] else 'no'}"
+            att = "; ".join(("" if a.get("stage") is None else f"stage {a['stage']}: ") +
+                            f"{a['spare_cols']} spare columns, Metal2 {'allowed' if a['metal2'] else 'no'}"
                             f"{', doglegs for all nets' if a.get('doglegs_all') else ''}: "
-                            f"{a.get('z3') or a.get('placement')}" for a in d["route_attempts"])
+                            f"{a.get('z3') or a.get('placement')}" for a in _built(c)["route_attempts"])
             L.append(f"- {c}: {att}")
+        L.append("")
+    staged = [c for c in cells if (json_dir() / f"{c}.json").exists() and _built(c).get("stages")]
+    if staged:
+        L += ["Staged cells (spec `stages`): each stage is placed and routed alone, the stages abut, and "
+              "the nets they share run on Metal3 (a Metal2 stub and Via1/Via2 from an on-grid point of each "
+              "stage's Metal1 trunk), chosen by a second z3 model (tallybus/compose.py). Why: one routing of "
+              "the whole cell found no solution within its budget (the channel of a 9-track row carries "
+              "about 10 nets in these cells). The LEF carries the Metal2 and Metal3 as obstructions; each "
+              "signal pin keeps a free Via1 landing.", ""]
+        for c in staged:
+            st = _built(c)
+            L.append(f"- {c}: " + "; ".join(f"stage {i} ({len(x['devices'])} devices, {x['width_nm'] // site_nm} sites)"
+                                            for i, x in enumerate(st["stages"]))
+                     + f"; joined nets: {', '.join(sorted(st['join']['nets']))}")
         L.append("")
     L += ["Failing cells: " + ("; ".join(fails) if fails else "none") + ".", ""]
     L += ["Damaged copies for the checks (never the library): `tallybus build <cell> --fault F --out "
@@ -245,6 +337,10 @@ def width_report(cells):
           "`drop-contact[:NET]` (the only contact of one diffusion node removed), `swap-pins:A,B` (pin "
           "labels exchanged), `cut-net:NET` (the net's trunks and jogs removed, its loads float).", ""]
     return "\n".join(L)
+
+
+def _built(c):
+    return json.loads((json_dir() / f"{c}.json").read_text())
 
 
 def _read(p):

@@ -18,6 +18,7 @@ LAYER_NAMES = {
     "Activ": "Activ.drawing", "GatPoly": "GatPoly.drawing", "Cont": "Cont.drawing",
     "Metal1": "Metal1.drawing", "Metal1.pin": "Metal1.pin", "Metal1.text": "Metal1.text",
     "Via1": "Via1.drawing", "Metal2": "Metal2.drawing", "Metal2.pin": "Metal2.pin",
+    "Via2": "Via2.drawing", "Metal3": "Metal3.drawing",
     "prBoundary": "prBoundary.boundary",
 }
 MERGED = "tally_bus.lef"
@@ -76,10 +77,10 @@ def _point_region(p):
 
 def net_flood(seed_m1, layers):
     """All shapes connected to the Metal1 polygons `seed_m1`: dict layer -> Region."""
-    net = {k: db.Region() for k in ("Metal1", "Cont", "GatPoly", "diff", "Via1", "Metal2")}
+    net = {k: db.Region() for k in ("Metal1", "Cont", "GatPoly", "diff", "Via1", "Metal2", "Via2", "Metal3")}
     net["Metal1"] = seed_m1.dup()
     links = [("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "diff"), ("Metal1", "Via1"),
-             ("Via1", "Metal2")]
+             ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3")]
     size = -1
     while True:
         for a, b in links:
@@ -94,7 +95,8 @@ def net_flood(seed_m1, layers):
 
 
 def cell_layers(cell, layout):
-    L = {k: region(cell, k, layout) for k in ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Via1", "Metal2")}
+    L = {k: region(cell, k, layout) for k in ("Activ", "GatPoly", "Cont", "Metal1", "Metal1.pin", "Via1", "Metal2",
+                                            "Via2", "Metal3")}
     L["diff"] = L["Activ"] - L["GatPoly"]
     L["gate"] = L["Activ"] & L["GatPoly"]
     # diffusion pieces stay apart where a gate splits them
@@ -204,7 +206,8 @@ def extract(layout, cell, directions, src="layout"):
             diff = net["diff"].area()
         pins[pin] = {"direction": direction, "use": use, "rects": rects(m1), "gate": gate, "diff": diff}
     # internal routes may use Via1 and Metal2: the router must see them too
-    obs = {"Metal1": rects(L["Metal1"] - used), "Via1": rects(L["Via1"]), "Metal2": rects(L["Metal2"])}
+    obs = {"Metal1": rects(L["Metal1"] - used), "Via1": rects(L["Via1"]), "Metal2": rects(L["Metal2"]),
+           "Via2": rects(L["Via2"]), "Metal3": rects(L["Metal3"])}
     return Macro(cell.name, box.width(), box.height(), pins, obs)
 
 

@@ -75,7 +75,7 @@ def _rcount(s):
 
 
 def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, K=2, metal2=False, flex=False,
-          _skip=()):
+          escape=None, _skip=()):
     """Each signal net has up to K trunks (trunk 0 carries the pin); trunk k>0 joins trunk 0
     by a vertical jog at a column both span (a dogleg). With metal2, a trunk that is not a
     pin may run on Metal2 (Via1 at each branch end), at a cost, for cells that Metal1 alone
@@ -260,6 +260,9 @@ def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, 
             # the router's Metal2 leaves the landing up or down; no in-cell Metal2 on that side
             clear = plan.m2w // 2 + plan.v["m2_space"] + m2e
             up = z3.Bool(f"up_{p}")
+            if escape and p in escape:
+                # a staged cell joins this pin from Metal3 on a fixed side (compose.py)
+                s.add(up == (escape[p] == "up"))
             for a in signal:
                 if a == p:
                     continue

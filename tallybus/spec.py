@@ -22,7 +22,9 @@ FIELDS = ("name", "family", "drive", "pins", "outputs", "arcs", "cdl")
 # `layout_pending: <reason>` marks a cell whose layout the generator cannot yet produce: the
 # layout-based stages leave it out, and the layout check fails as soon as it builds (remove
 # the mark then) or when any other cell stops building.
-OPTIONAL = ("layout_pending",)
+# `stages: [[device, ...], ...]` splits a cell that one routing cannot take into abutted
+# stages (each placed and routed alone), joined over Metal2/Metal3 by tallybus.compose.
+OPTIONAL = ("layout_pending", "stages")
 
 
 # ---------------------------------------------------------------- Liberty expressions
@@ -193,6 +195,7 @@ class Spec:
     path: Path
     lines: dict = field(default_factory=dict, repr=False)  # key path -> line number in the YAML
     layout_pending: str = None
+    stages: list = None   # device names per stage, or None (one routing for the cell)
 
     @property
     def inputs(self):
@@ -363,8 +366,16 @@ def load(cell_or_path):
     pending = d.get("layout_pending")
     if pending is not None and (not isinstance(pending, str) or not pending.strip()):
         err("layout_pending must state the reason", "layout_pending")
+    stages = d.get("stages")
+    if stages is not None:
+        if (not isinstance(stages, list) or len(stages) < 2
+                or not all(isinstance(g, list) and g and all(isinstance(x, str) for x in g) for g in stages)):
+            err("stages must be a list of two or more lists of device names", "stages")
+        flat = [x for g in stages for x in g]
+        if len(flat) != len(set(flat)):
+            err("stages: a device is named twice", "stages")
     return Spec(d["name"], d["family"], d["drive"], dict(pins), outputs, arcs, cdl, p, lines,
-                layout_pending=pending)
+                layout_pending=pending, stages=stages)
 
 
 def cell_names():

@@ -36,7 +36,8 @@ def test_drive_scales_output_width():
     for d in (1, 2, 4, 8, 16):
         c = cdl.parse(spec.load(f"tb_ebuf_{d}").cdl)
         w[d] = sum(x.w_um for x in c.devices if x.d == "Z" and x.model.endswith("nmos"))
-        assert max(x.nf for x in c.devices) >= d  # fingered at high drive
+        # fingered at high drive (tb_ebuf_16 has four parallel stacks of 4)
+        assert sum(x.nf for x in c.devices if x.d == "Z" and x.model.endswith("nmos")) >= d
     for d in w:
         assert w[d] == pytest.approx(d * w[1])
 

@@ -1,0 +1,88 @@
+"""Staged cells (tallybus/compose.py): the split of a CDL into stages, the joining geometry
+and its independent check."""
+import pytest
+
+from tallybus import cdl as cdlmod
+from tallybus import compose, layout, paths, rules, spec, template
+from tallybus.errors import TallyError
+
+STAGED = [s for s in spec.all_cells() if s.stages]
+
+
+def _net(name):
+    sp = spec.load(name)
+    return sp, cdlmod.parse(sp.cdl, sp)
+
+
+@pytest.mark.parametrize("s", STAGED, ids=[s.name for s in STAGED])
+def test_stages_partition_the_cdl(s):
+    sp, net = _net(s.name)
+    subs, shared = compose.split(net, sp.stages)
+    assert sorted(d.name for sub in subs for d in sub.devices) == sorted(d.name for d in net.devices)
+    for sub in subs:
+        # every net a stage shares with another stage is a pin of that stage
+        for n in shared:
+            if n in sub.nets:
+                assert n in sub.ports
+    # every cell pin is a pin of some stage
+    for p in net.ports:
+        assert any(p in sub.ports for sub in subs)
+
+
+def test_mux4_2_shares_the_select_inverter_output():
+    sp, net = _net("tb_mux4_2")
+    _, shared = compose.split(net, sp.stages)
+    assert "S0B" in shared and "n01" in shared and "n23" in shared
+
+
+def test_unknown_or_missing_device_is_named():
+    sp, net = _net("tb_mux4_2")
+    bad = [list(g) for g in sp.stages]
+    bad[0] = bad[0] + ["MX99"]
+    with pytest.raises(TallyError, match="MX99"):
+        compose.split(net, bad)
+    short = [list(g) for g in sp.stages]
+    gone = short[-1].pop()
+    with pytest.raises(TallyError, match=gone):
+        compose.split(net, short)
+
+
+def test_stages_field_is_checked(tmp_path):
+    src = (paths.CELLS / "tb_einv_1.yaml").read_text()
+    p = tmp_path / "tb_einv_1.yaml"
+    p.write_text(src + "stages:\n  - [MP0]\n")
+    with pytest.raises(TallyError, match="stages"):
+        spec.load(p)
+
+
+@pytest.fixture(scope="module")
+def geo():
+    if not (paths.BUILD / "rules.json").is_file() or not (paths.BUILD / "template.json").is_file():
+        pytest.skip("make rules/template first")
+    return compose.Geo(layout.Plan(rules.load(), template.load()))
+
+
+def test_stub_meets_area_and_refuses_a_shared_pad(geo):
+    y = geo.plan.tracks[2]
+    assert geo.stub(0, y, y) is None
+    for Y in geo.m3_tracks:
+        st = geo.stub(960, y, Y)
+        if st is None:
+            continue
+        import klayout.db as db
+        reg = db.Region()
+        for b in st:
+            reg.insert(db.Box(*b))
+        assert reg.merged().area() >= geo.a2
+
+
+def test_check_catches_metal3_too_close(geo):
+    Y = geo.m3_tracks[4]
+    y = geo.m3_tracks[1]
+    res = {"nets": {
+        "a": {"Y": Y, "stubs": [{"x": 0, "y": y, "via1": True}, {"x": 1920, "y": y, "via1": True}]},
+        "b": {"Y": Y, "stubs": [{"x": 960, "y": y, "via1": True}, {"x": 2880, "y": y, "via1": True}]}}}
+    with pytest.raises(TallyError, match="M3 of a and b too close"):
+        compose.check(res, geo, [], [])
+    res["nets"]["b"]["Y"] = geo.m3_tracks[6]
+    compose.check(res, geo, [], [])

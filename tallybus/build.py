@@ -20,6 +20,9 @@ ATTEMPTS = [(0, False, False), (2, False, False), (0, True, False), (0, True, Tr
             (4, True, True), (8, True, True)]
 
 
+PLACE_TIME = ROUTE_TIME = 20.0      # solver budgets (deterministic units, see place.py/route.py)
+
+
 def gds_dir():
     return paths.BUILD / "gds"
 
@@ -28,7 +31,7 @@ def json_dir():
     return paths.BUILD / "layout"
 
 
-def build_cell(cell, fault=None, out=None, place_time=20.0, route_time=20.0):
+def build_cell(cell, fault=None, out=None, place_time=None, route_time=None):
     t0 = time.time()
     R, T = rules.load(), template.load()
     plan = layout.Plan(R, T)
@@ -41,12 +44,10 @@ def build_cell(cell, fault=None, out=None, place_time=20.0, route_time=20.0):
             if old.exists():
                 old.unlink()
     t1 = time.time()
-    cached = _Cache(cell, sp, place_time, route_time)
     if sp.stages:
-        return _build_staged(cell, sp, net, R, T, fault, out, t0, t1, place_time, route_time, cached)
-    plan, pl, rt, tries = cached(solve, net, R, T, place_time, route_time)
+        return _build_staged(cell, sp, net, R, T, fault, out, t0, t1, place_time, route_time)
+    plan, pl, rt, tries = solve_cached(net, R, T, place_time, route_time)
     troute = sum(t["seconds"] for t in tries)
-    cached.save()
     t3 = time.time()
     ly = draw.draw(plan, T, pl, rt, net, fault)
     t4 = time.time()
@@ -59,56 +60,64 @@ def build_cell(cell, fault=None, out=None, place_time=20.0, route_time=20.0):
     return _write(cell, ly, info, out)
 
 
-class _Cache:
-    """The solvers' answers for one cell, kept in build/layout/<cell>.solve.pkl under a key of
-    everything they depend on (CDL, spec, rule table, row template, solver sources, budgets),
-    so that the damaged copies of a cell built in the same run redraw the library's placement
-    and routing instead of solving again. A changed input changes the key."""
+SOLVER_SRC = ("layout.py", "place.py", "route.py", "build.py", "cdl.py")
 
-    SRC = ("layout.py", "place.py", "route.py", "build.py", "compose.py", "cdl.py")
 
-    def __init__(self, cell, sp, *budget):
-        import hashlib
-        h = hashlib.sha256()
-        for f in [sp.cdl, sp.path, paths.BUILD / "rules.json", paths.BUILD / "template.json"] + \
-                [Path(__file__).parent / m for m in self.SRC]:
-            h.update(Path(f).read_bytes())
-        h.update(repr(budget).encode())
-        self.key = h.hexdigest()
-        self.path = json_dir() / f"{cell}.solve.pkl"
-        self.answers, self.n = [], 0
-        try:
-            import pickle
-            key, answers = pickle.loads(self.path.read_bytes())
-            if key == self.key:
-                self.answers = answers
-        except (OSError, ValueError, EOFError, ImportError, AttributeError, TypeError):
-            pass
-        self.fresh = not self.answers
+def _key(net, budget, escape):
+    """Everything the solvers' answer depends on: the netlist, the rule table, the row template,
+    the solver sources, the budgets and the pins' escape sides."""
+    import hashlib
+    h = hashlib.sha256()
+    h.update(repr((net.name, net.ports, [(d.name, d.model, d.d, d.g, d.s, d.b, d.w_um, d.l_um, d.nf, d.m)
+                                         for d in net.devices], budget, sorted((escape or {}).items()))).encode())
+    for f in [paths.BUILD / "rules.json", paths.BUILD / "template.json"] + [Path(__file__).parent / m for m in SOLVER_SRC]:
+        h.update(Path(f).read_bytes())
+    return h.hexdigest()[:20]
 
-    def __call__(self, fn, *a, **k):
-        if not self.fresh and self.n < len(self.answers):
-            r = self.answers[self.n]
+
+def solve_cached(net, R, T, place_time=None, route_time=None, escape=None):
+    """solve(), its answer kept in build/layout/solve/ under a key of all its inputs, so that
+    stages solve in parallel before their cell is drawn, and the damaged copies of a cell built
+    in the same run redraw the library's placement and routing. A changed input changes the key."""
+    import pickle
+    place_time = PLACE_TIME if place_time is None else place_time
+    route_time = ROUTE_TIME if route_time is None else route_time
+    p = json_dir() / "solve" / f"{net.name}-{_key(net, (place_time, route_time), escape)}.pkl"
+    try:
+        return pickle.loads(p.read_bytes())
+    except (OSError, EOFError, pickle.UnpicklingError):
+        pass
+    r = solve(net, R, T, place_time, route_time, escape=escape)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_name(p.name + f".{__import__('os').getpid()}.tmp")
+    tmp.write_bytes(pickle.dumps(r))
+    tmp.replace(p)
+    return r
+
+
+def _solve_task(a):
+    """One solver job of `build all`: a whole cell, or one stage of a staged cell."""
+    cell, stage = a
+    try:
+        R, T = rules.load(), template.load()
+        sp = spec.load(cell)
+        net = cdlmod.parse(sp.cdl, sp)
+        if stage is None:
+            solve_cached(net, R, T)
         else:
-            r = fn(*a, **k)
-            self.fresh = True
-            self.answers = self.answers[:self.n] + [r]
-        self.n += 1
-        return r
-
-    def save(self):
-        import pickle
-        self.path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = self.path.with_name(self.path.name + ".tmp")
-        tmp.write_bytes(pickle.dumps((self.key, self.answers)))
-        tmp.replace(self.path)
+            from . import compose
+            subs, _, escapes = compose.stages_of(net, sp)
+            solve_cached(subs[stage], R, T, escape=escapes[stage])
+    except TallyError:
+        pass        # build_cell meets the same error and reports it
+    return a
 
 
-def _build_staged(cell, sp, net, R, T, fault, out, t0, t1, place_time, route_time, cached):
+def _build_staged(cell, sp, net, R, T, fault, out, t0, t1, place_time, route_time):
     """A cell of abutted stages (spec `stages`), joined over Metal2/Metal3 (compose.py)."""
     from . import compose
-    ly, cinfo = compose.build(net, sp, R, T, lambda *a, **k: cached(solve, *a, **k), fault, place_time, route_time)
-    cached.save()
+    ly, cinfo = compose.build(net, sp, R, T, solve_cached, fault,
+                              place_time, route_time)
     t4 = time.time()
     st = cinfo["stages"]
     troute = sum(a["seconds"] for s_ in st for a in s_["route_attempts"]) + cinfo["join"]["seconds"]
@@ -225,7 +234,13 @@ def run(args):
     if len(work) == 1:
         res = [_one(work[0])]
     else:
+        # solver jobs first (every stage of a staged cell is a job of its own), then drawing
+        jobs_ = []
+        for c, *_ in work:
+            st = spec.load(c).stages
+            jobs_ += [(c, None)] if not st else [(c, i) for i in range(len(st))]
         with Pool(jobs) as pool:
+            list(pool.imap_unordered(_solve_task, jobs_, chunksize=1))
             res = pool.map(_one, work, chunksize=1)
     res.sort(key=lambda r: r["cell"])
     bad = [r for r in res if "error" in r]

@@ -12,7 +12,7 @@ joining Metal2, so a router still reaches it from Metal2.
 import time
 
 from . import cdl as cdlmod
-from . import draw
+from . import draw, route
 from . import lef as lefmod
 from .errors import TallyError
 
@@ -47,6 +47,15 @@ def split(net, stages):
         subs.append(cdlmod.Cdl(f"{net.name}_s{i}", ports + list(RAILS), devs, net.path, net.line))
     shared = sorted(n for n, s in uses.items() if len(s) > 1 and n not in RAILS)
     return subs, shared
+
+
+def stages_of(net, sp):
+    """The stage netlists, the shared nets, and per stage the side (up/down) on which each
+    shared pin leaves its trunk: alternate sides in name order, so that one Metal3 track
+    reaches every stage's trunk of a net."""
+    subs, shared = split(net, sp.stages)
+    escape = {n: ("up" if k % 2 == 0 else "down") for k, n in enumerate(shared)}
+    return subs, shared, [{n: e for n, e in escape.items() if n in sub.ports} for sub in subs]
 
 
 class Geo:
@@ -171,8 +180,11 @@ def join(plan, stage_results, offsets, shared, ports, time_limit=30.0, _skip=())
         for p, pv in r["rt"]["pins"].items():
             if p in ports:
                 landings.append((p, i, pv["x"] + dx))
-    s = z3.Optimize()
-    s.set("timeout", int(time_limit * 1000))
+    # bounded by z3's resource count, not the clock, so the answer does not depend on load
+    s = z3.Solver()
+    s.set("random_seed", 1)
+    budget = int(time_limit * route.RLIMIT_PER_S)
+    s.set("rlimit", budget)
     Y = {n: z3.Int(f"Y_{n}") for n in shared}
     X = [z3.Int(f"X{k}") for k in range(len(terms))]
     C = [z3.Int(f"C{k}") for k in range(len(terms))]
@@ -232,11 +244,23 @@ def join(plan, stage_results, offsets, shared, ports, time_limit=30.0, _skip=())
     ylen = []
     for k, cs in enumerate(cands):
         ylen.append(z3.Sum([z3.If(C[k] == j, abs(c[3] - c[1]), 0) for j, c in enumerate(cs)]))
-    s.minimize(z3.Sum([hi[n] - lo[n] for n in shared] + ylen))
+    cost = z3.Sum([hi[n] - lo[n] for n in shared] + ylen)
     r = s.check()
     if r != z3.sat:
         raise TallyError(", ".join(shared), f"joining the stages: z3 says {r}")
     M = s.model()
+    best = M.eval(cost, model_completion=True).as_long()
+    # shorter wires while the budget lasts
+    while budget - route._rcount(s) > route.RLIMIT_PER_S:
+        s.push()
+        s.add(cost < best)
+        s.set("rlimit", budget - route._rcount(s))
+        if s.check() != z3.sat:
+            s.pop()
+            break
+        M = s.model()
+        best = M.eval(cost, model_completion=True).as_long()
+        s.pop()
     val = lambda e: M.eval(e, model_completion=True).as_long()
     out = {"nets": {}, "seconds": round(time.time() - t0, 3), "m3_tracks": ys}
     for n in shared:
@@ -269,21 +293,17 @@ def check(res, G, m2_obs, v1_obs):
             raise TallyError("compose", f"{la} of {na} too close to a stage's own shapes")
 
 
-def build(net, sp, R, T, solve, fault=None, place_time=20.0, route_time=20.0):
+def build(net, sp, R, T, solve, fault=None, place_time=None, route_time=None):
     """Place, route and draw each stage, abut them, join the shared nets; returns
     (layout, info)."""
     import klayout.db as db
     from . import layout
-    subs, shared = split(net, sp.stages)
+    subs, shared, escapes = stages_of(net, sp)
     ports = [p for p in net.ports if p not in RAILS]
     results, offsets, x = [], [], 0
     cut = fault[1] if fault and fault[0] == "cut-net" else None
-    # each shared net leaves its stages' trunks on one side, so that one Metal3 track reaches
-    # all of them: alternate sides in name order
-    escape = {n: ("up" if k % 2 == 0 else "down") for k, n in enumerate(shared)}
-    for sub in subs:
-        plan, pl, rt, tries = solve(sub, R, T, place_time, route_time,
-                                    escape={n: e for n, e in escape.items() if n in sub.ports})
+    for sub, esc in zip(subs, escapes):
+        plan, pl, rt, tries = solve(sub, R, T, place_time, route_time, escape=esc)
         f = fault if (fault and fault[0] == "cut-net" and fault[1] in sub.nets) else None
         if fault and fault[0] != "cut-net":
             raise TallyError(net.name, f"fault {fault[0]} is not implemented on a staged cell")

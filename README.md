@@ -44,6 +44,7 @@ einv_1, buskeep_1. One spec per cell (`cells/<cell>.yaml`) and one hand-written 
 | `cells/` | spec and hand-written CDL per cell |
 | `tallybus/rules.py`, `template.py` | the two measured inputs: rule table, row template |
 | `tallybus/place.py`, `route.py`, `draw.py`, `build.py` | CP-SAT placement, z3 routing, klayout.db drawing |
+| `tallybus/compose.py` | staged cells: abutted stages joined on Metal3 (z3) |
 | `tallybus/lef.py`, `verilog.py`, `char.py`, `liberty.py`, `datasheet.py` | the views |
 | `tallybus/verify/` | DRC, LVS, PEX, XOR against the kit |
 | `tallybus/kitcheck.py` | the kit-duplicate check |
@@ -75,13 +76,25 @@ its own Python 3.12 venv.
   committed files, and `resim` re-simulates one arc a cell with separate `ngspice -b` runs.
   ngspice sessions set `num_threads=1`: the default two OpenMP threads spin against each other.
 
+## Staged cells
+
+A cell whose one-piece routing does not fit the row's channel lists `stages` in its spec: groups of
+its CDL devices. Each stage is placed (CP-SAT) and routed (z3) alone like a small cell, the stages
+abut, and the nets that two stages share run on Metal3, each reached by a Metal2 stub and Via1/Via2
+from an on-grid point of its Metal1 (or Metal2) trunk in every stage. A second z3 model
+(`tallybus/compose.py`) picks the Metal3 track of each shared net and the stub columns so that every
+stub keeps the rules against the stages' own Metal2 and Via1 and each other. The stage router is told
+on which side (up or down) each shared net's pin leaves its trunk, so that one track reaches all of
+them. Every signal pin keeps a free Via1 landing; the LEF carries the Metal2, Via2 and Metal3 as
+obstructions. `tb_ebuf_16`'s CDL is written as four parallel output stacks of 4 fingers, so that
+each stack is a stage; `reports/width.md` lists the stages of every staged cell.
+
 ## State of release 1 (what does not work yet)
 
-- A cell whose layout the generator cannot yet route carries `layout_pending: <reason>` in its spec.
-  The layout-based stages (DRC, LVS, LEF, PEX, Liberty, abutment, XOR) take the other cells, and
-  `tests/test_pending.py` fails as soon as a marked cell builds or an unmarked one stops building.
-  `grep -l layout_pending cells/*.yaml` lists them.
-- The planted select-inverter cut in `tb_mux4_2` waits for that cell's layout; the same damage on
-  `tb_mux2_4` is caught meanwhile.
+- A cell whose layout the generator cannot yet produce carries `layout_pending: <reason>` in its
+  spec. The layout-based stages (DRC, LVS, LEF, PEX, Liberty, abutment, XOR) take the other cells,
+  and `tests/test_pending.py` fails as soon as a marked cell builds or an unmarked one stops
+  building. `grep -l layout_pending cells/*.yaml` lists them.
+- The staged cells are much wider than the kit's nearest cells (see `reports/width.md`).
 - The routed arbiter (`make block`, `make block-check`) is not in `make test` yet: the kit-only
   variant routes clean, but with our views the router stops at pin access (DRT-0073).

@@ -44,7 +44,7 @@ test: all
 	@mkdir -p build; : > build/checks.tsv; fail=0; \
 	for c in $(CHECKS) pytest; do \
 	  s=$$(date +%s); echo "=== check $$c"; \
-	  if [ $$c = pytest ]; then $(PY) -m pytest -q -m "not block"; else $(MAKE) --no-print-directory $$c; fi \
+	  if [ $$c = pytest ]; then $(PY) -m pytest -q -m "not block and not pinaccess"; else $(MAKE) --no-print-directory $$c; fi \
 	    && r=pass || { r=FAIL; fail=1; }; \
 	  printf '%s\t%s\t%ss\n' $$c $$r $$(( $$(date +%s) - s )) >> build/checks.tsv; \
 	done; \

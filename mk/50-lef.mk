@@ -22,3 +22,13 @@ xor: venv layout
 
 LIBRARY += lef xor
 CHECKS += lef-check abut
+
+# drt pin access (OpenROAD) on every laid-out cell in ihp-sg13g2 rows, every Metal2-track
+# phase and orientation (tests/cases/pin_access/pin_access.tcl); fails on any pin without an
+# access point (issue 8: DRT-0073). A few minutes, so it is a check of its own.
+.PHONY: pin-access
+# (`tallybus pin-access` runs the same reproducer and writes build/pin_access/summary.json.)
+pin-access: venv layout
+	$(PY) -m pytest -q -m pinaccess tests/test_pin_access.py
+
+CHECKS += pin-access

@@ -16,6 +16,7 @@ COMMANDS = {
     "drc": "verify.drc",
     "lvs": "verify.lvs",
     "lef": "lef",
+    "pin-access": "pinaccess",
     "abut": "abut",
     "xor": "verify.xor",
     "pex": "verify.pex",

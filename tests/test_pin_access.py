@@ -1,0 +1,55 @@
+"""Pin access: OpenROAD's detailed router finds an access point on every signal pin of every
+laid-out tb_ cell, placed in ihp-sg13g2 rows at every site offset against the platform's
+Metal2 tracks, in all four orientations (tallybus.pinaccess; several minutes, so marked
+`pinaccess` and run by `make pin-access`). The damage case needs no OpenROAD run beyond one
+small cell: a pin buried under an obstruction is reported."""
+import re
+
+import pytest
+
+from tallybus import lef, paths, pinaccess, spec
+
+CELLS = sorted(spec.layout_cells())
+MERGED = paths.LIB / "lef" / lef.MERGED
+
+
+@pytest.mark.pinaccess
+def test_every_pin_has_an_access_point():
+    status, aps, log = pinaccess.run_pa([MERGED], paths.BUILD / "pin_access" / "test", CELLS)
+    assert aps, log[-3000:]
+    assert pinaccess.problems(status, aps, log, CELLS) == []
+
+
+def _small_cell():
+    """The narrowest laid-out cell that has an input pin."""
+    macros = lef.parse(MERGED.read_text())
+    return min((c for c in CELLS if c in macros and "input" in spec.load(c).pins.values()),
+               key=lambda c: (macros[c]["size"][0], c))
+
+
+def test_buried_pin_is_reported(tmp_path):
+    """The bug of issue 8 planted on one cell: the pin's Metal1 repeated as a Metal2
+    obstruction over the whole pin (as in-cell Metal2 of the pin's own net was written to OBS).
+    drt must report no access point (DRT-0073), and the check must say so."""
+    cell = _small_cell()
+    body = (paths.LIB / "lef" / f"{cell}.lef").read_text()
+    m = lef.parse(body)[cell]
+    pin = next(p for p, d in spec.load(cell).pins.items() if d == "input")
+    rs = [r for r, _ in m["pins"][pin]["rects"]] + [r for (ly, (r, _)) in m["pins"][pin].get("other", [])]
+    # Metal1 pin covered by Metal2 and Via1 obstruction: nothing can land on it
+    block = "".join(f"    LAYER {ly} ;\n" + "".join(f"      RECT {' '.join(f'{v:g}' for v in r)} ;\n" for r in rs)
+                    for ly in ("Via1", "Metal2"))
+    # drop the pin's own non-Metal1 port shapes (inside its PIN block only), then add the obstruction
+    a = body.index(f"  PIN {pin}\n")
+    b = body.index(f"  END {pin}\n", a)
+    blk = re.sub(r"      LAYER (Via1|Metal2) ;\n(        RECT [^\n]*\n)*", "", body[a:b])
+    body = body[:a] + blk + body[b:]
+    if "  OBS\n" in body:
+        body = body.replace("  OBS\n", "  OBS\n" + block, 1)
+    else:
+        body = body.replace(f"END {cell}\n", "  OBS\n" + block + f"  END\nEND {cell}\n", 1)
+    f = tmp_path / "bad.lef"
+    f.write_text(body)
+    status, aps, log = pinaccess.run_pa([f], tmp_path / "run", [cell], phases=1)
+    probs = pinaccess.problems(status, aps, log, [cell])
+    assert any(f"/{pin} ({cell})" in p for p in probs if "DRT-0073" in p), probs

@@ -1,7 +1,10 @@
 """`tallybus lef`: LEF abstracts of the generated cells, in the form of the kit's sg13g2_stdcell.lef.
 
 Pins are the Metal1 drawing polygons under each pin's Metal1.pin shape and label (as the kit's
-LEF does: its pin ports cover the whole drawn Metal1 of the pin); OBS is the other Metal1.
+LEF does: its pin ports cover the whole drawn Metal1 of the pin), plus the Via1, Metal2 and
+further Metal1 joined to them by in-cell Metal2 routes; OBS is the other Metal1, Via1 and Metal2.
+(Written as OBS, a pin's own Metal2 covers its Metal1 and OpenROAD's router finds no access
+point on it: issue 8, DRT-0073.)
 ANTENNAGATEAREA / ANTENNADIFFAREA are the gate (GatPoly and Activ) and diffusion (Activ not
 GatPoly) areas reached from the pin through Cont, GatPoly, Metal1, Via1 and Metal2.
 Output is deterministic: rectangles sorted, numbers rounded on the database grid.
@@ -85,6 +88,27 @@ def net_flood(seed_m1, layers):
         for a, b in links:
             net[b] = net[b] + layers[b].interacting(net[a])
             net[a] = net[a] + layers[a].interacting(net[b])
+        for k in net:
+            net[k].merge()
+        n = sum(r.count() for r in net.values())
+        if n == size:
+            return net
+        size = n
+
+
+PIN_LAYERS = ("Metal1", "Via1", "Metal2")
+
+
+def metal_flood(seed_m1, L):
+    """The metal shapes joined to the Metal1 polygons `seed_m1` through Via1 and Metal2 only:
+    dict Metal1/Via1/Metal2 -> Region."""
+    sub = {k: L[k] for k in PIN_LAYERS}
+    net = {"Metal1": seed_m1.dup(), "Via1": db.Region(), "Metal2": db.Region()}
+    size = -1
+    while True:
+        for a, b in (("Metal1", "Via1"), ("Via1", "Metal2")):
+            net[b] = net[b] + sub[b].interacting(net[a])
+            net[a] = net[a] + sub[a].interacting(net[b])
         for k in net:
             net[k].merge()
         n = sum(r.count() for r in net.values())
@@ -180,7 +204,8 @@ def extract(layout, cell, directions, src="layout"):
     labs = {}
     for name, p in labels(cell, layout):
         labs.setdefault(name, []).append(p)
-    pins, used = {}, db.Region()
+    pins = {}
+    used = {k: db.Region() for k in PIN_LAYERS}
     for pin, (direction, use) in directions.items():
         if pin not in labs:
             raise TallyError(src, f"{cell.name}: pin {pin} has no Metal1 label")
@@ -194,17 +219,23 @@ def extract(layout, cell, directions, src="layout"):
             raise TallyError(src, f"{cell.name}: pin {pin} has no drawn Metal1 under its pin shape")
         if not (pinshape - L["Metal1"]).is_empty():
             raise TallyError(src, f"{cell.name}: pin shape of {pin} is not covered by drawn Metal1")
-        if not (m1 & used).is_empty():
-            raise TallyError(src, f"{cell.name}: pin {pin} shorts to another pin on Metal1")
-        used += m1
+        # the port is the pin's whole metal net: Metal1, and the Via1 and Metal2 of in-cell
+        # routes on it (with those in OBS, a router sees its own pin covered by an obstruction)
+        metal = metal_flood(m1, L)
+        for k in PIN_LAYERS:
+            if not (metal[k] & used[k]).is_empty():
+                raise TallyError(src, f"{cell.name}: pin {pin} shorts to another pin on {k}")
+            used[k] += metal[k]
         gate = diff = 0
         if use == "SIGNAL":
             net = net_flood(m1, L)
             gate = (L["gate"] & net["GatPoly"]).area()
             diff = net["diff"].area()
-        pins[pin] = {"direction": direction, "use": use, "rects": rects(m1), "gate": gate, "diff": diff}
-    # internal routes may use Via1 and Metal2: the router must see them too
-    obs = {"Metal1": rects(L["Metal1"] - used), "Via1": rects(L["Via1"]), "Metal2": rects(L["Metal2"])}
+        pins[pin] = {"direction": direction, "use": use, "rects": rects(metal["Metal1"]),
+                     "layers": {k: rects(metal[k]) for k in PIN_LAYERS[1:] if not metal[k].is_empty()},
+                     "gate": gate, "diff": diff}
+    # internal routes of other nets may use Via1 and Metal2: the router must see them too
+    obs = {k: rects(L[k] - used[k]) for k in PIN_LAYERS}
     return Macro(cell.name, box.width(), box.height(), pins, obs)
 
 
@@ -235,6 +266,9 @@ def macro_text(m, dbu):
             o.append(f"    ANTENNADIFFAREA {_area(p['diff'], dbu)} LAYER Metal1 ;")
         o += ["    PORT", "      LAYER Metal1 ;"]
         o += [f"        RECT {' '.join(_n(v, dbu) for v in r)} ;" for r in p["rects"]]
+        for layer, rs in p.get("layers", {}).items():
+            o.append(f"      LAYER {layer} ;")
+            o += [f"        RECT {' '.join(_n(v, dbu) for v in r)} ;" for r in rs]
         o += ["    END", f"  END {pin}"]
     if any(m.obs.values()):
         o.append("  OBS")
@@ -278,8 +312,9 @@ def spec_directions(spec):
 # ---- a small LEF reader (ours and the kit's) ---------------------------------------
 
 def parse(text, path="LEF"):
-    """MACRO name -> dict(size, class, symmetry, site, pins{name: dict}, obs[rects]); rects in um."""
-    macros, cur, name, pin, mode, obs_layer = {}, None, None, None, None, None
+    """MACRO name -> dict(size, class, symmetry, site, pins{name: dict}, obs[rects]); rects in um.
+    A pin's "rects" are its Metal1 port rectangles, "other" its (layer, rect) on other layers."""
+    macros, cur, name, pin, mode, obs_layer, pin_layer = {}, None, None, None, None, None, None
     for n, raw in enumerate(text.splitlines(), 1):
         s = raw.split("#", 1)[0].strip()
         if not s:
@@ -318,12 +353,15 @@ def parse(text, path="LEF"):
                 pin[w[0].lower()] = float(w[1])
             elif w[0] == "LAYER" and pin is not None and mode == "pin" and len(w) == 2:
                 pin["layers"].add(w[1])
+                pin_layer = w[1]
             elif w[0] == "LAYER" and mode == "obs" and len(w) == 2:
                 obs_layer = w[1]
             elif w[0] == "RECT":
                 r = (tuple(float(x) for x in w[1:5]), n)
-                if mode == "pin":
+                if mode == "pin" and pin_layer == "Metal1":
                     pin["rects"].append(r)
+                elif mode == "pin":
+                    pin.setdefault("other", []).append((pin_layer, r))
                 elif mode == "obs" and obs_layer == "Metal1":
                     cur["obs"].append(r)
                 elif mode == "obs":
@@ -352,7 +390,8 @@ def um_box(r, dbu):
 
 
 def check_pins(lef_text, layout, cell, lef_path="LEF", src="layout"):
-    """Problems: a LEF pin rectangle that does not lie on the drawn Metal1 of that pin."""
+    """Problems: a LEF pin rectangle that does not lie on the drawn metal of that pin (its
+    Metal1, or the Via1 and Metal2 joined to it)."""
     macros = parse(lef_text, lef_path)
     if cell.name not in macros:
         return [f"{lef_path}: no MACRO {cell.name}"]
@@ -362,11 +401,16 @@ def check_pins(lef_text, layout, cell, lef_path="LEF", src="layout"):
         if not p["rects"]:
             probs.append(f"{lef_path}:{p['line']}: pin {pin} has no port rectangle")
         m1 = pin_region(layout, cell, pin, L, src)
-        for r, line in p["rects"]:
-            off = db.Region(um_box(r, layout.dbu)) - m1
+        metal = metal_flood(m1, L)
+        for layer, (r, line) in [("Metal1", x) for x in p["rects"]] + p.get("other", []):
+            drawn = metal.get(layer)
+            if drawn is None:
+                probs.append(f"{lef_path}:{line}: pin {pin} has a port on {layer}")
+                continue
+            off = db.Region(um_box(r, layout.dbu)) - drawn
             if not off.is_empty():
                 probs.append(f"{lef_path}:{line}: pin {pin} RECT {' '.join(f'{v:g}' for v in r)} "
-                             f"is off its drawn Metal1 by {off.area() * layout.dbu ** 2:.4f} um2")
+                             f"is off its drawn {layer} by {off.area() * layout.dbu ** 2:.4f} um2")
     return probs
 
 

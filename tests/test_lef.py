@@ -37,7 +37,7 @@ def test_writer_reproduces_kit_lef(kit_layout):
     """Every kit cell with Metal1 pins: same SIZE/CLASS/SYMMETRY/SITE, same pin and OBS
     geometry (as regions), same ANTENNAGATEAREA/ANTENNADIFFAREA."""
     metal2_pins = {n for n, k in KIT.items() if any(p["layers"] != {"Metal1"} for p in k["pins"].values())}
-    assert metal2_pins == {"sg13g2_sdfbbp_1"}  # the one kit cell with a Metal2 pin (D); ours are Metal1 only
+    assert metal2_pins == {"sg13g2_sdfbbp_1"}  # the one kit cell with a Metal2 pin (D); ours add Metal2 to a port only where an in-cell route joins it
     bad, n = [], 0
     for name, k in KIT.items():
         if name in metal2_pins:
@@ -160,3 +160,21 @@ def test_openroad_reads_our_lef(tmp_path):
         _gds(cell)
     rc, log = lef.openroad_read([LEFDIR / lef.MERGED], tmp_path)
     assert rc == 0 and f"created {len(CELLS)} library cells" in log and not lef.openroad_problems(log), log
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_obs_not_on_pin_nets(cell):
+    """No obstruction lies on a pin's own metal (its Metal1, and the Via1 and Metal2 joined to
+    it in the layout). Issue 8: a pin's in-cell Metal2 written as OBS buried the pin, and
+    OpenROAD's router found no access point on it (DRT-0073)."""
+    ly, c = lef.read_gds(_gds(cell), cell)
+    L = lef.cell_layers(c, ly)
+    m = lef.parse((LEFDIR / f"{cell}.lef").read_text())[cell]
+    obs = {"Metal1": _region(m["obs"])}
+    for layer, r in m.get("obs_other", []):
+        obs.setdefault(layer, db.Region()).insert(_region([r]))
+    for pin in m["pins"]:
+        metal = lef.metal_flood(lef.pin_region(ly, c, pin, L), L)
+        for layer, reg in metal.items():
+            ov = reg & obs.get(layer, db.Region())
+            assert ov.is_empty(), (pin, layer, ov.bbox())

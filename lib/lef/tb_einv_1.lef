@@ -27,9 +27,16 @@ MACRO tb_einv_1
       ANTENNAGATEAREA 0.2522 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
+        RECT 0.525 1.155 0.815 1.365 ;
+        RECT 0.59 1.155 0.75 1.81 ;
         RECT 2.64 1.575 3.21 1.785 ;
         RECT 2.985 1.155 3.275 1.365 ;
         RECT 3.05 1.155 3.21 1.81 ;
+      LAYER Via1 ;
+        RECT 0.575 1.165 0.765 1.355 ;
+        RECT 3.035 1.165 3.225 1.355 ;
+      LAYER Metal2 ;
+        RECT 0.525 1.16 3.275 1.36 ;
     END
   END EN
   PIN Z
@@ -67,17 +74,10 @@ MACRO tb_einv_1
     LAYER Metal1 ;
       RECT 0.18 1.13 0.34 2.65 ;
       RECT 0.18 1.995 2.39 2.205 ;
-      RECT 0.525 1.155 0.815 1.365 ;
-      RECT 0.59 1.155 0.75 1.81 ;
       RECT 1.82 1.13 1.98 1.39 ;
       RECT 1.82 1.155 2.8 1.365 ;
       RECT 2.23 1.55 2.39 2.205 ;
       RECT 2.64 1.13 2.8 1.39 ;
-    LAYER Via1 ;
-      RECT 0.575 1.165 0.765 1.355 ;
-      RECT 3.035 1.165 3.225 1.355 ;
-    LAYER Metal2 ;
-      RECT 0.525 1.16 3.275 1.36 ;
   END
 END tb_einv_1
 

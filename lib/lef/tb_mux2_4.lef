@@ -41,6 +41,16 @@ MACRO tb_mux2_4
         RECT 0.525 1.155 0.815 1.365 ;
         RECT 0.59 1.155 0.75 1.81 ;
         RECT 0.59 1.575 1.16 1.785 ;
+        RECT 5.445 1.155 5.735 1.365 ;
+        RECT 5.51 1.155 5.67 1.81 ;
+        RECT 7.085 1.155 7.375 1.365 ;
+        RECT 7.15 1.155 7.31 1.81 ;
+      LAYER Via1 ;
+        RECT 0.575 1.165 0.765 1.355 ;
+        RECT 5.495 1.165 5.685 1.355 ;
+        RECT 7.135 1.165 7.325 1.355 ;
+      LAYER Metal2 ;
+        RECT 0.525 1.16 7.375 1.36 ;
     END
   END S
   PIN X
@@ -94,8 +104,6 @@ MACRO tb_mux2_4
       RECT 3.87 1.55 4.03 2.205 ;
       RECT 5.1 0.735 5.26 1.39 ;
       RECT 5.1 0.735 6.08 0.945 ;
-      RECT 5.445 1.155 5.735 1.365 ;
-      RECT 5.51 1.155 5.67 1.81 ;
       RECT 5.855 1.995 6.145 2.205 ;
       RECT 5.92 0.735 6.08 1.39 ;
       RECT 5.92 1.995 6.08 2.65 ;
@@ -105,24 +113,18 @@ MACRO tb_mux2_4
       RECT 6.74 1.13 6.9 2.205 ;
       RECT 6.74 2.39 6.9 2.65 ;
       RECT 6.74 2.415 8.54 2.625 ;
-      RECT 7.085 1.155 7.375 1.365 ;
-      RECT 7.15 1.155 7.31 1.81 ;
       RECT 8.38 2.39 8.54 2.65 ;
     LAYER Via1 ;
       RECT 0.165 0.745 0.355 0.935 ;
-      RECT 0.575 1.165 0.765 1.355 ;
       RECT 1.395 2.005 1.585 2.195 ;
       RECT 2.215 2.005 2.405 2.195 ;
       RECT 3.035 2.005 3.225 2.195 ;
       RECT 3.855 2.005 4.045 2.195 ;
-      RECT 5.495 1.165 5.685 1.355 ;
       RECT 5.905 2.005 6.095 2.195 ;
       RECT 6.315 0.745 6.505 0.935 ;
       RECT 6.725 2.005 6.915 2.195 ;
-      RECT 7.135 1.165 7.325 1.355 ;
     LAYER Metal2 ;
       RECT 0.115 0.74 6.555 0.94 ;
-      RECT 0.525 1.16 7.375 1.36 ;
       RECT 1.345 2 6.965 2.2 ;
   END
 END tb_mux2_4

@@ -41,9 +41,19 @@ MACRO tb_mux2_8
       ANTENNAGATEAREA 0.7254 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
+        RECT 2.165 1.155 2.455 1.365 ;
+        RECT 2.23 1.155 2.39 1.81 ;
+        RECT 2.985 1.155 3.275 1.365 ;
+        RECT 3.05 1.155 3.21 1.81 ;
         RECT 14.12 1.995 14.69 2.205 ;
         RECT 14.465 1.155 14.755 1.365 ;
         RECT 14.53 1.155 14.69 2.205 ;
+      LAYER Via1 ;
+        RECT 2.215 1.165 2.405 1.355 ;
+        RECT 3.035 1.165 3.225 1.355 ;
+        RECT 14.515 1.165 14.705 1.355 ;
+      LAYER Metal2 ;
+        RECT 2.165 1.16 15.165 1.36 ;
     END
   END S
   PIN X
@@ -54,6 +64,19 @@ MACRO tb_mux2_8
       LAYER Metal1 ;
         RECT 7.905 0.735 8.95 0.945 ;
         RECT 8.38 0.735 8.54 3.07 ;
+        RECT 9.955 0.735 10.245 0.945 ;
+        RECT 10.02 0.735 10.18 2.65 ;
+        RECT 11.595 0.735 11.885 0.945 ;
+        RECT 11.66 0.735 11.82 2.65 ;
+        RECT 13.235 0.735 13.525 0.945 ;
+        RECT 13.3 0.735 13.46 3.07 ;
+      LAYER Via1 ;
+        RECT 7.955 0.745 8.145 0.935 ;
+        RECT 10.005 0.745 10.195 0.935 ;
+        RECT 11.645 0.745 11.835 0.935 ;
+        RECT 13.285 0.745 13.475 0.935 ;
+      LAYER Metal2 ;
+        RECT 7.905 0.74 13.935 0.94 ;
     END
   END X
   PIN VDD
@@ -102,15 +125,11 @@ MACRO tb_mux2_8
       RECT 1.41 1.55 1.57 3.045 ;
       RECT 1.755 1.995 2.045 2.205 ;
       RECT 1.82 1.13 1.98 2.65 ;
-      RECT 2.165 1.155 2.455 1.365 ;
-      RECT 2.23 1.155 2.39 1.81 ;
       RECT 2.575 2.415 2.865 2.625 ;
       RECT 2.64 1.13 2.8 2.625 ;
       RECT 2.64 2.81 2.8 3.07 ;
       RECT 2.64 2.835 4.03 3.045 ;
-      RECT 2.985 1.155 3.275 1.365 ;
       RECT 2.985 1.995 3.685 2.205 ;
-      RECT 3.05 1.155 3.21 1.81 ;
       RECT 3.05 1.995 3.21 2.625 ;
       RECT 3.05 2.415 3.62 2.625 ;
       RECT 3.46 1.13 3.62 2.65 ;
@@ -134,20 +153,14 @@ MACRO tb_mux2_8
       RECT 8.79 1.55 8.95 2.205 ;
       RECT 9.545 1.995 9.835 2.205 ;
       RECT 9.61 1.55 9.77 2.205 ;
-      RECT 9.955 0.735 10.245 0.945 ;
-      RECT 10.02 0.735 10.18 2.65 ;
       RECT 10.365 1.995 10.655 2.205 ;
       RECT 10.43 1.55 10.59 2.205 ;
       RECT 11.185 1.995 11.475 2.205 ;
       RECT 11.25 1.55 11.41 2.205 ;
-      RECT 11.595 0.735 11.885 0.945 ;
-      RECT 11.66 0.735 11.82 2.65 ;
       RECT 12.005 1.995 12.295 2.205 ;
       RECT 12.07 1.55 12.23 2.205 ;
       RECT 12.825 1.995 13.115 2.205 ;
       RECT 12.89 1.55 13.05 2.205 ;
-      RECT 13.235 0.735 13.525 0.945 ;
-      RECT 13.3 0.735 13.46 3.07 ;
       RECT 13.645 1.995 13.935 2.205 ;
       RECT 13.71 1.55 13.87 2.205 ;
       RECT 14.465 2.835 15.1 3.045 ;
@@ -158,34 +171,25 @@ MACRO tb_mux2_8
       RECT 0.985 1.585 1.175 1.775 ;
       RECT 1.395 2.845 1.585 3.035 ;
       RECT 1.805 2.005 1.995 2.195 ;
-      RECT 2.215 1.165 2.405 1.355 ;
       RECT 2.625 2.425 2.815 2.615 ;
-      RECT 3.035 1.165 3.225 1.355 ;
       RECT 3.035 2.005 3.225 2.195 ;
       RECT 3.445 2.005 3.635 2.195 ;
       RECT 5.495 2.425 5.685 2.615 ;
       RECT 7.545 1.585 7.735 1.775 ;
-      RECT 7.955 0.745 8.145 0.935 ;
       RECT 7.955 2.005 8.145 2.195 ;
       RECT 8.775 2.005 8.965 2.195 ;
       RECT 9.595 2.005 9.785 2.195 ;
-      RECT 10.005 0.745 10.195 0.935 ;
       RECT 10.415 2.005 10.605 2.195 ;
       RECT 11.235 2.005 11.425 2.195 ;
-      RECT 11.645 0.745 11.835 0.935 ;
       RECT 12.055 2.005 12.245 2.195 ;
       RECT 12.875 2.005 13.065 2.195 ;
-      RECT 13.285 0.745 13.475 0.935 ;
       RECT 13.695 2.005 13.885 2.195 ;
-      RECT 14.515 1.165 14.705 1.355 ;
       RECT 14.515 2.845 14.705 3.035 ;
     LAYER Metal2 ;
       RECT 0.115 1.58 7.785 1.78 ;
       RECT 0.115 2 13.935 2.2 ;
       RECT 0.115 2.42 15.165 2.62 ;
       RECT 0.115 2.84 14.755 3.04 ;
-      RECT 2.165 1.16 15.165 1.36 ;
-      RECT 7.905 0.74 13.935 0.94 ;
   END
 END tb_mux2_8
 

@@ -31,6 +31,16 @@ MACRO tb_mux2i_2
     PORT
       LAYER Metal1 ;
         RECT 0.18 0.735 0.815 0.945 ;
+        RECT 1.345 0.735 1.635 0.945 ;
+        RECT 1.41 0.735 1.57 1.81 ;
+        RECT 2.165 0.735 2.455 0.945 ;
+        RECT 2.23 0.735 2.39 1.81 ;
+      LAYER Via1 ;
+        RECT 0.575 0.745 0.765 0.935 ;
+        RECT 1.395 0.745 1.585 0.935 ;
+        RECT 2.215 0.745 2.405 0.935 ;
+      LAYER Metal2 ;
+        RECT 0.525 0.74 2.455 0.94 ;
     END
   END A1
   PIN S
@@ -40,10 +50,17 @@ MACRO tb_mux2i_2
       ANTENNAGATEAREA 0.7254 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
+        RECT 0.525 1.155 0.815 1.365 ;
+        RECT 0.59 1.155 0.75 1.81 ;
         RECT 7.085 1.155 7.375 1.365 ;
         RECT 7.15 0.735 7.31 1.81 ;
         RECT 7.15 0.735 8.13 0.945 ;
         RECT 7.97 0.735 8.13 1.81 ;
+      LAYER Via1 ;
+        RECT 0.575 1.165 0.765 1.355 ;
+        RECT 7.135 1.165 7.325 1.355 ;
+      LAYER Metal2 ;
+        RECT 0.525 1.16 7.375 1.36 ;
     END
   END S
   PIN Y
@@ -87,16 +104,10 @@ MACRO tb_mux2i_2
     LAYER Metal1 ;
       RECT 0.115 2.415 0.405 2.625 ;
       RECT 0.18 1.13 0.34 3.07 ;
-      RECT 0.525 1.155 0.815 1.365 ;
-      RECT 0.59 1.155 0.75 1.81 ;
-      RECT 1.345 0.735 1.635 0.945 ;
-      RECT 1.41 0.735 1.57 1.81 ;
       RECT 1.755 1.575 2.045 1.785 ;
       RECT 1.755 1.995 2.045 2.205 ;
       RECT 1.82 1.13 1.98 1.785 ;
       RECT 1.82 1.995 1.98 2.65 ;
-      RECT 2.165 0.735 2.455 0.945 ;
-      RECT 2.23 0.735 2.39 1.81 ;
       RECT 3.395 0.735 3.685 0.945 ;
       RECT 3.395 2.835 3.685 3.045 ;
       RECT 3.46 0.735 3.62 1.39 ;
@@ -115,25 +126,18 @@ MACRO tb_mux2i_2
       RECT 7.56 2.39 7.72 3.045 ;
     LAYER Via1 ;
       RECT 0.165 2.425 0.355 2.615 ;
-      RECT 0.575 0.745 0.765 0.935 ;
-      RECT 0.575 1.165 0.765 1.355 ;
-      RECT 1.395 0.745 1.585 0.935 ;
       RECT 1.805 1.585 1.995 1.775 ;
       RECT 1.805 2.005 1.995 2.195 ;
-      RECT 2.215 0.745 2.405 0.935 ;
       RECT 3.445 0.745 3.635 0.935 ;
       RECT 3.445 2.845 3.635 3.035 ;
       RECT 5.495 2.425 5.685 2.615 ;
       RECT 5.905 0.745 6.095 0.935 ;
       RECT 5.905 2.005 6.095 2.195 ;
       RECT 6.315 2.425 6.505 2.615 ;
-      RECT 7.135 1.165 7.325 1.355 ;
       RECT 7.545 1.585 7.735 1.775 ;
       RECT 7.545 2.845 7.735 3.035 ;
     LAYER Metal2 ;
       RECT 0.115 2.42 6.555 2.62 ;
-      RECT 0.525 0.74 2.455 0.94 ;
-      RECT 0.525 1.16 7.375 1.36 ;
       RECT 1.755 1.58 7.785 1.78 ;
       RECT 1.755 2 6.145 2.2 ;
       RECT 3.395 0.74 6.145 0.94 ;

@@ -51,6 +51,13 @@ MACRO tb_mux3_1
       LAYER Metal1 ;
         RECT 2.64 0.735 3.275 0.945 ;
         RECT 3.05 0.735 3.21 1.81 ;
+        RECT 5.445 0.735 5.735 0.945 ;
+        RECT 5.51 0.735 5.67 1.81 ;
+      LAYER Via1 ;
+        RECT 3.035 0.745 3.225 0.935 ;
+        RECT 5.495 0.745 5.685 0.935 ;
+      LAYER Metal2 ;
+        RECT 2.575 0.74 5.735 0.94 ;
     END
   END S0
   PIN S1
@@ -60,9 +67,16 @@ MACRO tb_mux3_1
       ANTENNAGATEAREA 0.3978 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
+        RECT 8.725 1.155 9.015 1.365 ;
+        RECT 8.79 1.155 8.95 1.81 ;
         RECT 11.185 1.155 11.475 1.365 ;
         RECT 11.25 1.155 11.41 1.81 ;
         RECT 11.25 1.575 11.82 1.785 ;
+      LAYER Via1 ;
+        RECT 8.775 1.165 8.965 1.355 ;
+        RECT 11.235 1.165 11.425 1.355 ;
+      LAYER Metal2 ;
+        RECT 8.725 1.16 11.885 1.36 ;
     END
   END S1
   PIN X
@@ -123,8 +137,6 @@ MACRO tb_mux3_1
       RECT 4.69 1.55 4.85 2.205 ;
       RECT 5.035 1.575 5.325 1.785 ;
       RECT 5.1 1.575 5.26 2.65 ;
-      RECT 5.445 0.735 5.735 0.945 ;
-      RECT 5.51 0.735 5.67 1.81 ;
       RECT 5.855 1.995 6.145 2.205 ;
       RECT 5.855 2.415 6.145 2.625 ;
       RECT 5.92 1.13 6.08 2.205 ;
@@ -136,8 +148,6 @@ MACRO tb_mux3_1
       RECT 7.15 0.735 7.31 1.81 ;
       RECT 7.905 1.155 8.195 1.365 ;
       RECT 7.97 1.155 8.13 1.81 ;
-      RECT 8.725 1.155 9.015 1.365 ;
-      RECT 8.79 1.155 8.95 1.81 ;
       RECT 9.135 2.835 9.425 3.045 ;
       RECT 9.2 2.39 9.36 3.045 ;
       RECT 9.545 0.735 9.835 0.945 ;
@@ -149,33 +159,27 @@ MACRO tb_mux3_1
     LAYER Via1 ;
       RECT 0.575 1.165 0.765 1.355 ;
       RECT 2.625 1.585 2.815 1.775 ;
-      RECT 3.035 0.745 3.225 0.935 ;
       RECT 3.035 2.425 3.225 2.615 ;
       RECT 3.445 2.005 3.635 2.195 ;
       RECT 4.675 2.005 4.865 2.195 ;
       RECT 5.085 1.585 5.275 1.775 ;
-      RECT 5.495 0.745 5.685 0.935 ;
       RECT 5.905 2.005 6.095 2.195 ;
       RECT 5.905 2.425 6.095 2.615 ;
       RECT 6.315 0.745 6.505 0.935 ;
       RECT 6.315 2.845 6.505 3.035 ;
       RECT 7.135 0.745 7.325 0.935 ;
       RECT 7.955 1.165 8.145 1.355 ;
-      RECT 8.775 1.165 8.965 1.355 ;
       RECT 9.185 2.845 9.375 3.035 ;
       RECT 9.595 0.745 9.785 0.935 ;
       RECT 10.415 1.585 10.605 1.775 ;
-      RECT 11.235 1.165 11.425 1.355 ;
       RECT 11.645 0.745 11.835 0.935 ;
     LAYER Metal2 ;
       RECT 0.525 1.16 8.195 1.36 ;
-      RECT 2.575 0.74 5.735 0.94 ;
       RECT 2.575 1.58 10.655 1.78 ;
       RECT 2.985 2.42 6.145 2.62 ;
       RECT 3.395 2 6.145 2.2 ;
       RECT 5.855 2.84 9.425 3.04 ;
       RECT 6.265 0.74 11.885 0.94 ;
-      RECT 8.725 1.16 11.885 1.36 ;
   END
 END tb_mux3_1
 

@@ -30,6 +30,13 @@ MACRO tb_tmux2_1
       LAYER Metal1 ;
         RECT 2.23 2.415 2.865 2.625 ;
         RECT 2.64 2.39 2.8 2.65 ;
+        RECT 4.215 2.415 4.505 2.625 ;
+        RECT 4.28 1.13 4.44 2.625 ;
+      LAYER Via1 ;
+        RECT 2.625 2.425 2.815 2.615 ;
+        RECT 4.265 2.425 4.455 2.615 ;
+      LAYER Metal2 ;
+        RECT 2.575 2.42 4.505 2.62 ;
     END
   END A1
   PIN S
@@ -39,8 +46,15 @@ MACRO tb_tmux2_1
       ANTENNAGATEAREA 0.3978 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
+        RECT 1.345 0.735 1.635 0.945 ;
+        RECT 1.41 0.735 1.57 1.81 ;
         RECT 3.395 0.735 4.03 0.945 ;
         RECT 3.87 0.735 4.03 1.81 ;
+      LAYER Via1 ;
+        RECT 1.395 0.745 1.585 0.935 ;
+        RECT 3.445 0.745 3.635 0.935 ;
+      LAYER Metal2 ;
+        RECT 1.345 0.74 3.685 0.94 ;
     END
   END S
   PIN Y
@@ -77,26 +91,16 @@ MACRO tb_tmux2_1
     LAYER Metal1 ;
       RECT 0.525 1.995 0.815 2.205 ;
       RECT 0.59 1.55 0.75 2.205 ;
-      RECT 1.345 0.735 1.635 0.945 ;
-      RECT 1.41 0.735 1.57 1.81 ;
       RECT 1.82 0.735 1.98 2.65 ;
       RECT 1.82 0.735 3.21 0.945 ;
       RECT 3.05 0.735 3.21 1.81 ;
       RECT 3.395 1.995 3.685 2.205 ;
       RECT 3.46 1.13 3.62 2.65 ;
-      RECT 4.215 2.415 4.505 2.625 ;
-      RECT 4.28 1.13 4.44 2.625 ;
     LAYER Via1 ;
       RECT 0.575 2.005 0.765 2.195 ;
-      RECT 1.395 0.745 1.585 0.935 ;
-      RECT 2.625 2.425 2.815 2.615 ;
-      RECT 3.445 0.745 3.635 0.935 ;
       RECT 3.445 2.005 3.635 2.195 ;
-      RECT 4.265 2.425 4.455 2.615 ;
     LAYER Metal2 ;
       RECT 0.525 2 3.685 2.2 ;
-      RECT 1.345 0.74 3.685 0.94 ;
-      RECT 2.575 2.42 4.505 2.62 ;
   END
 END tb_tmux2_1
 

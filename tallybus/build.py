@@ -55,23 +55,25 @@ def build_cell(cell, fault=None, out=None, place_time=None, route_time=None):
             "width_nm": rt["width"], "sites": rt["width"] // plan.site,
             "placement": pl.to_json(), "routing": rt, "route_attempts": tries, "metal2": rt["metal2"],
             "plan": plan.summary(),
-            "times": {"load": round(t1 - t0, 3), "place": round(t3 - t1 - troute, 3), "route": round(troute, 3),
+            "times": {"load": round(t1 - t0, 3), "place": round(pl.seconds, 3), "route": round(troute, 3),
                       "draw": round(t4 - t3, 3)}}
     return _write(cell, ly, info, out)
 
 
-SOLVER_SRC = ("layout.py", "place.py", "route.py", "build.py", "cdl.py")
+SOLVER_SRC = ("layout.py", "place.py", "route.py", "cdl.py")
 
 
 def _key(net, budget, escape):
     """Everything the solvers' answer depends on: the netlist, the rule table, the row template,
-    the solver sources, the budgets and the pins' escape sides."""
+    the solver sources (and solve() here), the budgets and the pins' escape sides."""
     import hashlib
     h = hashlib.sha256()
     h.update(repr((net.name, net.ports, [(d.name, d.model, d.d, d.g, d.s, d.b, d.w_um, d.l_um, d.nf, d.m)
                                          for d in net.devices], budget, sorted((escape or {}).items()))).encode())
     for f in [paths.BUILD / "rules.json", paths.BUILD / "template.json"] + [Path(__file__).parent / m for m in SOLVER_SRC]:
         h.update(Path(f).read_bytes())
+    import inspect
+    h.update((inspect.getsource(solve) + repr(ATTEMPTS)).encode())      # this module's part
     return h.hexdigest()[:20]
 
 
@@ -130,8 +132,8 @@ def _build_staged(cell, sp, net, R, T, fault, out, t0, t1, place_time, route_tim
                           "extra_cols": sum(s_["placement"].get("extra_cols", 0) for s_ in st)},
             "route_attempts": [dict(a, stage=i) for i, s_ in enumerate(st) for a in s_["route_attempts"]],
             "metal2": True, "metal3": True, "stages": st, "join": cinfo["join"],
-            "times": {"load": round(t1 - t0, 3), "place": round(t4 - t1 - troute, 3), "route": round(troute, 3),
-                      "draw": 0.0}}
+            "times": {"load": round(t1 - t0, 3), "place": round(sum(s_["placement"]["seconds"] for s_ in st), 3),
+                      "route": round(troute, 3), "draw": 0.0}}
     return _write(cell, ly, info, out)
 
 

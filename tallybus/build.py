@@ -241,8 +241,11 @@ def run(args):
         for c, *_ in work:
             st = spec.load(c).stages
             jobs_ += [(c, None)] if not st else [(c, i) for i in range(len(st))]
-        with Pool(jobs) as pool:
+        # a fresh process per job: z3 keeps state between solves in one process, so a job's
+        # answer would depend on which jobs its worker ran before (timing), not on its inputs
+        with Pool(jobs, maxtasksperchild=1) as pool:
             list(pool.imap_unordered(_solve_task, jobs_, chunksize=1))
+        with Pool(jobs, maxtasksperchild=1) as pool:
             res = pool.map(_one, work, chunksize=1)
     res.sort(key=lambda r: r["cell"])
     bad = [r for r in res if "error" in r]

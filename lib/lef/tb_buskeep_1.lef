@@ -18,9 +18,9 @@ MACRO tb_buskeep_1
     PORT
       LAYER Metal1 ;
         RECT 0.52 1.55 0.68 1.81 ;
-        RECT 0.52 1.575 1.7 1.785 ;
-        RECT 1.54 1.155 1.7 1.785 ;
-        RECT 1.54 1.155 3.06 1.365 ;
+        RECT 0.52 1.575 1.36 1.785 ;
+        RECT 1.2 1.155 1.36 1.785 ;
+        RECT 1.2 1.155 3.06 1.365 ;
         RECT 2.9 1.13 3.06 2.65 ;
     END
   END Z

@@ -70,7 +70,7 @@ MACRO tb_mux2i_1
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 5.76 4 ;
-        RECT 0.18 2.39 0.34 4 ;
+        RECT 0.18 2.81 0.34 4 ;
         RECT 4.28 2.39 4.44 4 ;
     END
   END VDD

@@ -85,7 +85,7 @@ MACRO tb_mux2i_2
         RECT 0 3.56 9.12 4 ;
         RECT 1 2.81 1.16 4 ;
         RECT 2.64 2.81 2.8 4 ;
-        RECT 4.28 2.81 4.44 4 ;
+        RECT 4.28 2.39 4.44 4 ;
     END
   END VDD
   PIN VSS

@@ -1,0 +1,404 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO tb_mux4_4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN tb_mux4_4 0 0 ;
+  SIZE 34.08 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.18 1.575 0.75 1.785 ;
+        RECT 0.59 1.55 0.75 1.81 ;
+    END
+  END A0
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.46 1.575 4.03 1.785 ;
+        RECT 3.87 1.55 4.03 1.81 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 9.22 1.575 9.79 1.785 ;
+        RECT 9.63 1.55 9.79 1.81 ;
+    END
+  END A2
+  PIN A3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.94 1.575 6.51 1.785 ;
+        RECT 6.35 1.55 6.51 1.81 ;
+    END
+  END A3
+  PIN S0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.7254 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.23 0.735 2.39 1.81 ;
+        RECT 2.23 0.735 4.03 0.945 ;
+        RECT 3.805 1.155 4.095 1.365 ;
+        RECT 3.87 0.735 4.03 1.365 ;
+        RECT 4.625 1.155 4.915 1.365 ;
+        RECT 4.69 1.155 4.85 1.81 ;
+        RECT 6.35 0.735 8.15 0.945 ;
+        RECT 7.99 0.735 8.15 1.81 ;
+      LAYER Via1 ;
+        RECT 3.855 1.165 4.045 1.355 ;
+        RECT 4.675 1.165 4.865 1.355 ;
+        RECT 7.585 0.745 7.775 0.935 ;
+      LAYER Metal2 ;
+        RECT 3.805 1.16 4.915 1.36 ;
+        RECT 4.175 -0.1 4.465 0.1 ;
+        RECT 4.22 -0.1 4.42 1.36 ;
+        RECT 7.535 -0.1 7.825 0.1 ;
+        RECT 7.535 0.74 7.825 0.94 ;
+        RECT 7.58 -0.1 7.78 0.94 ;
+      LAYER Via2 ;
+        RECT 4.225 -0.095 4.415 0.095 ;
+        RECT 7.585 -0.095 7.775 0.095 ;
+      LAYER Metal3 ;
+        RECT 4.175 -0.1 7.825 0.1 ;
+    END
+  END S0
+  PIN S1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 1.4508 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 10.74 2.835 11.31 3.045 ;
+        RECT 11.085 1.155 11.375 1.365 ;
+        RECT 11.15 1.155 11.31 3.045 ;
+        RECT 12.725 1.155 13.015 1.365 ;
+        RECT 12.79 1.155 12.95 1.81 ;
+        RECT 14.365 1.155 14.655 1.365 ;
+        RECT 14.43 1.155 14.59 1.81 ;
+        RECT 17.645 1.155 17.935 1.365 ;
+        RECT 17.71 1.155 17.87 1.81 ;
+        RECT 18.465 1.155 18.755 1.365 ;
+        RECT 18.53 1.155 18.69 1.81 ;
+        RECT 19.285 1.155 19.575 1.365 ;
+        RECT 19.35 1.155 19.51 1.81 ;
+        RECT 26.57 1.55 26.73 2.205 ;
+        RECT 26.57 1.995 30.01 2.205 ;
+        RECT 28.21 1.55 28.37 2.205 ;
+        RECT 29.03 1.55 29.19 2.205 ;
+        RECT 29.85 1.55 30.01 2.205 ;
+      LAYER Via1 ;
+        RECT 10.945 2.845 11.135 3.035 ;
+        RECT 11.135 1.165 11.325 1.355 ;
+        RECT 12.775 1.165 12.965 1.355 ;
+        RECT 14.415 1.165 14.605 1.355 ;
+        RECT 17.695 1.165 17.885 1.355 ;
+        RECT 18.515 1.165 18.705 1.355 ;
+        RECT 19.335 1.165 19.525 1.355 ;
+        RECT 27.745 2.005 27.935 2.195 ;
+      LAYER Metal2 ;
+        RECT 10.895 2.84 11.185 3.04 ;
+        RECT 10.895 3.26 11.185 3.46 ;
+        RECT 10.94 2.84 11.14 3.48 ;
+        RECT 11.085 1.16 19.575 1.36 ;
+        RECT 27.695 2 27.985 2.2 ;
+        RECT 27.695 3.26 27.985 3.46 ;
+        RECT 27.74 2 27.94 3.46 ;
+      LAYER Via2 ;
+        RECT 10.945 3.265 11.135 3.455 ;
+        RECT 27.745 3.265 27.935 3.455 ;
+      LAYER Metal3 ;
+        RECT 10.895 3.26 27.985 3.46 ;
+    END
+  END S1
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 6.2496 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 13.135 1.575 13.425 1.785 ;
+        RECT 13.2 1.575 13.36 2.65 ;
+        RECT 13.955 1.575 14.245 1.785 ;
+        RECT 14.02 1.13 14.18 1.785 ;
+        RECT 18.12 2.39 18.28 2.65 ;
+        RECT 18.12 2.415 22.38 2.625 ;
+        RECT 19.695 1.575 19.985 1.785 ;
+        RECT 19.76 1.575 19.92 2.65 ;
+        RECT 20.515 1.575 20.805 1.785 ;
+        RECT 20.58 1.13 20.74 1.785 ;
+        RECT 22.22 1.13 22.38 2.625 ;
+        RECT 23.7 0.735 23.86 3.045 ;
+        RECT 23.7 0.735 29.6 0.945 ;
+        RECT 23.7 2.835 27.96 3.045 ;
+        RECT 25.34 2.81 25.5 3.07 ;
+        RECT 26.98 0.735 27.14 1.39 ;
+        RECT 27.8 0.735 27.96 1.39 ;
+        RECT 27.8 2.81 27.96 3.07 ;
+        RECT 29.44 0.735 29.6 1.39 ;
+      LAYER Via1 ;
+        RECT 13.185 1.585 13.375 1.775 ;
+        RECT 14.005 1.585 14.195 1.775 ;
+        RECT 19.745 1.585 19.935 1.775 ;
+        RECT 20.565 1.585 20.755 1.775 ;
+        RECT 21.505 2.425 21.695 2.615 ;
+        RECT 24.385 2.845 24.575 3.035 ;
+      LAYER Metal2 ;
+        RECT 13.135 1.58 20.805 1.78 ;
+        RECT 21.455 -0.1 21.745 0.1 ;
+        RECT 21.455 2.42 21.745 2.62 ;
+        RECT 21.5 -0.1 21.7 2.62 ;
+        RECT 24.335 -0.1 24.625 0.1 ;
+        RECT 24.335 2.84 24.625 3.04 ;
+        RECT 24.38 -0.1 24.58 3.04 ;
+      LAYER Via2 ;
+        RECT 21.505 -0.095 21.695 0.095 ;
+        RECT 24.385 -0.095 24.575 0.095 ;
+      LAYER Metal3 ;
+        RECT 21.455 -0.1 24.625 0.1 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 34.08 4 ;
+        RECT 0.18 2.39 0.34 4 ;
+        RECT 4.28 2.81 4.44 4 ;
+        RECT 5.94 2.39 6.1 4 ;
+        RECT 9.22 2.81 9.38 4 ;
+        RECT 11.56 2.81 11.72 4 ;
+        RECT 14.84 2.81 15 4 ;
+        RECT 16.48 2.39 16.64 4 ;
+        RECT 31.08 2.81 31.24 4 ;
+        RECT 32.72 2.81 32.88 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 34.08 0.22 ;
+        RECT 0.18 -0.22 0.34 1.39 ;
+        RECT 4.28 -0.22 4.44 1.39 ;
+        RECT 5.94 -0.22 6.1 1.39 ;
+        RECT 10.04 -0.22 10.2 1.39 ;
+        RECT 12.38 -0.22 12.54 1.39 ;
+        RECT 15.66 -0.22 15.82 1.39 ;
+        RECT 17.3 -0.22 17.46 1.39 ;
+        RECT 18.94 -0.22 19.1 1.39 ;
+        RECT 31.08 -0.22 31.24 1.39 ;
+        RECT 32.72 -0.22 32.88 1.39 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1 1.155 1.16 2.625 ;
+      RECT 1 1.155 1.98 1.365 ;
+      RECT 1 2.415 2.8 2.625 ;
+      RECT 1 2.81 1.16 3.07 ;
+      RECT 1 2.835 1.98 3.045 ;
+      RECT 1.41 1.55 1.57 2.205 ;
+      RECT 1.41 1.995 5.26 2.205 ;
+      RECT 1.82 1.13 1.98 1.39 ;
+      RECT 1.82 2.81 1.98 3.07 ;
+      RECT 2.64 1.13 2.8 1.39 ;
+      RECT 2.64 1.155 3.62 1.365 ;
+      RECT 2.64 2.39 2.8 2.65 ;
+      RECT 3.05 1.55 3.21 2.205 ;
+      RECT 3.46 1.13 3.62 1.39 ;
+      RECT 5.1 1.13 5.26 2.65 ;
+      RECT 6.76 1.13 6.92 1.39 ;
+      RECT 6.76 1.155 7.74 1.365 ;
+      RECT 7.105 1.995 7.395 2.205 ;
+      RECT 7.17 1.55 7.33 2.205 ;
+      RECT 7.17 2.415 8.15 2.625 ;
+      RECT 7.58 1.13 7.74 1.39 ;
+      RECT 7.58 2.39 7.74 2.65 ;
+      RECT 7.99 1.995 8.15 2.625 ;
+      RECT 7.99 1.995 8.56 2.205 ;
+      RECT 8.4 1.13 8.56 2.205 ;
+      RECT 8.4 2.39 8.56 2.65 ;
+      RECT 8.4 2.415 10.2 2.625 ;
+      RECT 8.745 1.995 9.38 2.205 ;
+      RECT 8.81 1.55 8.97 2.205 ;
+      RECT 10.04 2.39 10.2 2.65 ;
+      RECT 10.675 1.995 10.965 2.205 ;
+      RECT 10.74 1.995 10.9 2.65 ;
+      RECT 11.495 0.735 11.785 0.945 ;
+      RECT 11.56 0.735 11.72 1.39 ;
+      RECT 11.905 2.835 12.195 3.045 ;
+      RECT 11.97 1.55 12.13 3.045 ;
+      RECT 12.315 2.415 12.605 2.625 ;
+      RECT 12.38 2.415 12.54 3.07 ;
+      RECT 13.135 0.735 13.425 0.945 ;
+      RECT 13.2 0.735 13.36 1.39 ;
+      RECT 13.545 1.995 14.245 2.205 ;
+      RECT 13.61 1.55 13.77 2.205 ;
+      RECT 14.02 1.995 14.18 3.07 ;
+      RECT 14.775 0.735 15.065 0.945 ;
+      RECT 14.84 0.735 15 1.39 ;
+      RECT 15.185 2.835 15.475 3.045 ;
+      RECT 15.25 1.55 15.41 3.045 ;
+      RECT 15.595 2.415 15.885 2.625 ;
+      RECT 15.66 2.415 15.82 3.07 ;
+      RECT 16.005 2.835 16.295 3.045 ;
+      RECT 16.07 1.55 16.23 3.045 ;
+      RECT 16.415 0.735 16.705 0.945 ;
+      RECT 16.48 0.735 16.64 1.39 ;
+      RECT 16.825 2.835 17.115 3.045 ;
+      RECT 16.89 1.55 17.05 3.045 ;
+      RECT 17.235 2.415 17.525 2.625 ;
+      RECT 17.3 2.39 17.46 3.045 ;
+      RECT 17.3 2.835 19.1 3.045 ;
+      RECT 18.055 1.995 18.345 2.205 ;
+      RECT 18.12 1.13 18.28 2.205 ;
+      RECT 18.94 2.81 19.1 3.07 ;
+      RECT 19.285 2.835 21.56 3.045 ;
+      RECT 19.695 0.735 21.56 0.945 ;
+      RECT 19.76 0.735 19.92 1.39 ;
+      RECT 20.105 1.995 21.97 2.205 ;
+      RECT 20.17 1.55 20.33 2.205 ;
+      RECT 20.99 1.55 21.15 2.205 ;
+      RECT 21.4 0.735 21.56 1.39 ;
+      RECT 21.81 1.55 21.97 2.205 ;
+      RECT 24.11 1.55 24.27 2.205 ;
+      RECT 24.11 1.995 25.91 2.205 ;
+      RECT 24.52 2.39 24.68 2.65 ;
+      RECT 24.52 2.415 33.7 2.625 ;
+      RECT 24.93 1.55 25.09 2.205 ;
+      RECT 25.685 1.155 25.975 1.365 ;
+      RECT 25.75 1.155 25.91 2.205 ;
+      RECT 26.095 1.575 26.385 1.785 ;
+      RECT 26.16 1.13 26.32 1.785 ;
+      RECT 26.16 2.39 26.32 2.65 ;
+      RECT 26.98 2.39 27.14 2.65 ;
+      RECT 27.325 1.155 27.615 1.365 ;
+      RECT 27.39 1.155 27.55 1.81 ;
+      RECT 28.555 1.575 28.845 1.785 ;
+      RECT 28.62 1.13 28.78 1.785 ;
+      RECT 30.195 1.575 30.485 1.785 ;
+      RECT 30.26 1.13 30.42 1.785 ;
+      RECT 30.26 2.39 30.42 2.65 ;
+      RECT 30.67 1.55 30.83 2.205 ;
+      RECT 30.67 1.995 33.29 2.205 ;
+      RECT 31.49 1.55 31.65 2.205 ;
+      RECT 31.835 1.575 32.125 1.785 ;
+      RECT 31.9 1.13 32.06 1.785 ;
+      RECT 31.9 2.39 32.06 2.65 ;
+      RECT 32.31 1.55 32.47 2.205 ;
+      RECT 33.13 1.55 33.29 2.205 ;
+      RECT 33.475 1.575 33.765 1.785 ;
+      RECT 33.54 1.13 33.7 1.785 ;
+      RECT 33.54 2.39 33.7 2.65 ;
+    LAYER Via1 ;
+      RECT 2.305 2.425 2.495 2.615 ;
+      RECT 4.225 2.005 4.415 2.195 ;
+      RECT 7.155 2.005 7.345 2.195 ;
+      RECT 7.585 2.425 7.775 2.615 ;
+      RECT 8.795 2.005 8.985 2.195 ;
+      RECT 10.725 2.005 10.915 2.195 ;
+      RECT 11.545 0.745 11.735 0.935 ;
+      RECT 11.955 2.845 12.145 3.035 ;
+      RECT 12.365 2.425 12.555 2.615 ;
+      RECT 13.185 0.745 13.375 0.935 ;
+      RECT 13.595 2.005 13.785 2.195 ;
+      RECT 14.005 2.005 14.195 2.195 ;
+      RECT 14.825 0.745 15.015 0.935 ;
+      RECT 15.235 2.845 15.425 3.035 ;
+      RECT 15.645 2.425 15.835 2.615 ;
+      RECT 16.055 2.845 16.245 3.035 ;
+      RECT 16.465 0.745 16.655 0.935 ;
+      RECT 16.875 2.845 17.065 3.035 ;
+      RECT 17.285 2.425 17.475 2.615 ;
+      RECT 18.105 2.005 18.295 2.195 ;
+      RECT 19.335 2.845 19.525 3.035 ;
+      RECT 19.745 0.745 19.935 0.935 ;
+      RECT 20.155 0.745 20.345 0.935 ;
+      RECT 20.155 2.005 20.345 2.195 ;
+      RECT 21.025 2.845 21.215 3.035 ;
+      RECT 24.865 2.005 25.055 2.195 ;
+      RECT 25.735 1.165 25.925 1.355 ;
+      RECT 26.145 1.585 26.335 1.775 ;
+      RECT 27.375 1.165 27.565 1.355 ;
+      RECT 28.605 1.585 28.795 1.775 ;
+      RECT 30.245 1.585 30.435 1.775 ;
+      RECT 31.885 1.585 32.075 1.775 ;
+      RECT 32.065 2.005 32.255 2.195 ;
+      RECT 33.525 1.585 33.715 1.775 ;
+    LAYER Metal2 ;
+      RECT 2.255 0.74 2.545 0.94 ;
+      RECT 2.255 2.42 2.545 2.62 ;
+      RECT 2.3 0.74 2.5 2.62 ;
+      RECT 4.175 2 4.465 2.2 ;
+      RECT 4.175 2.42 4.465 2.62 ;
+      RECT 4.22 2 4.42 2.64 ;
+      RECT 7.105 2 9.035 2.2 ;
+      RECT 7.535 2.42 7.825 2.62 ;
+      RECT 7.535 2.84 7.825 3.04 ;
+      RECT 7.58 2.42 7.78 3.06 ;
+      RECT 8.495 2.42 8.785 2.62 ;
+      RECT 8.54 2 8.74 2.62 ;
+      RECT 10.675 2 20.395 2.2 ;
+      RECT 11.495 0.74 20.395 0.94 ;
+      RECT 11.905 2.84 19.575 3.04 ;
+      RECT 12.315 2.42 17.525 2.62 ;
+      RECT 20.015 2.42 20.305 2.62 ;
+      RECT 20.06 2 20.26 2.62 ;
+      RECT 20.975 0.74 21.265 0.94 ;
+      RECT 20.975 2.84 21.265 3.04 ;
+      RECT 21.02 0.74 21.22 3.04 ;
+      RECT 24.815 2 25.105 2.2 ;
+      RECT 24.815 2.42 25.105 2.62 ;
+      RECT 24.86 2 25.06 2.64 ;
+      RECT 25.685 1.16 27.615 1.36 ;
+      RECT 26.095 1.58 33.765 1.78 ;
+      RECT 32.015 2 32.305 2.2 ;
+      RECT 32.015 2.84 32.305 3.04 ;
+      RECT 32.06 2 32.26 3.04 ;
+    LAYER Via2 ;
+      RECT 2.305 0.745 2.495 0.935 ;
+      RECT 4.225 2.425 4.415 2.615 ;
+      RECT 7.585 2.845 7.775 3.035 ;
+      RECT 8.545 2.425 8.735 2.615 ;
+      RECT 20.065 2.425 20.255 2.615 ;
+      RECT 21.025 0.745 21.215 0.935 ;
+      RECT 24.865 2.425 25.055 2.615 ;
+      RECT 32.065 2.845 32.255 3.035 ;
+    LAYER Metal3 ;
+      RECT 2.255 0.74 21.265 0.94 ;
+      RECT 4.175 2.42 8.785 2.62 ;
+      RECT 7.535 2.84 32.305 3.04 ;
+      RECT 20.015 2.42 25.105 2.62 ;
+  END
+END tb_mux4_4
+
+END LIBRARY

@@ -200,7 +200,8 @@ def join(plan, stage_results, offsets, shared, ports, time_limit=30.0, _skip=())
                 if st is None or any(_clash(st, o, G.m2s, on == n) for on, o in m2_obs):
                     continue
                 vb = _via(x, y, G.v1)
-                if v1 and any(_clash(vb, o, G.v1s, on == n) and o != vb for on, o in v1_obs):
+                # vias: the same net's may coincide, never overlap in part (V1.a: fixed size)
+                if v1 and any(_close(vb, o, G.v1s) and o != vb for on, o in v1_obs):
                     continue
                 cs.append((x, y, v1, Yv, st))
         if not cs:
@@ -288,8 +289,9 @@ def check(res, G, m2_obs, v1_obs):
         for nb, lb, bb in boxes[a + 1:]:
             if na != nb and la == lb and _clash(ba, bb, space[la], False):
                 raise TallyError("compose", f"{la} of {na} and {nb} too close")
-        obs = {"M2": m2_obs, "V1": v1_obs}.get(la, [])
-        if any(_clash(ba, o, space[la], on == na) and o != ba for on, o in obs):
+        if la == "V1" and any(_close(ba, o, G.v1s) and o != ba for on, o in v1_obs):
+            raise TallyError("compose", f"V1 of {na} overlaps or is too close to a stage's own Via1")
+        if la == "M2" and any(_clash(ba, o, space[la], on == na) for on, o in m2_obs):
             raise TallyError("compose", f"{la} of {na} too close to a stage's own shapes")
 
 

@@ -86,3 +86,14 @@ def test_check_catches_metal3_too_close(geo):
         compose.check(res, geo, [], [])
     res["nets"]["b"]["Y"] = geo.m3_tracks[6]
     compose.check(res, geo, [], [])
+
+
+def test_check_catches_a_via_overlapping_the_stage_via(geo):
+    """Two Via1 of one net that overlap in part make a via of the wrong size (V1.a)."""
+    y, Y = geo.m3_tracks[1], geo.m3_tracks[4]
+    res = {"nets": {"a": {"Y": Y, "stubs": [{"x": 0, "y": y, "via1": True}, {"x": 1920, "y": y, "via1": True}]}}}
+    own = [("a", (-geo.v1 // 2 + 50, y - geo.v1 // 2, geo.v1 // 2 + 50, y + geo.v1 // 2))]
+    with pytest.raises(TallyError, match="V1"):
+        compose.check(res, geo, [], own)
+    same = [("a", (-geo.v1 // 2, y - geo.v1 // 2, geo.v1 // 2, y + geo.v1 // 2))]
+    compose.check(res, geo, [], same)

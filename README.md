@@ -91,10 +91,18 @@ each stack is a stage; `reports/width.md` lists the stages of every staged cell.
 
 ## State of release 1 (what does not work yet)
 
-- A cell whose layout the generator cannot yet produce carries `layout_pending: <reason>` in its
-  spec. The layout-based stages (DRC, LVS, LEF, PEX, Liberty, abutment, XOR) take the other cells,
-  and `tests/test_pending.py` fails as soon as a marked cell builds or an unmarked one stops
-  building. `grep -l layout_pending cells/*.yaml` lists them.
-- The staged cells are much wider than the kit's nearest cells (see `reports/width.md`).
-- The routed arbiter (`make block`, `make block-check`) is not in `make test` yet: the kit-only
-  variant routes clean, but with our views the router stops at pin access (DRT-0073).
+- All 18 cells are generated, DRC clean and LVS match (`reports/width.md`); six are staged (above).
+  A cell the generator cannot produce may carry `layout_pending: <reason>` in its spec: the
+  layout-based stages then leave it out, and `tests/test_pending.py` fails as soon as a marked cell
+  builds or an unmarked one stops building. No cell carries the mark now.
+- The staged cells are much wider than the kit's nearest cells (tb_ebuf_16 100 sites against
+  sg13g2_ebufn_8's 25; tb_mux4_4 71 against sg13g2_mux4_1's 21).
+- Solver answers are kept in `build/layout/solve/` under a key of every input (netlist, rules,
+  template, solver sources, budgets); each solver job runs in a fresh process, because z3 carries
+  state between solves in one process.
+- klayout-pex's own LVS (printed by `make pex`) reports NoMatch with an unpaired pin on the cells
+  whose pin nets run on in-cell Metal2/Metal3; the kit's LVS (the sign-off) matches every cell, and
+  the post-layout function test on the kpex netlists passes. Not understood yet.
+- The routed arbiter (`make block`, `make block-check`) is not in `make test` yet. Pin access
+  (DRT-0073) is fixed in the LEF (ports carry their own in-cell vias and metal; `make pin-access`),
+  but the block has not been run to the end with all 18 cells.

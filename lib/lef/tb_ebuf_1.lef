@@ -38,9 +38,9 @@ MACRO tb_ebuf_1
     ANTENNADIFFAREA 0.7905 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.54 1.13 1.7 2.625 ;
-        RECT 1.54 2.415 2.38 2.625 ;
-        RECT 2.22 2.39 2.38 2.65 ;
+        RECT 1.54 1.13 1.7 2.205 ;
+        RECT 1.54 1.995 2.38 2.205 ;
+        RECT 2.22 1.995 2.38 2.65 ;
     END
   END Z
   PIN VDD

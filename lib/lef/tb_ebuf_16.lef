@@ -16,21 +16,22 @@ MACRO tb_ebuf_16
       ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.165 1.995 2.455 2.205 ;
-        RECT 2.23 1.55 2.39 2.205 ;
-        RECT 2.985 1.995 3.275 2.205 ;
-        RECT 3.05 1.55 3.21 2.205 ;
-        RECT 3.46 1.995 4.095 2.205 ;
-        RECT 3.87 1.55 4.03 2.205 ;
-        RECT 4.625 1.995 4.915 2.205 ;
-        RECT 4.69 1.55 4.85 2.205 ;
+        RECT 2.165 1.155 2.455 1.365 ;
+        RECT 2.23 1.155 2.39 1.81 ;
+        RECT 2.985 1.155 3.275 1.365 ;
+        RECT 3.05 1.155 3.21 1.81 ;
+        RECT 3.46 1.575 4.03 1.785 ;
+        RECT 3.805 1.155 4.095 1.365 ;
+        RECT 3.87 1.155 4.03 1.81 ;
+        RECT 4.625 1.155 4.915 1.365 ;
+        RECT 4.69 1.155 4.85 1.81 ;
       LAYER Via1 ;
-        RECT 2.215 2.005 2.405 2.195 ;
-        RECT 3.035 2.005 3.225 2.195 ;
-        RECT 3.855 2.005 4.045 2.195 ;
-        RECT 4.675 2.005 4.865 2.195 ;
+        RECT 2.215 1.165 2.405 1.355 ;
+        RECT 3.035 1.165 3.225 1.355 ;
+        RECT 3.855 1.165 4.045 1.355 ;
+        RECT 4.675 1.165 4.865 1.355 ;
       LAYER Metal2 ;
-        RECT 2.165 2 4.915 2.2 ;
+        RECT 2.165 1.16 4.915 1.36 ;
     END
   END A
   PIN EN
@@ -43,29 +44,24 @@ MACRO tb_ebuf_16
         RECT 0.59 0.735 0.75 1.81 ;
         RECT 0.59 0.735 1.57 0.945 ;
         RECT 1.41 0.735 1.57 1.81 ;
-        RECT 12.025 1.155 12.315 1.365 ;
-        RECT 12.09 1.155 12.25 1.81 ;
-        RECT 13.665 1.155 13.955 1.365 ;
-        RECT 13.73 1.155 13.89 1.81 ;
-        RECT 14.485 1.155 14.775 1.365 ;
-        RECT 14.55 0.735 14.71 1.81 ;
-        RECT 14.55 0.735 15.53 0.945 ;
-        RECT 15.37 0.735 15.53 1.81 ;
+        RECT 12.09 0.735 12.25 1.81 ;
+        RECT 12.09 0.735 13.89 0.945 ;
+        RECT 13.73 0.735 13.89 2.205 ;
+        RECT 13.73 1.995 15.53 2.205 ;
+        RECT 14.55 1.55 14.71 2.205 ;
+        RECT 15.37 1.55 15.53 2.205 ;
         RECT 22.65 0.735 22.81 1.81 ;
         RECT 22.65 0.735 24.45 0.945 ;
         RECT 24.29 0.735 24.45 2.205 ;
         RECT 24.29 1.995 26.09 2.205 ;
         RECT 25.11 1.55 25.27 2.205 ;
         RECT 25.93 1.55 26.09 2.205 ;
-        RECT 33.145 1.155 33.435 1.365 ;
-        RECT 33.21 1.155 33.37 1.81 ;
-        RECT 34.785 1.155 35.075 1.365 ;
-        RECT 34.85 1.155 35.01 1.81 ;
-        RECT 35.605 1.155 35.895 1.365 ;
-        RECT 35.67 0.735 35.83 1.81 ;
-        RECT 35.67 0.735 36.24 0.945 ;
-        RECT 36.425 1.155 36.715 1.365 ;
-        RECT 36.49 1.155 36.65 1.81 ;
+        RECT 33.21 0.735 33.37 1.81 ;
+        RECT 33.21 0.735 35.01 0.945 ;
+        RECT 34.85 0.735 35.01 2.205 ;
+        RECT 34.85 1.995 36.65 2.205 ;
+        RECT 35.67 1.55 35.83 2.205 ;
+        RECT 36.49 1.55 36.65 2.205 ;
         RECT 43.77 0.735 43.93 1.81 ;
         RECT 43.77 0.735 45.57 0.945 ;
         RECT 45.41 0.735 45.57 2.205 ;
@@ -74,39 +70,34 @@ MACRO tb_ebuf_16
         RECT 47.05 1.55 47.21 2.205 ;
       LAYER Via1 ;
         RECT 0.865 0.745 1.055 0.935 ;
-        RECT 12.075 1.165 12.265 1.355 ;
-        RECT 13.715 1.165 13.905 1.355 ;
-        RECT 14.535 1.165 14.725 1.355 ;
+        RECT 12.865 0.745 13.055 0.935 ;
         RECT 23.905 0.745 24.095 0.935 ;
-        RECT 33.195 1.165 33.385 1.355 ;
-        RECT 34.835 1.165 35.025 1.355 ;
-        RECT 35.655 1.165 35.845 1.355 ;
-        RECT 36.475 1.165 36.665 1.355 ;
-        RECT 45.025 0.745 45.215 0.935 ;
+        RECT 34.465 0.745 34.655 0.935 ;
+        RECT 44.065 0.745 44.255 0.935 ;
       LAYER Metal2 ;
         RECT 0.815 0.32 1.105 0.52 ;
         RECT 0.815 0.74 1.105 0.94 ;
         RECT 0.86 0.3 1.06 0.94 ;
-        RECT 12.025 1.16 14.775 1.36 ;
         RECT 12.815 0.32 13.105 0.52 ;
-        RECT 12.86 0.32 13.06 1.36 ;
+        RECT 12.815 0.74 13.105 0.94 ;
+        RECT 12.86 0.3 13.06 0.94 ;
         RECT 23.855 0.32 24.145 0.52 ;
         RECT 23.855 0.74 24.145 0.94 ;
         RECT 23.9 0.3 24.1 0.94 ;
-        RECT 33.145 1.16 36.715 1.36 ;
-        RECT 34.895 0.32 35.185 0.52 ;
-        RECT 34.94 0.32 35.14 1.36 ;
-        RECT 44.975 0.32 45.265 0.52 ;
-        RECT 44.975 0.74 45.265 0.94 ;
-        RECT 45.02 0.3 45.22 0.94 ;
+        RECT 34.415 0.32 34.705 0.52 ;
+        RECT 34.415 0.74 34.705 0.94 ;
+        RECT 34.46 0.3 34.66 0.94 ;
+        RECT 44.015 0.32 44.305 0.52 ;
+        RECT 44.015 0.74 44.305 0.94 ;
+        RECT 44.06 0.3 44.26 0.94 ;
       LAYER Via2 ;
         RECT 0.865 0.325 1.055 0.515 ;
         RECT 12.865 0.325 13.055 0.515 ;
         RECT 23.905 0.325 24.095 0.515 ;
-        RECT 34.945 0.325 35.135 0.515 ;
-        RECT 45.025 0.325 45.215 0.515 ;
+        RECT 34.465 0.325 34.655 0.515 ;
+        RECT 44.065 0.325 44.255 0.515 ;
       LAYER Metal3 ;
-        RECT 0.815 0.32 45.265 0.52 ;
+        RECT 0.815 0.32 44.305 0.52 ;
     END
   END EN
   PIN Z
@@ -115,20 +106,17 @@ MACRO tb_ebuf_16
     ANTENNADIFFAREA 11.1552 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.875 1.995 6.165 2.205 ;
-        RECT 5.94 0.735 6.1 2.205 ;
-        RECT 5.94 0.735 6.51 0.945 ;
-        RECT 6.695 1.995 6.985 2.205 ;
+        RECT 5.94 1.13 6.1 2.205 ;
+        RECT 5.94 1.995 7.805 2.205 ;
         RECT 6.76 1.995 6.92 2.65 ;
-        RECT 7.515 1.995 7.805 2.205 ;
         RECT 7.58 1.13 7.74 2.205 ;
         RECT 8.335 1.995 8.625 2.205 ;
         RECT 8.4 1.995 8.56 2.65 ;
         RECT 9.155 1.995 9.445 2.205 ;
         RECT 9.22 1.13 9.38 2.205 ;
         RECT 16.435 1.995 16.725 2.205 ;
-        RECT 16.5 0.735 16.66 2.205 ;
-        RECT 16.5 0.735 17.48 0.945 ;
+        RECT 16.5 1.13 16.66 2.205 ;
+        RECT 16.5 1.155 17.07 1.365 ;
         RECT 17.255 1.995 17.545 2.205 ;
         RECT 17.32 1.995 17.48 2.65 ;
         RECT 18.075 1.995 18.365 2.205 ;
@@ -138,59 +126,56 @@ MACRO tb_ebuf_16
         RECT 19.715 1.995 20.005 2.205 ;
         RECT 19.78 1.13 19.94 2.205 ;
         RECT 27.06 1.13 27.22 2.205 ;
-        RECT 27.06 1.995 28.925 2.205 ;
+        RECT 27.06 1.995 29.68 2.205 ;
         RECT 27.88 1.995 28.04 2.65 ;
-        RECT 28.7 1.13 28.86 2.205 ;
-        RECT 29.455 1.995 29.745 2.205 ;
+        RECT 28.7 0.735 28.86 2.205 ;
+        RECT 28.7 0.735 30.5 0.945 ;
         RECT 29.52 1.995 29.68 2.65 ;
-        RECT 30.275 1.995 30.565 2.205 ;
-        RECT 30.34 1.13 30.5 2.205 ;
-        RECT 37.62 1.13 37.78 2.205 ;
+        RECT 30.34 0.735 30.5 1.39 ;
+        RECT 37.555 0.735 37.845 0.945 ;
+        RECT 37.62 0.735 37.78 2.205 ;
         RECT 37.62 1.995 40.24 2.205 ;
-        RECT 38.44 0.735 41.06 0.945 ;
-        RECT 38.44 1.995 38.6 2.65 ;
-        RECT 39.26 0.735 39.42 2.205 ;
+        RECT 38.44 1.995 38.6 3.07 ;
+        RECT 39.26 1.13 39.42 2.205 ;
         RECT 40.08 1.995 40.24 2.65 ;
+        RECT 40.835 0.735 41.125 0.945 ;
         RECT 40.9 0.735 41.06 1.39 ;
       LAYER Via1 ;
-        RECT 5.925 2.005 6.115 2.195 ;
-        RECT 6.745 2.005 6.935 2.195 ;
+        RECT 6.145 2.005 6.335 2.195 ;
         RECT 7.565 2.005 7.755 2.195 ;
         RECT 8.385 2.005 8.575 2.195 ;
         RECT 9.205 2.005 9.395 2.195 ;
         RECT 16.485 2.005 16.675 2.195 ;
-        RECT 17.185 0.745 17.375 0.935 ;
+        RECT 16.705 1.165 16.895 1.355 ;
         RECT 17.305 2.005 17.495 2.195 ;
         RECT 18.125 2.005 18.315 2.195 ;
         RECT 18.945 2.005 19.135 2.195 ;
         RECT 19.765 2.005 19.955 2.195 ;
-        RECT 27.265 2.005 27.455 2.195 ;
-        RECT 28.685 2.005 28.875 2.195 ;
-        RECT 29.505 2.005 29.695 2.195 ;
-        RECT 30.325 2.005 30.515 2.195 ;
-        RECT 40.705 0.745 40.895 0.935 ;
+        RECT 30.145 0.745 30.335 0.935 ;
+        RECT 37.605 0.745 37.795 0.935 ;
+        RECT 40.885 0.745 41.075 0.935 ;
       LAYER Metal2 ;
-        RECT 5.875 2 9.445 2.2 ;
         RECT 6.095 -0.1 6.385 0.1 ;
+        RECT 6.095 2 6.385 2.2 ;
         RECT 6.14 -0.1 6.34 2.2 ;
+        RECT 7.515 2 9.445 2.2 ;
         RECT 16.435 2 20.005 2.2 ;
-        RECT 17.135 -0.1 17.425 0.1 ;
-        RECT 17.135 0.74 17.425 0.94 ;
-        RECT 17.18 -0.1 17.38 0.94 ;
-        RECT 27.215 -0.1 27.505 0.1 ;
-        RECT 27.215 2 27.505 2.2 ;
-        RECT 27.26 -0.1 27.46 2.2 ;
-        RECT 28.635 2 30.565 2.2 ;
-        RECT 40.655 -0.1 40.945 0.1 ;
-        RECT 40.655 0.74 40.945 0.94 ;
-        RECT 40.7 -0.1 40.9 0.94 ;
+        RECT 16.655 -0.1 16.945 0.1 ;
+        RECT 16.655 1.16 16.945 1.36 ;
+        RECT 16.7 -0.1 16.9 1.36 ;
+        RECT 30.095 -0.1 30.385 0.1 ;
+        RECT 30.095 0.74 30.385 0.94 ;
+        RECT 30.14 -0.1 30.34 0.94 ;
+        RECT 37.555 0.74 41.125 0.94 ;
+        RECT 37.775 -0.1 38.065 0.1 ;
+        RECT 37.82 -0.1 38.02 0.94 ;
       LAYER Via2 ;
         RECT 6.145 -0.095 6.335 0.095 ;
-        RECT 17.185 -0.095 17.375 0.095 ;
-        RECT 27.265 -0.095 27.455 0.095 ;
-        RECT 40.705 -0.095 40.895 0.095 ;
+        RECT 16.705 -0.095 16.895 0.095 ;
+        RECT 30.145 -0.095 30.335 0.095 ;
+        RECT 37.825 -0.095 38.015 0.095 ;
       LAYER Metal3 ;
-        RECT 6.095 -0.1 40.945 0.1 ;
+        RECT 6.095 -0.1 38.065 0.1 ;
     END
   END Z
   PIN VDD
@@ -201,19 +186,19 @@ MACRO tb_ebuf_16
       LAYER Metal1 ;
         RECT 0 3.56 48 4 ;
         RECT 0.18 2.81 0.34 4 ;
-        RECT 1.82 2.39 1.98 4 ;
+        RECT 1.82 2.81 1.98 4 ;
         RECT 3.46 2.81 3.62 4 ;
         RECT 5.1 2.39 5.26 4 ;
-        RECT 10.04 2.81 10.2 4 ;
+        RECT 10.04 2.39 10.2 4 ;
         RECT 11.68 2.81 11.84 4 ;
-        RECT 13.32 2.39 13.48 4 ;
+        RECT 13.32 2.81 13.48 4 ;
         RECT 20.6 2.81 20.76 4 ;
-        RECT 22.24 2.39 22.4 4 ;
+        RECT 22.24 2.81 22.4 4 ;
         RECT 23.88 2.81 24.04 4 ;
-        RECT 31.16 2.81 31.32 4 ;
-        RECT 32.8 2.81 32.96 4 ;
-        RECT 34.44 2.39 34.6 4 ;
-        RECT 41.72 2.39 41.88 4 ;
+        RECT 31.16 2.39 31.32 4 ;
+        RECT 32.8 2.39 32.96 4 ;
+        RECT 34.44 2.81 34.6 4 ;
+        RECT 41.72 2.81 41.88 4 ;
         RECT 43.36 2.39 43.52 4 ;
         RECT 45 2.81 45.16 4 ;
     END
@@ -245,29 +230,29 @@ MACRO tb_ebuf_16
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.18 1.995 1.16 2.205 ;
       RECT 1 1.13 1.16 2.65 ;
+      RECT 1 2.415 1.98 2.625 ;
       RECT 2.64 1.13 2.8 2.65 ;
       RECT 2.64 2.415 4.44 2.625 ;
       RECT 4.28 1.13 4.44 2.65 ;
       RECT 5.875 2.415 6.165 2.625 ;
       RECT 5.94 2.415 6.1 3.07 ;
-      RECT 6.35 1.55 6.51 3.045 ;
-      RECT 6.35 2.835 7.33 3.045 ;
+      RECT 6.35 0.735 6.51 1.81 ;
+      RECT 6.35 0.735 8.15 0.945 ;
       RECT 6.695 1.575 6.985 1.785 ;
       RECT 6.76 1.13 6.92 1.785 ;
-      RECT 7.17 0.735 7.33 3.045 ;
-      RECT 7.17 0.735 8.97 0.945 ;
+      RECT 7.17 0.735 7.33 1.81 ;
       RECT 7.515 2.415 7.805 2.625 ;
       RECT 7.58 2.415 7.74 3.07 ;
-      RECT 7.99 0.735 8.15 1.81 ;
+      RECT 7.99 0.735 8.15 3.045 ;
+      RECT 7.99 2.835 8.97 3.045 ;
       RECT 8.335 1.575 8.625 1.785 ;
       RECT 8.4 1.13 8.56 1.785 ;
-      RECT 8.81 0.735 8.97 1.81 ;
+      RECT 8.81 1.55 8.97 3.045 ;
       RECT 9.155 2.415 9.445 2.625 ;
       RECT 9.22 2.415 9.38 3.07 ;
       RECT 9.63 1.55 9.79 2.205 ;
-      RECT 9.63 1.995 13.89 2.205 ;
+      RECT 9.63 1.995 13.07 2.205 ;
       RECT 10.45 1.55 10.61 2.205 ;
       RECT 10.795 2.415 11.085 2.625 ;
       RECT 10.86 2.415 11.02 3.07 ;
@@ -276,7 +261,8 @@ MACRO tb_ebuf_16
       RECT 12.435 2.415 12.725 2.625 ;
       RECT 12.5 1.13 12.66 1.785 ;
       RECT 12.5 2.415 12.66 3.07 ;
-      RECT 12.91 1.55 13.07 2.205 ;
+      RECT 12.91 1.55 13.07 2.625 ;
+      RECT 12.91 2.415 13.89 2.625 ;
       RECT 13.255 1.575 13.545 1.785 ;
       RECT 13.32 1.13 13.48 1.785 ;
       RECT 14.895 1.575 15.185 1.785 ;
@@ -308,29 +294,32 @@ MACRO tb_ebuf_16
       RECT 23.06 1.13 23.22 1.785 ;
       RECT 23.06 2.415 23.22 3.07 ;
       RECT 23.47 1.55 23.63 2.625 ;
-      RECT 23.47 2.415 26.09 2.625 ;
+      RECT 23.47 2.415 24.45 2.625 ;
       RECT 23.815 1.575 24.105 1.785 ;
       RECT 23.88 1.13 24.04 1.785 ;
       RECT 25.455 1.575 25.745 1.785 ;
       RECT 25.52 1.13 25.68 1.785 ;
       RECT 26.995 2.415 27.285 2.625 ;
       RECT 27.06 2.415 27.22 3.07 ;
-      RECT 27.47 0.735 27.63 1.81 ;
-      RECT 27.47 0.735 30.09 0.945 ;
+      RECT 27.405 1.155 27.695 1.365 ;
+      RECT 27.47 1.155 27.63 1.81 ;
       RECT 27.815 1.575 28.105 1.785 ;
       RECT 27.88 1.13 28.04 1.785 ;
-      RECT 28.29 0.735 28.45 1.81 ;
+      RECT 28.225 1.155 28.515 1.365 ;
+      RECT 28.29 1.155 28.45 1.81 ;
       RECT 28.635 2.415 28.925 2.625 ;
       RECT 28.7 2.415 28.86 3.07 ;
-      RECT 29.11 0.735 29.27 3.045 ;
-      RECT 29.11 2.835 29.68 3.045 ;
+      RECT 29.045 1.155 29.335 1.365 ;
+      RECT 29.11 1.155 29.27 1.81 ;
       RECT 29.455 1.575 29.745 1.785 ;
       RECT 29.52 1.13 29.68 1.785 ;
-      RECT 29.93 0.735 30.09 1.81 ;
+      RECT 29.52 2.835 30.09 3.045 ;
+      RECT 29.865 1.155 30.155 1.365 ;
+      RECT 29.93 1.155 30.09 3.045 ;
       RECT 30.275 2.415 30.565 2.625 ;
       RECT 30.34 2.415 30.5 3.07 ;
       RECT 30.75 1.55 30.91 2.205 ;
-      RECT 30.75 1.995 35.01 2.205 ;
+      RECT 30.75 1.995 34.6 2.205 ;
       RECT 31.57 1.55 31.73 2.205 ;
       RECT 31.915 2.415 32.205 2.625 ;
       RECT 31.98 2.415 32.14 3.07 ;
@@ -342,25 +331,24 @@ MACRO tb_ebuf_16
       RECT 34.03 1.55 34.19 2.205 ;
       RECT 34.375 1.575 34.665 1.785 ;
       RECT 34.44 1.13 34.6 1.785 ;
+      RECT 34.44 1.995 34.6 2.625 ;
+      RECT 34.44 2.415 35.42 2.625 ;
       RECT 36.015 1.575 36.305 1.785 ;
       RECT 36.08 1.13 36.24 1.785 ;
       RECT 37.555 2.415 37.845 2.625 ;
       RECT 37.62 2.415 37.78 3.07 ;
-      RECT 37.965 1.155 38.255 1.365 ;
-      RECT 38.03 1.155 38.19 1.81 ;
+      RECT 38.03 0.735 38.19 1.81 ;
+      RECT 38.03 0.735 40.65 0.945 ;
       RECT 38.375 1.575 38.665 1.785 ;
       RECT 38.44 1.13 38.6 1.785 ;
-      RECT 38.785 1.155 39.075 1.365 ;
-      RECT 38.85 1.155 39.01 1.81 ;
+      RECT 38.85 0.735 39.01 1.81 ;
       RECT 39.195 2.415 39.485 2.625 ;
       RECT 39.26 2.415 39.42 3.07 ;
-      RECT 39.605 1.155 39.895 1.365 ;
-      RECT 39.67 1.155 39.83 1.81 ;
+      RECT 39.67 0.735 39.83 1.81 ;
+      RECT 39.67 2.835 40.65 3.045 ;
       RECT 40.015 1.575 40.305 1.785 ;
       RECT 40.08 1.13 40.24 1.785 ;
-      RECT 40.08 2.835 40.65 3.045 ;
-      RECT 40.425 1.155 40.715 1.365 ;
-      RECT 40.49 1.155 40.65 3.045 ;
+      RECT 40.49 0.735 40.65 3.045 ;
       RECT 40.835 2.415 41.125 2.625 ;
       RECT 40.9 2.415 41.06 3.07 ;
       RECT 41.31 1.55 41.47 2.205 ;
@@ -374,25 +362,25 @@ MACRO tb_ebuf_16
       RECT 44.18 1.13 44.34 1.785 ;
       RECT 44.18 2.415 44.34 3.07 ;
       RECT 44.59 1.55 44.75 2.625 ;
-      RECT 44.59 2.415 45.57 2.625 ;
+      RECT 44.59 2.415 45.98 2.625 ;
       RECT 44.935 1.575 45.225 1.785 ;
       RECT 45 1.13 45.16 1.785 ;
       RECT 46.575 1.575 46.865 1.785 ;
       RECT 46.64 1.13 46.8 1.785 ;
     LAYER Via1 ;
-      RECT 0.385 2.005 0.575 2.195 ;
+      RECT 1.345 2.425 1.535 2.615 ;
       RECT 3.265 2.425 3.455 2.615 ;
       RECT 5.925 2.425 6.115 2.615 ;
-      RECT 6.625 2.845 6.815 3.035 ;
       RECT 6.745 1.585 6.935 1.775 ;
       RECT 7.565 2.425 7.755 2.615 ;
+      RECT 8.065 2.845 8.255 3.035 ;
       RECT 8.385 1.585 8.575 1.775 ;
       RECT 9.205 2.425 9.395 2.615 ;
       RECT 10.845 2.425 11.035 2.615 ;
       RECT 12.485 1.585 12.675 1.775 ;
       RECT 12.485 2.425 12.675 2.615 ;
       RECT 13.305 1.585 13.495 1.775 ;
-      RECT 13.345 2.005 13.535 2.195 ;
+      RECT 13.345 2.425 13.535 2.615 ;
       RECT 14.945 1.585 15.135 1.775 ;
       RECT 16.485 2.425 16.675 2.615 ;
       RECT 17.185 2.845 17.375 3.035 ;
@@ -404,29 +392,29 @@ MACRO tb_ebuf_16
       RECT 23.045 1.585 23.235 1.775 ;
       RECT 23.045 2.425 23.235 2.615 ;
       RECT 23.865 1.585 24.055 1.775 ;
-      RECT 25.345 2.425 25.535 2.615 ;
+      RECT 23.905 2.425 24.095 2.615 ;
       RECT 25.505 1.585 25.695 1.775 ;
       RECT 27.045 2.425 27.235 2.615 ;
+      RECT 27.455 1.165 27.645 1.355 ;
       RECT 27.865 1.585 28.055 1.775 ;
+      RECT 28.275 1.165 28.465 1.355 ;
       RECT 28.685 2.425 28.875 2.615 ;
-      RECT 29.185 2.845 29.375 3.035 ;
+      RECT 29.095 1.165 29.285 1.355 ;
       RECT 29.505 1.585 29.695 1.775 ;
+      RECT 29.665 2.845 29.855 3.035 ;
+      RECT 29.915 1.165 30.105 1.355 ;
       RECT 30.325 2.425 30.515 2.615 ;
       RECT 31.965 2.425 32.155 2.615 ;
       RECT 33.605 1.585 33.795 1.775 ;
       RECT 33.605 2.425 33.795 2.615 ;
       RECT 34.425 1.585 34.615 1.775 ;
-      RECT 34.465 2.005 34.655 2.195 ;
+      RECT 34.945 2.425 35.135 2.615 ;
       RECT 36.065 1.585 36.255 1.775 ;
       RECT 37.605 2.425 37.795 2.615 ;
-      RECT 38.015 1.165 38.205 1.355 ;
       RECT 38.425 1.585 38.615 1.775 ;
-      RECT 38.835 1.165 39.025 1.355 ;
       RECT 39.245 2.425 39.435 2.615 ;
-      RECT 39.655 1.165 39.845 1.355 ;
+      RECT 39.745 2.845 39.935 3.035 ;
       RECT 40.065 1.585 40.255 1.775 ;
-      RECT 40.225 2.845 40.415 3.035 ;
-      RECT 40.475 1.165 40.665 1.355 ;
       RECT 40.885 2.425 41.075 2.615 ;
       RECT 42.525 2.425 42.715 2.615 ;
       RECT 44.165 1.585 44.355 1.775 ;
@@ -435,59 +423,59 @@ MACRO tb_ebuf_16
       RECT 45.025 2.425 45.215 2.615 ;
       RECT 46.625 1.585 46.815 1.775 ;
     LAYER Metal2 ;
-      RECT 0.335 2 0.625 2.2 ;
-      RECT 0.335 2.84 0.625 3.04 ;
-      RECT 0.38 2 0.58 3.04 ;
+      RECT 1.295 2.42 1.585 2.62 ;
+      RECT 1.295 2.84 1.585 3.04 ;
+      RECT 1.34 2.42 1.54 3.06 ;
       RECT 3.215 2.42 3.505 2.62 ;
       RECT 3.215 3.26 3.505 3.46 ;
       RECT 3.26 2.42 3.46 3.46 ;
       RECT 5.875 2.42 12.725 2.62 ;
-      RECT 6.575 2.84 6.865 3.04 ;
-      RECT 6.575 3.26 6.865 3.46 ;
-      RECT 6.62 2.84 6.82 3.48 ;
       RECT 6.695 1.58 15.185 1.78 ;
-      RECT 13.295 2 13.585 2.2 ;
+      RECT 8.015 2.84 8.305 3.04 ;
+      RECT 8.015 3.26 8.305 3.46 ;
+      RECT 8.06 2.84 8.26 3.48 ;
+      RECT 13.295 2.42 13.585 2.62 ;
       RECT 13.295 2.84 13.585 3.04 ;
-      RECT 13.34 2 13.54 3.04 ;
+      RECT 13.34 2.42 13.54 3.06 ;
       RECT 16.435 2.42 23.285 2.62 ;
       RECT 17.135 2.84 17.425 3.04 ;
       RECT 17.135 3.26 17.425 3.46 ;
       RECT 17.18 2.84 17.38 3.48 ;
       RECT 17.255 1.58 25.745 1.78 ;
-      RECT 25.295 2.42 25.585 2.62 ;
-      RECT 25.295 2.84 25.585 3.04 ;
-      RECT 25.34 2.42 25.54 3.06 ;
+      RECT 23.855 2.42 24.145 2.62 ;
+      RECT 23.855 2.84 24.145 3.04 ;
+      RECT 23.9 2.42 24.1 3.06 ;
       RECT 26.995 2.42 33.845 2.62 ;
+      RECT 27.405 1.16 30.155 1.36 ;
       RECT 27.815 1.58 36.305 1.78 ;
-      RECT 29.135 2.84 29.425 3.04 ;
-      RECT 29.135 3.26 29.425 3.46 ;
-      RECT 29.18 2.84 29.38 3.48 ;
-      RECT 34.415 2 34.705 2.2 ;
-      RECT 34.415 2.84 34.705 3.04 ;
-      RECT 34.46 2 34.66 3.04 ;
+      RECT 29.615 2.84 29.905 3.04 ;
+      RECT 29.615 3.26 29.905 3.46 ;
+      RECT 29.66 2.84 29.86 3.48 ;
+      RECT 34.895 2.42 35.185 2.62 ;
+      RECT 34.895 2.84 35.185 3.04 ;
+      RECT 34.94 2.42 35.14 3.06 ;
       RECT 37.555 2.42 44.405 2.62 ;
-      RECT 37.965 1.16 40.715 1.36 ;
       RECT 38.375 1.58 46.865 1.78 ;
-      RECT 40.175 2.84 40.465 3.04 ;
-      RECT 40.175 3.26 40.465 3.46 ;
-      RECT 40.22 2.84 40.42 3.48 ;
+      RECT 39.695 2.84 39.985 3.04 ;
+      RECT 39.695 3.26 39.985 3.46 ;
+      RECT 39.74 2.84 39.94 3.48 ;
       RECT 44.975 2.42 45.265 2.62 ;
       RECT 44.975 2.84 45.265 3.04 ;
       RECT 45.02 2.42 45.22 3.06 ;
     LAYER Via2 ;
-      RECT 0.385 2.845 0.575 3.035 ;
+      RECT 1.345 2.845 1.535 3.035 ;
       RECT 3.265 3.265 3.455 3.455 ;
-      RECT 6.625 3.265 6.815 3.455 ;
+      RECT 8.065 3.265 8.255 3.455 ;
       RECT 13.345 2.845 13.535 3.035 ;
       RECT 17.185 3.265 17.375 3.455 ;
-      RECT 25.345 2.845 25.535 3.035 ;
-      RECT 29.185 3.265 29.375 3.455 ;
-      RECT 34.465 2.845 34.655 3.035 ;
-      RECT 40.225 3.265 40.415 3.455 ;
+      RECT 23.905 2.845 24.095 3.035 ;
+      RECT 29.665 3.265 29.855 3.455 ;
+      RECT 34.945 2.845 35.135 3.035 ;
+      RECT 39.745 3.265 39.935 3.455 ;
       RECT 45.025 2.845 45.215 3.035 ;
     LAYER Metal3 ;
-      RECT 0.335 2.84 45.265 3.04 ;
-      RECT 3.215 3.26 40.465 3.46 ;
+      RECT 1.295 2.84 45.265 3.04 ;
+      RECT 3.215 3.26 39.985 3.46 ;
   END
 END tb_ebuf_16
 

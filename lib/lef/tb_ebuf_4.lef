@@ -85,7 +85,7 @@ MACRO tb_ebuf_4
         RECT 3.46 2.81 3.62 4 ;
         RECT 8.38 2.81 8.54 4 ;
         RECT 10.02 2.81 10.18 4 ;
-        RECT 11.66 2.81 11.82 4 ;
+        RECT 11.66 2.39 11.82 4 ;
     END
   END VDD
   PIN VSS

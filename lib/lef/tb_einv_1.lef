@@ -45,9 +45,9 @@ MACRO tb_einv_1
     ANTENNADIFFAREA 0.9207 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.64 1.995 2.8 2.65 ;
-        RECT 2.64 1.995 3.62 2.205 ;
-        RECT 3.46 1.13 3.62 2.205 ;
+        RECT 2.64 2.39 2.8 2.65 ;
+        RECT 2.64 2.415 3.62 2.625 ;
+        RECT 3.46 1.13 3.62 2.625 ;
     END
   END Z
   PIN VDD

@@ -52,15 +52,20 @@ MACRO tb_mux2i_2
       LAYER Metal1 ;
         RECT 0.525 1.155 0.815 1.365 ;
         RECT 0.59 1.155 0.75 1.81 ;
+        RECT 6.265 1.155 6.555 1.365 ;
+        RECT 6.33 0.735 6.49 1.365 ;
+        RECT 6.33 0.735 6.9 0.945 ;
         RECT 7.085 1.155 7.375 1.365 ;
-        RECT 7.15 0.735 7.31 1.81 ;
-        RECT 7.15 0.735 8.13 0.945 ;
-        RECT 7.97 0.735 8.13 1.81 ;
+        RECT 7.15 1.155 7.31 1.81 ;
+        RECT 7.905 1.155 8.195 1.365 ;
+        RECT 7.97 1.155 8.13 1.81 ;
       LAYER Via1 ;
         RECT 0.575 1.165 0.765 1.355 ;
+        RECT 6.315 1.165 6.505 1.355 ;
         RECT 7.135 1.165 7.325 1.355 ;
+        RECT 7.955 1.165 8.145 1.355 ;
       LAYER Metal2 ;
-        RECT 0.525 1.16 7.375 1.36 ;
+        RECT 0.525 1.16 8.195 1.36 ;
     END
   END S
   PIN Y
@@ -85,7 +90,7 @@ MACRO tb_mux2i_2
         RECT 0 3.56 9.12 4 ;
         RECT 1 2.81 1.16 4 ;
         RECT 2.64 2.81 2.8 4 ;
-        RECT 4.28 2.39 4.44 4 ;
+        RECT 4.28 2.81 4.44 4 ;
     END
   END VDD
   PIN VSS

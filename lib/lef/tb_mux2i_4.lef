@@ -17,11 +17,10 @@ MACRO tb_mux2i_4
     PORT
       LAYER Metal1 ;
         RECT 8.79 1.55 8.95 1.81 ;
-        RECT 8.79 1.575 11.41 1.785 ;
+        RECT 8.79 1.575 11.82 1.785 ;
         RECT 9.61 1.55 9.77 1.81 ;
         RECT 10.43 1.55 10.59 1.81 ;
-        RECT 11.25 1.55 11.41 2.205 ;
-        RECT 11.25 1.995 11.82 2.205 ;
+        RECT 11.25 1.55 11.41 1.81 ;
     END
   END A0
   PIN A1
@@ -31,8 +30,8 @@ MACRO tb_mux2i_4
       ANTENNAGATEAREA 0.9672 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
+        RECT 18.74 1.995 21.77 2.205 ;
         RECT 19.15 1.55 19.31 2.205 ;
-        RECT 19.15 1.995 21.77 2.205 ;
         RECT 19.97 1.55 20.13 2.205 ;
         RECT 20.79 1.55 20.95 2.205 ;
         RECT 21.61 1.55 21.77 2.205 ;
@@ -58,34 +57,33 @@ MACRO tb_mux2i_4
         RECT 5.51 1.155 5.67 1.81 ;
         RECT 7.085 1.155 7.375 1.365 ;
         RECT 7.15 1.155 7.31 1.81 ;
-        RECT 12.18 0.735 12.75 0.945 ;
-        RECT 12.525 1.155 12.815 1.365 ;
-        RECT 12.59 0.735 12.75 1.81 ;
-        RECT 14.165 1.155 14.455 1.365 ;
-        RECT 14.23 1.155 14.39 1.81 ;
-        RECT 16.625 1.155 16.915 1.365 ;
-        RECT 16.69 1.155 16.85 1.81 ;
-        RECT 17.445 1.155 17.735 1.365 ;
-        RECT 17.51 1.155 17.67 1.81 ;
+        RECT 12.59 1.55 12.75 2.205 ;
+        RECT 12.59 1.995 17.67 2.205 ;
+        RECT 14.23 1.55 14.39 2.205 ;
+        RECT 16.69 1.55 16.85 2.205 ;
+        RECT 17.51 1.55 17.67 2.205 ;
       LAYER Via1 ;
+        RECT 0.385 2.845 0.575 3.035 ;
         RECT 0.575 1.165 0.765 1.355 ;
         RECT 1.395 1.165 1.585 1.355 ;
         RECT 2.215 1.165 2.405 1.355 ;
         RECT 3.035 1.165 3.225 1.355 ;
         RECT 5.495 1.165 5.685 1.355 ;
         RECT 7.135 1.165 7.325 1.355 ;
-        RECT 12.575 1.165 12.765 1.355 ;
-        RECT 14.215 1.165 14.405 1.355 ;
-        RECT 16.675 1.165 16.865 1.355 ;
-        RECT 17.495 1.165 17.685 1.355 ;
+        RECT 13.345 2.005 13.535 2.195 ;
       LAYER Metal2 ;
+        RECT 0.335 2.42 0.625 2.62 ;
+        RECT 0.335 2.84 0.625 3.04 ;
+        RECT 0.38 2.4 0.58 3.04 ;
         RECT 0.525 1.16 7.375 1.36 ;
-        RECT 12.525 1.16 17.735 1.36 ;
+        RECT 13.295 2 13.585 2.2 ;
+        RECT 13.295 2.42 13.585 2.62 ;
+        RECT 13.34 2 13.54 2.64 ;
       LAYER Via2 ;
-        RECT 6.625 1.165 6.815 1.355 ;
-        RECT 17.185 1.165 17.375 1.355 ;
+        RECT 0.385 2.425 0.575 2.615 ;
+        RECT 13.345 2.425 13.535 2.615 ;
       LAYER Metal3 ;
-        RECT 6.575 1.16 17.425 1.36 ;
+        RECT 0.335 2.42 13.585 2.62 ;
     END
   END S
   PIN Y
@@ -96,50 +94,45 @@ MACRO tb_mux2i_4
       LAYER Metal1 ;
         RECT 0.115 1.575 0.405 1.785 ;
         RECT 0.18 1.575 0.34 2.65 ;
+        RECT 1.41 2.835 2.39 3.045 ;
         RECT 1.755 1.575 2.045 1.785 ;
-        RECT 1.82 1.575 1.98 2.65 ;
+        RECT 1.82 1.575 1.98 3.045 ;
         RECT 3.395 1.575 3.685 1.785 ;
-        RECT 3.46 1.13 3.62 3.045 ;
-        RECT 3.46 2.835 4.03 3.045 ;
+        RECT 3.46 1.13 3.62 2.65 ;
         RECT 5.035 1.575 5.325 1.785 ;
         RECT 5.1 1.13 5.26 1.785 ;
         RECT 5.855 1.575 6.145 1.785 ;
         RECT 5.92 1.13 6.08 1.785 ;
         RECT 7.495 1.575 7.785 1.785 ;
         RECT 7.56 1.13 7.72 1.785 ;
-        RECT 12.18 1.13 12.34 2.205 ;
-        RECT 12.18 1.995 18.08 2.205 ;
-        RECT 12.59 1.995 12.75 3.045 ;
-        RECT 12.59 2.835 18.08 3.045 ;
-        RECT 13.82 1.13 13.98 2.205 ;
+        RECT 12.18 0.735 12.34 3.045 ;
+        RECT 12.18 0.735 18.08 0.945 ;
+        RECT 12.18 2.835 18.49 3.045 ;
+        RECT 13.82 0.735 13.98 1.39 ;
         RECT 13.82 2.81 13.98 3.07 ;
         RECT 14.64 2.81 14.8 3.07 ;
-        RECT 16.28 1.13 16.44 2.205 ;
+        RECT 16.28 0.735 16.44 1.39 ;
         RECT 16.28 2.81 16.44 3.07 ;
-        RECT 17.92 1.13 18.08 2.205 ;
+        RECT 17.92 0.735 18.08 1.39 ;
         RECT 17.92 2.81 18.08 3.07 ;
       LAYER Via1 ;
         RECT 0.165 1.585 0.355 1.775 ;
         RECT 1.805 1.585 1.995 1.775 ;
         RECT 3.445 1.585 3.635 1.775 ;
-        RECT 3.745 2.845 3.935 3.035 ;
         RECT 5.085 1.585 5.275 1.775 ;
         RECT 5.905 1.585 6.095 1.775 ;
         RECT 7.545 1.585 7.735 1.775 ;
-        RECT 13.345 2.005 13.535 2.195 ;
+        RECT 12.385 0.745 12.575 0.935 ;
       LAYER Metal2 ;
         RECT 0.115 1.58 7.785 1.78 ;
-        RECT 3.695 2.84 3.985 3.04 ;
-        RECT 3.695 3.26 3.985 3.46 ;
-        RECT 3.74 2.84 3.94 3.48 ;
-        RECT 13.295 2 13.585 2.2 ;
-        RECT 13.295 3.26 13.585 3.46 ;
-        RECT 13.34 2 13.54 3.46 ;
+        RECT 12.335 0.74 12.625 0.94 ;
+        RECT 12.335 1.58 12.625 1.78 ;
+        RECT 12.38 0.74 12.58 1.78 ;
       LAYER Via2 ;
-        RECT 3.745 3.265 3.935 3.455 ;
-        RECT 13.345 3.265 13.535 3.455 ;
+        RECT 7.105 1.585 7.295 1.775 ;
+        RECT 12.385 1.585 12.575 1.775 ;
       LAYER Metal3 ;
-        RECT 3.695 3.26 13.585 3.46 ;
+        RECT 7.055 1.58 12.625 1.78 ;
     END
   END Y
   PIN VDD
@@ -149,11 +142,11 @@ MACRO tb_mux2i_4
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 22.56 4 ;
-        RECT 5.1 2.39 5.26 4 ;
+        RECT 5.1 2.81 5.26 4 ;
         RECT 6.74 2.39 6.9 4 ;
         RECT 8.38 2.81 8.54 4 ;
-        RECT 10.02 2.39 10.18 4 ;
-        RECT 11.66 2.81 11.82 4 ;
+        RECT 10.02 2.81 10.18 4 ;
+        RECT 11.66 2.39 11.82 4 ;
         RECT 19.56 2.81 19.72 4 ;
         RECT 21.2 2.81 21.36 4 ;
     END
@@ -175,14 +168,14 @@ MACRO tb_mux2i_4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.59 0.735 1.16 0.945 ;
       RECT 0.935 1.995 1.225 2.205 ;
       RECT 0.935 2.415 1.225 2.625 ;
-      RECT 1 0.735 1.16 2.205 ;
+      RECT 1 1.13 1.16 2.205 ;
       RECT 1 2.415 1.16 3.07 ;
       RECT 2.575 1.995 2.865 2.205 ;
       RECT 2.575 2.415 2.865 2.625 ;
-      RECT 2.64 1.13 2.8 2.205 ;
+      RECT 2.64 0.735 2.8 2.205 ;
+      RECT 2.64 0.735 3.21 0.945 ;
       RECT 2.64 2.415 2.8 3.07 ;
       RECT 3.805 1.995 4.095 2.205 ;
       RECT 3.87 1.55 4.03 2.205 ;
@@ -212,31 +205,34 @@ MACRO tb_mux2i_4
       RECT 13 1.13 13.16 1.785 ;
       RECT 13 2.39 13.16 2.65 ;
       RECT 13 2.415 22.18 2.625 ;
-      RECT 13.41 0.735 13.57 1.81 ;
-      RECT 13.41 0.735 18.49 0.945 ;
+      RECT 13.345 1.155 13.635 1.365 ;
+      RECT 13.41 1.155 13.57 1.81 ;
       RECT 14.575 1.575 14.865 1.785 ;
       RECT 14.64 1.13 14.8 1.785 ;
-      RECT 15.05 0.735 15.21 1.81 ;
+      RECT 14.985 1.155 15.275 1.365 ;
+      RECT 15.05 1.155 15.21 1.81 ;
+      RECT 15.46 1.155 16.095 1.365 ;
       RECT 15.46 2.39 15.62 2.65 ;
-      RECT 15.87 0.735 16.03 1.81 ;
+      RECT 15.87 1.155 16.03 1.81 ;
       RECT 17.035 1.575 17.325 1.785 ;
       RECT 17.1 1.13 17.26 1.785 ;
-      RECT 18.33 0.735 18.49 1.81 ;
+      RECT 18.265 1.155 18.555 1.365 ;
+      RECT 18.33 1.155 18.49 1.81 ;
       RECT 18.675 1.575 18.965 1.785 ;
       RECT 18.74 1.13 18.9 1.785 ;
-      RECT 18.74 2.39 18.9 2.65 ;
+      RECT 18.74 2.415 18.9 3.07 ;
       RECT 20.315 1.575 20.605 1.785 ;
       RECT 20.38 1.13 20.54 1.785 ;
-      RECT 20.38 2.39 20.54 2.65 ;
+      RECT 20.38 2.415 20.54 3.07 ;
       RECT 21.955 1.575 22.245 1.785 ;
       RECT 22.02 1.13 22.18 1.785 ;
-      RECT 22.02 2.39 22.18 2.65 ;
+      RECT 22.02 2.415 22.18 3.07 ;
     LAYER Via1 ;
-      RECT 0.865 0.745 1.055 0.935 ;
       RECT 0.985 2.005 1.175 2.195 ;
       RECT 0.985 2.425 1.175 2.615 ;
       RECT 2.625 2.005 2.815 2.195 ;
       RECT 2.625 2.425 2.815 2.615 ;
+      RECT 2.785 0.745 2.975 0.935 ;
       RECT 3.855 2.005 4.045 2.195 ;
       RECT 4.265 0.745 4.455 0.935 ;
       RECT 4.675 2.005 4.865 2.195 ;
@@ -251,28 +247,31 @@ MACRO tb_mux2i_4
       RECT 10.825 2.425 11.015 2.615 ;
       RECT 11.645 0.745 11.835 0.935 ;
       RECT 12.985 1.585 13.175 1.775 ;
+      RECT 13.395 1.165 13.585 1.355 ;
       RECT 14.625 1.585 14.815 1.775 ;
+      RECT 15.035 1.165 15.225 1.355 ;
+      RECT 15.855 1.165 16.045 1.355 ;
       RECT 17.085 1.585 17.275 1.775 ;
-      RECT 18.145 0.745 18.335 0.935 ;
+      RECT 18.315 1.165 18.505 1.355 ;
       RECT 18.725 1.585 18.915 1.775 ;
       RECT 20.365 1.585 20.555 1.775 ;
       RECT 22.005 1.585 22.195 1.775 ;
     LAYER Metal2 ;
-      RECT 0.815 -0.1 1.105 0.1 ;
-      RECT 0.815 0.74 1.105 0.94 ;
-      RECT 0.86 -0.1 1.06 0.94 ;
       RECT 0.935 2 8.195 2.2 ;
       RECT 0.935 2.42 11.065 2.62 ;
+      RECT 2.735 0.32 3.025 0.52 ;
+      RECT 2.735 0.74 3.025 0.94 ;
+      RECT 2.78 0.3 2.98 0.94 ;
       RECT 4.215 0.74 11.885 0.94 ;
       RECT 12.935 1.58 22.245 1.78 ;
-      RECT 18.095 -0.1 18.385 0.1 ;
-      RECT 18.095 0.74 18.385 0.94 ;
-      RECT 18.14 -0.1 18.34 0.94 ;
+      RECT 13.345 1.16 18.555 1.36 ;
+      RECT 13.775 0.32 14.065 0.52 ;
+      RECT 13.82 0.32 14.02 1.36 ;
     LAYER Via2 ;
-      RECT 0.865 -0.095 1.055 0.095 ;
-      RECT 18.145 -0.095 18.335 0.095 ;
+      RECT 2.785 0.325 2.975 0.515 ;
+      RECT 13.825 0.325 14.015 0.515 ;
     LAYER Metal3 ;
-      RECT 0.815 -0.1 18.385 0.1 ;
+      RECT 2.735 0.32 14.065 0.52 ;
   END
 END tb_mux2i_4
 

@@ -71,30 +71,27 @@ MACRO tb_mux3_2
         RECT 6.28 1.55 6.44 1.81 ;
         RECT 6.28 1.575 7.12 1.785 ;
         RECT 6.96 1.55 7.12 1.81 ;
-        RECT 12.18 0.735 12.75 0.945 ;
-        RECT 12.525 1.155 12.815 1.365 ;
-        RECT 12.59 0.735 12.75 1.81 ;
-        RECT 14.985 1.155 15.275 1.365 ;
-        RECT 15.05 1.155 15.21 1.81 ;
-        RECT 15.805 1.155 16.095 1.365 ;
-        RECT 15.87 1.155 16.03 1.81 ;
+        RECT 12.18 1.995 13.16 2.205 ;
+        RECT 12.59 1.55 12.75 2.205 ;
+        RECT 14.985 1.995 15.275 2.205 ;
+        RECT 15.05 1.55 15.21 2.205 ;
+        RECT 15.805 1.995 16.095 2.205 ;
+        RECT 15.87 1.55 16.03 2.205 ;
       LAYER Via1 ;
         RECT 6.625 1.585 6.815 1.775 ;
-        RECT 12.575 1.165 12.765 1.355 ;
-        RECT 15.035 1.165 15.225 1.355 ;
-        RECT 15.855 1.165 16.045 1.355 ;
+        RECT 12.575 2.005 12.765 2.195 ;
+        RECT 15.035 2.005 15.225 2.195 ;
+        RECT 15.855 2.005 16.045 2.195 ;
       LAYER Metal2 ;
-        RECT 6.575 0.74 6.865 0.94 ;
         RECT 6.575 1.58 6.865 1.78 ;
-        RECT 6.62 0.74 6.82 1.78 ;
-        RECT 12.525 1.16 16.095 1.36 ;
-        RECT 13.295 0.74 13.585 0.94 ;
-        RECT 13.34 0.74 13.54 1.36 ;
+        RECT 6.575 2 6.865 2.2 ;
+        RECT 6.62 1.58 6.82 2.22 ;
+        RECT 12.525 2 16.095 2.2 ;
       LAYER Via2 ;
-        RECT 6.625 0.745 6.815 0.935 ;
-        RECT 13.345 0.745 13.535 0.935 ;
+        RECT 6.625 2.005 6.815 2.195 ;
+        RECT 13.345 2.005 13.535 2.195 ;
       LAYER Metal3 ;
-        RECT 6.575 0.74 13.585 0.94 ;
+        RECT 6.575 2 13.585 2.2 ;
     END
   END S1
   PIN X
@@ -108,23 +105,23 @@ MACRO tb_mux3_2
         RECT 7.3 1.13 7.46 2.205 ;
         RECT 7.98 1.995 8.14 2.65 ;
         RECT 13.82 1.13 13.98 3.045 ;
-        RECT 13.82 2.835 15.62 3.045 ;
+        RECT 13.82 2.835 16.03 3.045 ;
         RECT 15.46 2.81 15.62 3.07 ;
       LAYER Via1 ;
-        RECT 7.105 2.005 7.295 2.195 ;
-        RECT 14.785 2.845 14.975 3.035 ;
+        RECT 7.585 2.005 7.775 2.195 ;
+        RECT 14.305 2.845 14.495 3.035 ;
       LAYER Metal2 ;
-        RECT 7.055 2 7.345 2.2 ;
-        RECT 7.055 2.42 7.345 2.62 ;
-        RECT 7.1 2 7.3 2.64 ;
-        RECT 14.735 2.42 15.025 2.62 ;
-        RECT 14.735 2.84 15.025 3.04 ;
-        RECT 14.78 2.4 14.98 3.04 ;
+        RECT 7.535 2 7.825 2.2 ;
+        RECT 7.535 3.26 7.825 3.46 ;
+        RECT 7.58 2 7.78 3.46 ;
+        RECT 14.255 2.84 14.545 3.04 ;
+        RECT 14.255 3.26 14.545 3.46 ;
+        RECT 14.3 2.84 14.5 3.48 ;
       LAYER Via2 ;
-        RECT 7.105 2.425 7.295 2.615 ;
-        RECT 14.785 2.425 14.975 2.615 ;
+        RECT 7.585 3.265 7.775 3.455 ;
+        RECT 14.305 3.265 14.495 3.455 ;
       LAYER Metal3 ;
-        RECT 7.055 2.42 15.025 2.62 ;
+        RECT 7.535 3.26 14.545 3.46 ;
     END
   END X
   PIN VDD
@@ -134,7 +131,7 @@ MACRO tb_mux3_2
     PORT
       LAYER Metal1 ;
         RECT 0 3.56 18.72 4 ;
-        RECT 0.18 2.39 0.34 4 ;
+        RECT 0.18 2.81 0.34 4 ;
         RECT 4.28 2.39 4.44 4 ;
         RECT 9.34 2.81 9.5 4 ;
         RECT 10.7 2.39 10.86 4 ;
@@ -177,14 +174,16 @@ MACRO tb_mux3_2
       RECT 6.62 0.735 6.78 1.39 ;
       RECT 6.62 0.735 8.82 0.945 ;
       RECT 7.3 2.81 7.46 3.07 ;
-      RECT 7.3 2.835 8.82 3.045 ;
+      RECT 7.3 2.835 8.48 3.045 ;
       RECT 7.64 1.55 7.8 1.81 ;
       RECT 7.64 1.575 8.48 1.785 ;
       RECT 8.32 1.55 8.48 1.81 ;
+      RECT 8.32 2.415 8.48 3.045 ;
+      RECT 8.32 2.415 8.82 2.65 ;
+      RECT 8.32 2.415 10.18 2.625 ;
       RECT 8.66 0.735 8.82 2.205 ;
       RECT 8.66 1.995 10.18 2.205 ;
-      RECT 8.66 2.415 8.82 3.07 ;
-      RECT 8.66 2.415 10.18 2.625 ;
+      RECT 8.66 2.39 8.82 2.65 ;
       RECT 9.68 0.735 9.84 1.81 ;
       RECT 9.68 0.735 10.52 0.945 ;
       RECT 10.02 1.13 10.18 2.205 ;
@@ -194,9 +193,9 @@ MACRO tb_mux3_2
       RECT 11.38 1.13 11.54 2.65 ;
       RECT 12.935 1.575 13.225 1.785 ;
       RECT 13 1.13 13.16 1.785 ;
-      RECT 13 1.995 13.16 2.65 ;
-      RECT 13 1.995 13.57 2.205 ;
-      RECT 13.41 0.735 13.57 2.205 ;
+      RECT 13 2.39 13.16 2.65 ;
+      RECT 13 2.415 13.57 2.625 ;
+      RECT 13.41 0.735 13.57 2.625 ;
       RECT 13.41 0.735 15.62 0.945 ;
       RECT 14.23 0.735 14.39 1.81 ;
       RECT 14.575 1.575 14.865 1.785 ;
@@ -205,42 +204,42 @@ MACRO tb_mux3_2
       RECT 14.64 2.415 18.08 2.625 ;
       RECT 15.46 0.735 15.62 1.39 ;
       RECT 16.28 2.39 16.44 2.65 ;
-      RECT 16.69 1.55 16.85 2.205 ;
-      RECT 16.69 1.995 18.08 2.205 ;
+      RECT 16.69 0.735 16.85 1.81 ;
+      RECT 16.69 0.735 17.67 0.945 ;
       RECT 17.035 1.575 17.325 1.785 ;
       RECT 17.1 1.13 17.26 1.785 ;
-      RECT 17.51 1.55 17.67 2.205 ;
+      RECT 17.51 0.735 17.67 1.81 ;
       RECT 17.92 2.39 18.08 2.65 ;
     LAYER Via1 ;
       RECT 1.345 1.165 1.535 1.355 ;
       RECT 8.065 1.585 8.255 1.775 ;
       RECT 12.985 1.585 13.175 1.775 ;
+      RECT 13.825 0.745 14.015 0.935 ;
       RECT 14.625 1.585 14.815 1.775 ;
-      RECT 14.785 0.745 14.975 0.935 ;
       RECT 17.085 1.585 17.275 1.775 ;
-      RECT 17.185 2.005 17.375 2.195 ;
+      RECT 17.185 0.745 17.375 0.935 ;
     LAYER Metal2 ;
+      RECT 1.295 0.32 1.585 0.52 ;
       RECT 1.295 1.16 1.585 1.36 ;
-      RECT 1.295 2.84 1.585 3.04 ;
-      RECT 1.34 1.16 1.54 3.04 ;
-      RECT 8.015 0.32 8.305 0.52 ;
+      RECT 1.34 0.32 1.54 1.36 ;
+      RECT 8.015 -0.1 8.305 0.1 ;
       RECT 8.015 1.58 8.305 1.78 ;
-      RECT 8.06 0.32 8.26 1.78 ;
+      RECT 8.06 -0.1 8.26 1.78 ;
       RECT 12.935 1.58 17.325 1.78 ;
-      RECT 14.735 0.32 15.025 0.52 ;
-      RECT 14.735 0.74 15.025 0.94 ;
-      RECT 14.78 0.3 14.98 0.94 ;
-      RECT 17.135 2 17.425 2.2 ;
-      RECT 17.135 2.84 17.425 3.04 ;
-      RECT 17.18 2 17.38 3.04 ;
+      RECT 13.775 -0.1 14.065 0.1 ;
+      RECT 13.775 0.74 14.065 0.94 ;
+      RECT 13.82 -0.1 14.02 0.94 ;
+      RECT 17.135 0.32 17.425 0.52 ;
+      RECT 17.135 0.74 17.425 0.94 ;
+      RECT 17.18 0.3 17.38 0.94 ;
     LAYER Via2 ;
-      RECT 1.345 2.845 1.535 3.035 ;
-      RECT 8.065 0.325 8.255 0.515 ;
-      RECT 14.785 0.325 14.975 0.515 ;
-      RECT 17.185 2.845 17.375 3.035 ;
+      RECT 1.345 0.325 1.535 0.515 ;
+      RECT 8.065 -0.095 8.255 0.095 ;
+      RECT 13.825 -0.095 14.015 0.095 ;
+      RECT 17.185 0.325 17.375 0.515 ;
     LAYER Metal3 ;
-      RECT 1.295 2.84 17.425 3.04 ;
-      RECT 8.015 0.32 15.025 0.52 ;
+      RECT 1.295 0.32 17.425 0.52 ;
+      RECT 8.015 -0.1 14.065 0.1 ;
   END
 END tb_mux3_2
 

@@ -70,16 +70,16 @@ MACRO tb_mux4_2
         RECT 6.625 0.745 6.815 0.935 ;
       LAYER Metal2 ;
         RECT 3.215 2 3.505 2.2 ;
-        RECT 3.215 2.84 3.505 3.04 ;
-        RECT 3.26 2 3.46 3.04 ;
+        RECT 3.215 2.42 3.505 2.62 ;
+        RECT 3.26 2 3.46 2.64 ;
         RECT 6.575 0.74 6.865 0.94 ;
-        RECT 6.575 2.84 6.865 3.04 ;
-        RECT 6.62 0.74 6.82 3.04 ;
+        RECT 6.575 2.42 6.865 2.62 ;
+        RECT 6.62 0.74 6.82 2.62 ;
       LAYER Via2 ;
-        RECT 3.265 2.845 3.455 3.035 ;
-        RECT 6.625 2.845 6.815 3.035 ;
+        RECT 3.265 2.425 3.455 2.615 ;
+        RECT 6.625 2.425 6.815 2.615 ;
       LAYER Metal3 ;
-        RECT 3.215 2.84 6.865 3.04 ;
+        RECT 3.215 2.42 6.865 2.62 ;
     END
   END S0
   PIN S1
@@ -220,6 +220,7 @@ MACRO tb_mux4_2
       RECT 1.395 1.165 1.585 1.355 ;
       RECT 2.305 2.425 2.495 2.615 ;
       RECT 3.035 1.165 3.225 1.355 ;
+      RECT 4.705 2.425 4.895 2.615 ;
       RECT 5.085 1.165 5.275 1.355 ;
       RECT 7.155 2.005 7.345 2.195 ;
       RECT 8.545 1.165 8.735 1.355 ;
@@ -241,21 +242,18 @@ MACRO tb_mux4_2
       RECT 18.105 2.845 18.295 3.035 ;
     LAYER Metal2 ;
       RECT 1.345 1.16 5.325 1.36 ;
-      RECT 1.775 0.74 2.065 0.94 ;
-      RECT 1.82 0.74 2.02 1.36 ;
       RECT 2.255 2.42 2.545 2.62 ;
       RECT 2.255 3.26 2.545 3.46 ;
       RECT 2.3 2.42 2.5 3.46 ;
+      RECT 4.655 2 4.945 2.2 ;
+      RECT 4.655 2.42 4.945 2.62 ;
+      RECT 4.7 1.98 4.9 2.62 ;
       RECT 7.105 2 9.035 2.2 ;
-      RECT 8.015 0.74 8.305 0.94 ;
-      RECT 8.06 0.74 8.26 2.2 ;
-      RECT 8.495 -0.1 8.785 0.1 ;
+      RECT 8.495 0.74 8.785 0.94 ;
       RECT 8.495 1.16 8.785 1.36 ;
-      RECT 8.54 -0.1 8.74 1.36 ;
+      RECT 8.54 0.72 8.74 1.36 ;
       RECT 10.675 2.42 17.115 2.62 ;
       RECT 11.085 0.74 13.015 0.94 ;
-      RECT 11.375 -0.1 11.665 0.1 ;
-      RECT 11.42 -0.1 11.62 0.94 ;
       RECT 12.315 1.58 18.345 1.78 ;
       RECT 12.315 2 16.705 2.2 ;
       RECT 12.335 2.84 12.625 3.04 ;
@@ -264,16 +262,16 @@ MACRO tb_mux4_2
       RECT 13.955 0.74 16.705 0.94 ;
       RECT 13.955 2.84 18.345 3.04 ;
     LAYER Via2 ;
-      RECT 1.825 0.745 2.015 0.935 ;
       RECT 2.305 3.265 2.495 3.455 ;
-      RECT 8.065 0.745 8.255 0.935 ;
-      RECT 8.545 -0.095 8.735 0.095 ;
-      RECT 11.425 -0.095 11.615 0.095 ;
+      RECT 4.705 2.005 4.895 2.195 ;
+      RECT 7.585 2.005 7.775 2.195 ;
+      RECT 8.545 0.745 8.735 0.935 ;
+      RECT 11.425 0.745 11.615 0.935 ;
       RECT 12.385 3.265 12.575 3.455 ;
     LAYER Metal3 ;
-      RECT 1.775 0.74 8.305 0.94 ;
       RECT 2.255 3.26 12.625 3.46 ;
-      RECT 8.495 -0.1 11.665 0.1 ;
+      RECT 4.655 2 7.825 2.2 ;
+      RECT 8.495 0.74 11.665 0.94 ;
   END
 END tb_mux4_2
 

@@ -71,19 +71,17 @@ MACRO tb_mux4_4
       LAYER Via1 ;
         RECT 3.855 1.165 4.045 1.355 ;
         RECT 4.675 1.165 4.865 1.355 ;
-        RECT 7.585 0.745 7.775 0.935 ;
+        RECT 6.625 0.745 6.815 0.935 ;
       LAYER Metal2 ;
         RECT 3.805 1.16 4.915 1.36 ;
-        RECT 4.175 -0.1 4.465 0.1 ;
-        RECT 4.22 -0.1 4.42 1.36 ;
-        RECT 7.535 -0.1 7.825 0.1 ;
-        RECT 7.535 0.74 7.825 0.94 ;
-        RECT 7.58 -0.1 7.78 0.94 ;
+        RECT 6.575 0.74 6.865 0.94 ;
+        RECT 6.575 1.16 6.865 1.36 ;
+        RECT 6.62 0.74 6.82 1.38 ;
       LAYER Via2 ;
-        RECT 4.225 -0.095 4.415 0.095 ;
-        RECT 7.585 -0.095 7.775 0.095 ;
+        RECT 4.225 1.165 4.415 1.355 ;
+        RECT 6.625 1.165 6.815 1.355 ;
       LAYER Metal3 ;
-        RECT 4.175 -0.1 7.825 0.1 ;
+        RECT 4.175 1.16 6.865 1.36 ;
     END
   END S0
   PIN S1
@@ -106,8 +104,10 @@ MACRO tb_mux4_4
         RECT 18.53 1.155 18.69 1.81 ;
         RECT 19.285 1.155 19.575 1.365 ;
         RECT 19.35 1.155 19.51 1.81 ;
+        RECT 26.16 1.995 30.01 2.205 ;
         RECT 26.57 1.55 26.73 2.205 ;
-        RECT 26.57 1.995 30.01 2.205 ;
+        RECT 26.57 1.575 27.14 1.785 ;
+        RECT 26.98 1.575 27.14 2.205 ;
         RECT 28.21 1.55 28.37 2.205 ;
         RECT 29.03 1.55 29.19 2.205 ;
         RECT 29.85 1.55 30.01 2.205 ;
@@ -119,20 +119,20 @@ MACRO tb_mux4_4
         RECT 17.695 1.165 17.885 1.355 ;
         RECT 18.515 1.165 18.705 1.355 ;
         RECT 19.335 1.165 19.525 1.355 ;
-        RECT 27.745 2.005 27.935 2.195 ;
+        RECT 26.305 2.005 26.495 2.195 ;
       LAYER Metal2 ;
         RECT 10.895 2.84 11.185 3.04 ;
         RECT 10.895 3.26 11.185 3.46 ;
         RECT 10.94 2.84 11.14 3.48 ;
         RECT 11.085 1.16 19.575 1.36 ;
-        RECT 27.695 2 27.985 2.2 ;
-        RECT 27.695 3.26 27.985 3.46 ;
-        RECT 27.74 2 27.94 3.46 ;
+        RECT 26.255 2 26.545 2.2 ;
+        RECT 26.255 3.26 26.545 3.46 ;
+        RECT 26.3 2 26.5 3.46 ;
       LAYER Via2 ;
         RECT 10.945 3.265 11.135 3.455 ;
-        RECT 27.745 3.265 27.935 3.455 ;
+        RECT 26.305 3.265 26.495 3.455 ;
       LAYER Metal3 ;
-        RECT 10.895 3.26 27.985 3.46 ;
+        RECT 10.895 3.26 26.545 3.46 ;
     END
   END S1
   PIN X
@@ -145,13 +145,13 @@ MACRO tb_mux4_4
         RECT 13.2 1.575 13.36 2.65 ;
         RECT 13.955 1.575 14.245 1.785 ;
         RECT 14.02 1.13 14.18 1.785 ;
-        RECT 18.12 2.39 18.28 2.65 ;
-        RECT 18.12 2.415 22.38 2.625 ;
-        RECT 19.695 1.575 19.985 1.785 ;
-        RECT 19.76 1.575 19.92 2.65 ;
+        RECT 18.12 2.81 18.28 3.07 ;
+        RECT 18.12 2.835 20.74 3.045 ;
+        RECT 19.76 2.81 19.92 3.07 ;
         RECT 20.515 1.575 20.805 1.785 ;
-        RECT 20.58 1.13 20.74 1.785 ;
-        RECT 22.22 1.13 22.38 2.625 ;
+        RECT 20.58 1.13 20.74 3.045 ;
+        RECT 22.155 1.575 22.445 1.785 ;
+        RECT 22.22 1.13 22.38 1.785 ;
         RECT 23.7 0.735 23.86 3.045 ;
         RECT 23.7 0.735 29.6 0.945 ;
         RECT 23.7 2.835 27.96 3.045 ;
@@ -163,23 +163,19 @@ MACRO tb_mux4_4
       LAYER Via1 ;
         RECT 13.185 1.585 13.375 1.775 ;
         RECT 14.005 1.585 14.195 1.775 ;
-        RECT 19.745 1.585 19.935 1.775 ;
         RECT 20.565 1.585 20.755 1.775 ;
-        RECT 21.505 2.425 21.695 2.615 ;
-        RECT 24.385 2.845 24.575 3.035 ;
+        RECT 22.205 1.585 22.395 1.775 ;
+        RECT 23.905 2.845 24.095 3.035 ;
       LAYER Metal2 ;
-        RECT 13.135 1.58 20.805 1.78 ;
-        RECT 21.455 -0.1 21.745 0.1 ;
-        RECT 21.455 2.42 21.745 2.62 ;
-        RECT 21.5 -0.1 21.7 2.62 ;
-        RECT 24.335 -0.1 24.625 0.1 ;
-        RECT 24.335 2.84 24.625 3.04 ;
-        RECT 24.38 -0.1 24.58 3.04 ;
+        RECT 13.135 1.58 22.445 1.78 ;
+        RECT 23.855 1.58 24.145 1.78 ;
+        RECT 23.855 2.84 24.145 3.04 ;
+        RECT 23.9 1.58 24.1 3.04 ;
       LAYER Via2 ;
-        RECT 21.505 -0.095 21.695 0.095 ;
-        RECT 24.385 -0.095 24.575 0.095 ;
+        RECT 21.985 1.585 22.175 1.775 ;
+        RECT 23.905 1.585 24.095 1.775 ;
       LAYER Metal3 ;
-        RECT 21.455 -0.1 24.625 0.1 ;
+        RECT 21.935 1.58 24.145 1.78 ;
     END
   END X
   PIN VDD
@@ -195,7 +191,7 @@ MACRO tb_mux4_4
         RECT 9.22 2.81 9.38 4 ;
         RECT 11.56 2.81 11.72 4 ;
         RECT 14.84 2.81 15 4 ;
-        RECT 16.48 2.39 16.64 4 ;
+        RECT 16.48 2.81 16.64 4 ;
         RECT 31.08 2.81 31.24 4 ;
         RECT 32.72 2.81 32.88 4 ;
     END
@@ -252,51 +248,57 @@ MACRO tb_mux4_4
       RECT 8.81 1.55 8.97 2.205 ;
       RECT 10.04 2.39 10.2 2.65 ;
       RECT 10.675 1.995 10.965 2.205 ;
-      RECT 10.74 1.995 10.9 2.65 ;
-      RECT 11.495 0.735 11.785 0.945 ;
-      RECT 11.56 0.735 11.72 1.39 ;
-      RECT 11.905 2.835 12.195 3.045 ;
-      RECT 11.97 1.55 12.13 3.045 ;
-      RECT 12.315 2.415 12.605 2.625 ;
-      RECT 12.38 2.415 12.54 3.07 ;
-      RECT 13.135 0.735 13.425 0.945 ;
+      RECT 10.74 0.735 10.9 2.65 ;
+      RECT 10.74 0.735 11.72 0.945 ;
+      RECT 11.495 2.415 11.785 2.625 ;
+      RECT 11.56 1.13 11.72 2.625 ;
+      RECT 11.905 0.735 12.195 0.945 ;
+      RECT 11.97 0.735 12.13 1.81 ;
+      RECT 12.315 2.835 12.605 3.045 ;
+      RECT 12.38 2.39 12.54 3.045 ;
       RECT 13.2 0.735 13.36 1.39 ;
+      RECT 13.2 0.735 15 0.945 ;
       RECT 13.545 1.995 14.245 2.205 ;
       RECT 13.61 1.55 13.77 2.205 ;
-      RECT 14.02 1.995 14.18 3.07 ;
-      RECT 14.775 0.735 15.065 0.945 ;
-      RECT 14.84 0.735 15 1.39 ;
-      RECT 15.185 2.835 15.475 3.045 ;
-      RECT 15.25 1.55 15.41 3.045 ;
-      RECT 15.595 2.415 15.885 2.625 ;
-      RECT 15.66 2.415 15.82 3.07 ;
-      RECT 16.005 2.835 16.295 3.045 ;
-      RECT 16.07 1.55 16.23 3.045 ;
-      RECT 16.415 0.735 16.705 0.945 ;
-      RECT 16.48 0.735 16.64 1.39 ;
-      RECT 16.825 2.835 17.115 3.045 ;
-      RECT 16.89 1.55 17.05 3.045 ;
-      RECT 17.235 2.415 17.525 2.625 ;
+      RECT 14.02 1.995 14.18 2.65 ;
+      RECT 14.775 2.415 15.065 2.625 ;
+      RECT 14.84 0.735 15 2.625 ;
+      RECT 15.185 0.735 15.475 0.945 ;
+      RECT 15.25 0.735 15.41 1.81 ;
+      RECT 15.595 2.835 15.885 3.045 ;
+      RECT 15.66 2.39 15.82 3.045 ;
+      RECT 16.005 0.735 16.295 0.945 ;
+      RECT 16.07 0.735 16.23 1.81 ;
+      RECT 16.415 2.415 16.705 2.625 ;
+      RECT 16.48 1.13 16.64 2.625 ;
+      RECT 16.825 0.735 17.115 0.945 ;
+      RECT 16.89 0.735 17.05 1.81 ;
+      RECT 17.235 2.835 17.935 3.045 ;
       RECT 17.3 2.39 17.46 3.045 ;
-      RECT 17.3 2.835 19.1 3.045 ;
+      RECT 17.645 0.735 18.69 0.945 ;
+      RECT 17.71 2.415 17.87 3.045 ;
+      RECT 17.71 2.415 19.1 2.625 ;
       RECT 18.055 1.995 18.345 2.205 ;
       RECT 18.12 1.13 18.28 2.205 ;
-      RECT 18.94 2.81 19.1 3.07 ;
-      RECT 19.285 2.835 21.56 3.045 ;
-      RECT 19.695 0.735 21.56 0.945 ;
-      RECT 19.76 0.735 19.92 1.39 ;
-      RECT 20.105 1.995 21.97 2.205 ;
+      RECT 18.94 2.39 19.1 2.65 ;
+      RECT 19.695 2.415 19.985 2.625 ;
+      RECT 19.76 1.13 19.92 2.625 ;
+      RECT 20.105 1.995 20.395 2.205 ;
       RECT 20.17 1.55 20.33 2.205 ;
+      RECT 20.925 1.995 21.215 2.205 ;
       RECT 20.99 1.55 21.15 2.205 ;
-      RECT 21.4 0.735 21.56 1.39 ;
+      RECT 21.335 2.415 21.625 2.625 ;
+      RECT 21.4 1.13 21.56 2.625 ;
+      RECT 21.745 1.995 22.035 2.205 ;
       RECT 21.81 1.55 21.97 2.205 ;
-      RECT 24.11 1.55 24.27 2.205 ;
-      RECT 24.11 1.995 25.91 2.205 ;
+      RECT 24.045 1.155 24.335 1.365 ;
+      RECT 24.11 1.155 24.27 1.81 ;
       RECT 24.52 2.39 24.68 2.65 ;
       RECT 24.52 2.415 33.7 2.625 ;
-      RECT 24.93 1.55 25.09 2.205 ;
+      RECT 24.865 1.155 25.155 1.365 ;
+      RECT 24.93 1.155 25.09 1.81 ;
       RECT 25.685 1.155 25.975 1.365 ;
-      RECT 25.75 1.155 25.91 2.205 ;
+      RECT 25.75 1.155 25.91 1.81 ;
       RECT 26.095 1.575 26.385 1.785 ;
       RECT 26.16 1.13 26.32 1.785 ;
       RECT 26.16 2.39 26.32 2.65 ;
@@ -305,6 +307,9 @@ MACRO tb_mux4_4
       RECT 27.39 1.155 27.55 1.81 ;
       RECT 28.555 1.575 28.845 1.785 ;
       RECT 28.62 1.13 28.78 1.785 ;
+      RECT 29.785 1.155 30.075 1.365 ;
+      RECT 29.85 0.735 30.01 1.365 ;
+      RECT 29.85 0.735 30.42 0.945 ;
       RECT 30.195 1.575 30.485 1.785 ;
       RECT 30.26 1.13 30.42 1.785 ;
       RECT 30.26 2.39 30.42 2.65 ;
@@ -326,38 +331,41 @@ MACRO tb_mux4_4
       RECT 7.585 2.425 7.775 2.615 ;
       RECT 8.795 2.005 8.985 2.195 ;
       RECT 10.725 2.005 10.915 2.195 ;
-      RECT 11.545 0.745 11.735 0.935 ;
-      RECT 11.955 2.845 12.145 3.035 ;
-      RECT 12.365 2.425 12.555 2.615 ;
-      RECT 13.185 0.745 13.375 0.935 ;
+      RECT 11.545 2.425 11.735 2.615 ;
+      RECT 11.955 0.745 12.145 0.935 ;
+      RECT 12.365 2.845 12.555 3.035 ;
       RECT 13.595 2.005 13.785 2.195 ;
       RECT 14.005 2.005 14.195 2.195 ;
-      RECT 14.825 0.745 15.015 0.935 ;
-      RECT 15.235 2.845 15.425 3.035 ;
-      RECT 15.645 2.425 15.835 2.615 ;
-      RECT 16.055 2.845 16.245 3.035 ;
-      RECT 16.465 0.745 16.655 0.935 ;
-      RECT 16.875 2.845 17.065 3.035 ;
-      RECT 17.285 2.425 17.475 2.615 ;
+      RECT 14.825 2.425 15.015 2.615 ;
+      RECT 15.235 0.745 15.425 0.935 ;
+      RECT 15.645 2.845 15.835 3.035 ;
+      RECT 16.055 0.745 16.245 0.935 ;
+      RECT 16.465 2.425 16.655 2.615 ;
+      RECT 16.875 0.745 17.065 0.935 ;
+      RECT 17.285 2.845 17.475 3.035 ;
+      RECT 17.695 0.745 17.885 0.935 ;
+      RECT 17.695 2.845 17.885 3.035 ;
       RECT 18.105 2.005 18.295 2.195 ;
-      RECT 19.335 2.845 19.525 3.035 ;
-      RECT 19.745 0.745 19.935 0.935 ;
-      RECT 20.155 0.745 20.345 0.935 ;
+      RECT 19.745 2.425 19.935 2.615 ;
       RECT 20.155 2.005 20.345 2.195 ;
-      RECT 21.025 2.845 21.215 3.035 ;
-      RECT 24.865 2.005 25.055 2.195 ;
+      RECT 20.975 2.005 21.165 2.195 ;
+      RECT 21.385 2.425 21.575 2.615 ;
+      RECT 21.795 2.005 21.985 2.195 ;
+      RECT 24.095 1.165 24.285 1.355 ;
+      RECT 24.915 1.165 25.105 1.355 ;
       RECT 25.735 1.165 25.925 1.355 ;
       RECT 26.145 1.585 26.335 1.775 ;
       RECT 27.375 1.165 27.565 1.355 ;
       RECT 28.605 1.585 28.795 1.775 ;
+      RECT 29.835 1.165 30.025 1.355 ;
       RECT 30.245 1.585 30.435 1.775 ;
+      RECT 31.105 2.005 31.295 2.195 ;
       RECT 31.885 1.585 32.075 1.775 ;
-      RECT 32.065 2.005 32.255 2.195 ;
       RECT 33.525 1.585 33.715 1.775 ;
     LAYER Metal2 ;
-      RECT 2.255 0.74 2.545 0.94 ;
+      RECT 2.255 0.32 2.545 0.52 ;
       RECT 2.255 2.42 2.545 2.62 ;
-      RECT 2.3 0.74 2.5 2.62 ;
+      RECT 2.3 0.32 2.5 2.62 ;
       RECT 4.175 2 4.465 2.2 ;
       RECT 4.175 2.42 4.465 2.62 ;
       RECT 4.22 2 4.42 2.64 ;
@@ -367,37 +375,33 @@ MACRO tb_mux4_4
       RECT 7.58 2.42 7.78 3.06 ;
       RECT 8.495 2.42 8.785 2.62 ;
       RECT 8.54 2 8.74 2.62 ;
-      RECT 10.675 2 20.395 2.2 ;
-      RECT 11.495 0.74 20.395 0.94 ;
-      RECT 11.905 2.84 19.575 3.04 ;
-      RECT 12.315 2.42 17.525 2.62 ;
-      RECT 20.015 2.42 20.305 2.62 ;
-      RECT 20.06 2 20.26 2.62 ;
-      RECT 20.975 0.74 21.265 0.94 ;
-      RECT 20.975 2.84 21.265 3.04 ;
-      RECT 21.02 0.74 21.22 3.04 ;
-      RECT 24.815 2 25.105 2.2 ;
-      RECT 24.815 2.42 25.105 2.62 ;
-      RECT 24.86 2 25.06 2.64 ;
-      RECT 25.685 1.16 27.615 1.36 ;
+      RECT 10.675 2 22.035 2.2 ;
+      RECT 11.495 2.42 21.625 2.62 ;
+      RECT 11.905 0.74 17.935 0.94 ;
+      RECT 12.315 2.84 17.935 3.04 ;
+      RECT 12.335 0.32 12.625 0.52 ;
+      RECT 12.38 0.32 12.58 0.94 ;
+      RECT 24.045 1.16 30.895 1.36 ;
+      RECT 24.335 2 24.625 2.2 ;
+      RECT 24.38 1.16 24.58 2.2 ;
       RECT 26.095 1.58 33.765 1.78 ;
-      RECT 32.015 2 32.305 2.2 ;
-      RECT 32.015 2.84 32.305 3.04 ;
-      RECT 32.06 2 32.26 3.04 ;
+      RECT 31.055 2 31.345 2.2 ;
+      RECT 31.055 2.84 31.345 3.04 ;
+      RECT 31.1 2 31.3 3.04 ;
     LAYER Via2 ;
-      RECT 2.305 0.745 2.495 0.935 ;
+      RECT 2.305 0.325 2.495 0.515 ;
       RECT 4.225 2.425 4.415 2.615 ;
       RECT 7.585 2.845 7.775 3.035 ;
       RECT 8.545 2.425 8.735 2.615 ;
-      RECT 20.065 2.425 20.255 2.615 ;
-      RECT 21.025 0.745 21.215 0.935 ;
-      RECT 24.865 2.425 25.055 2.615 ;
-      RECT 32.065 2.845 32.255 3.035 ;
+      RECT 12.385 0.325 12.575 0.515 ;
+      RECT 21.505 2.005 21.695 2.195 ;
+      RECT 24.385 2.005 24.575 2.195 ;
+      RECT 31.105 2.845 31.295 3.035 ;
     LAYER Metal3 ;
-      RECT 2.255 0.74 21.265 0.94 ;
+      RECT 2.255 0.32 12.625 0.52 ;
       RECT 4.175 2.42 8.785 2.62 ;
-      RECT 7.535 2.84 32.305 3.04 ;
-      RECT 20.015 2.42 25.105 2.62 ;
+      RECT 7.535 2.84 31.345 3.04 ;
+      RECT 21.455 2 24.625 2.2 ;
   END
 END tb_mux4_4
 

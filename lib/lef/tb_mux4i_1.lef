@@ -70,16 +70,16 @@ MACRO tb_mux4i_1
         RECT 6.625 0.745 6.815 0.935 ;
       LAYER Metal2 ;
         RECT 3.215 2 3.505 2.2 ;
-        RECT 3.215 3.26 3.505 3.46 ;
-        RECT 3.26 2 3.46 3.46 ;
+        RECT 3.215 2.42 3.505 2.62 ;
+        RECT 3.26 2 3.46 2.64 ;
         RECT 6.575 0.74 6.865 0.94 ;
-        RECT 6.575 3.26 6.865 3.46 ;
-        RECT 6.62 0.74 6.82 3.46 ;
+        RECT 6.575 2.42 6.865 2.62 ;
+        RECT 6.62 0.74 6.82 2.62 ;
       LAYER Via2 ;
-        RECT 3.265 3.265 3.455 3.455 ;
-        RECT 6.625 3.265 6.815 3.455 ;
+        RECT 3.265 2.425 3.455 2.615 ;
+        RECT 6.625 2.425 6.815 2.615 ;
       LAYER Metal3 ;
-        RECT 3.215 3.26 6.865 3.46 ;
+        RECT 3.215 2.42 6.865 2.62 ;
     END
   END S0
   PIN S1
@@ -211,32 +211,30 @@ MACRO tb_mux4i_1
       RECT 2.255 2 2.545 2.2 ;
       RECT 2.255 2.42 2.545 2.62 ;
       RECT 2.3 1.98 2.5 2.62 ;
-      RECT 4.655 2.42 4.945 2.62 ;
-      RECT 4.7 1.16 4.9 2.62 ;
       RECT 7.105 2 9.035 2.2 ;
-      RECT 8.495 -0.1 8.785 0.1 ;
+      RECT 7.535 1.16 7.825 1.36 ;
+      RECT 7.58 1.16 7.78 2.2 ;
+      RECT 8.495 0.32 8.785 0.52 ;
       RECT 8.495 1.16 8.785 1.36 ;
-      RECT 8.495 2.42 8.785 2.62 ;
-      RECT 8.54 -0.1 8.74 1.36 ;
-      RECT 8.54 2 8.74 2.62 ;
+      RECT 8.54 0.32 8.74 1.36 ;
       RECT 11.855 1.58 12.145 1.78 ;
       RECT 11.855 2 12.145 2.2 ;
       RECT 11.9 1.58 12.1 2.22 ;
       RECT 13.545 2 16.705 2.2 ;
-      RECT 14.735 -0.1 15.025 0.1 ;
+      RECT 14.735 0.32 15.025 0.52 ;
       RECT 14.735 0.74 15.025 0.94 ;
-      RECT 14.78 -0.1 14.98 0.94 ;
+      RECT 14.78 0.3 14.98 0.94 ;
     LAYER Via2 ;
       RECT 2.305 2.005 2.495 2.195 ;
-      RECT 4.705 2.425 4.895 2.615 ;
-      RECT 8.545 -0.095 8.735 0.095 ;
-      RECT 8.545 2.425 8.735 2.615 ;
+      RECT 4.705 1.165 4.895 1.355 ;
+      RECT 7.585 1.165 7.775 1.355 ;
+      RECT 8.545 0.325 8.735 0.515 ;
       RECT 11.905 2.005 12.095 2.195 ;
-      RECT 14.785 -0.095 14.975 0.095 ;
+      RECT 14.785 0.325 14.975 0.515 ;
     LAYER Metal3 ;
       RECT 2.255 2 12.145 2.2 ;
-      RECT 4.655 2.42 8.785 2.62 ;
-      RECT 8.495 -0.1 15.025 0.1 ;
+      RECT 4.655 1.16 7.825 1.36 ;
+      RECT 8.495 0.32 15.025 0.52 ;
   END
 END tb_mux4i_1
 

@@ -15,15 +15,11 @@ MACRO tb_tmux2_1
     ANTENNADIFFAREA 0.9207 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.64 1.13 2.8 2.625 ;
-        RECT 2.64 2.415 3.275 2.625 ;
-        RECT 4.215 2.415 4.505 2.625 ;
-        RECT 4.28 2.415 4.44 3.07 ;
-      LAYER Via1 ;
-        RECT 3.035 2.425 3.225 2.615 ;
-        RECT 4.265 2.425 4.455 2.615 ;
-      LAYER Metal2 ;
-        RECT 2.985 2.42 4.505 2.62 ;
+        RECT 2.64 1.13 2.8 2.205 ;
+        RECT 2.64 1.995 3.21 2.205 ;
+        RECT 3.05 1.995 3.21 3.045 ;
+        RECT 3.05 2.835 4.44 3.045 ;
+        RECT 4.28 2.81 4.44 3.07 ;
     END
   END A0
   PIN A1
@@ -32,11 +28,15 @@ MACRO tb_tmux2_1
     ANTENNADIFFAREA 0.9207 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.64 2.81 2.8 3.07 ;
-        RECT 2.64 2.835 4.03 3.045 ;
-        RECT 3.87 1.995 4.03 3.045 ;
-        RECT 3.87 1.995 4.44 2.205 ;
-        RECT 4.28 1.13 4.44 2.205 ;
+        RECT 2.23 2.415 2.865 2.625 ;
+        RECT 2.64 2.39 2.8 2.65 ;
+        RECT 4.215 2.415 4.505 2.625 ;
+        RECT 4.28 1.13 4.44 2.625 ;
+      LAYER Via1 ;
+        RECT 2.625 2.425 2.815 2.615 ;
+        RECT 4.265 2.425 4.455 2.615 ;
+      LAYER Metal2 ;
+        RECT 2.575 2.42 4.505 2.62 ;
     END
   END A1
   PIN S
@@ -46,16 +46,15 @@ MACRO tb_tmux2_1
       ANTENNAGATEAREA 0.3978 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.345 1.155 1.635 1.365 ;
-        RECT 1.41 1.155 1.57 1.81 ;
-        RECT 3.46 0.735 4.03 0.945 ;
-        RECT 3.805 1.155 4.095 1.365 ;
+        RECT 1.345 0.735 1.635 0.945 ;
+        RECT 1.41 0.735 1.57 1.81 ;
+        RECT 3.395 0.735 4.03 0.945 ;
         RECT 3.87 0.735 4.03 1.81 ;
       LAYER Via1 ;
-        RECT 1.395 1.165 1.585 1.355 ;
-        RECT 3.855 1.165 4.045 1.355 ;
+        RECT 1.395 0.745 1.585 0.935 ;
+        RECT 3.445 0.745 3.635 0.935 ;
       LAYER Metal2 ;
-        RECT 1.345 1.16 4.095 1.36 ;
+        RECT 1.345 0.74 3.685 0.94 ;
     END
   END S
   PIN Y

@@ -146,7 +146,6 @@ def _via(x, y, a):
 
 def join(plan, stage_results, offsets, shared, ports, time_limit=30.0, _skip=()):
     """z3: a Metal3 track per shared net and a stub column per (net, stage)."""
-    import klayout.db as db
     import z3
     G = Geo(plan)
     t0 = time.time()

@@ -78,12 +78,13 @@ def _point_region(p):
     return db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
 
 
-def net_flood(seed_m1, layers):
-    """All shapes connected to the Metal1 polygons `seed_m1`: dict layer -> Region."""
-    net = {k: db.Region() for k in ("Metal1", "Cont", "GatPoly", "diff", "Via1", "Metal2", "Via2", "Metal3")}
+PIN_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+
+
+def _flood(seed_m1, layers, links):
+    """Shapes of `layers` joined to the Metal1 polygons `seed_m1` along `links`: dict layer -> Region."""
+    net = {k: db.Region() for pair in links for k in pair}
     net["Metal1"] = seed_m1.dup()
-    links = [("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "diff"), ("Metal1", "Via1"),
-             ("Via1", "Metal2"), ("Metal2", "Via2"), ("Via2", "Metal3")]
     size = -1
     while True:
         for a, b in links:
@@ -97,26 +98,16 @@ def net_flood(seed_m1, layers):
         size = n
 
 
-PIN_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+def net_flood(seed_m1, layers):
+    """All shapes connected to the Metal1 polygons `seed_m1`: dict layer -> Region."""
+    return _flood(seed_m1, layers, [("Metal1", "Cont"), ("Cont", "GatPoly"), ("Cont", "diff")]
+                  + list(zip(PIN_LAYERS, PIN_LAYERS[1:])))
 
 
 def metal_flood(seed_m1, L):
     """The metal shapes joined to the Metal1 polygons `seed_m1` through the vias and metals
     above it only (a staged cell joins its stages on Metal3): dict layer -> Region."""
-    sub = {k: L[k] for k in PIN_LAYERS}
-    net = {k: db.Region() for k in PIN_LAYERS}
-    net["Metal1"] = seed_m1.dup()
-    size = -1
-    while True:
-        for a, b in zip(PIN_LAYERS, PIN_LAYERS[1:]):
-            net[b] = net[b] + sub[b].interacting(net[a])
-            net[a] = net[a] + sub[a].interacting(net[b])
-        for k in net:
-            net[k].merge()
-        n = sum(r.count() for r in net.values())
-        if n == size:
-            return net
-        size = n
+    return _flood(seed_m1, L, list(zip(PIN_LAYERS, PIN_LAYERS[1:])))
 
 
 def cell_layers(cell, layout):

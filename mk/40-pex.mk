@@ -24,8 +24,13 @@ postlayout: pex
 faults-pex: venv pexvenv pdftotext layout
 	JOBS=$(JOBS) $(TB) pex faults
 
-# reports/pex.md (committed) from the results above.
-pex-report: postlayout faults-pex
+# reports/pex.md (committed) from the results above; the results are made only when missing or
+# older than their inputs (in `make test` the two checks above have just written them).
+build/pex/postlayout.json: build/pex/extract.json $(PEX_SRC)
+	JOBS=$(JOBS) $(TB) pex postlayout
+build/pex/faults.json: build/pex/extract.json $(PEX_SRC)
+	JOBS=$(JOBS) $(TB) pex faults
+pex-report: pex build/pex/postlayout.json build/pex/faults.json
 	$(TB) pex report
 
 LIBRARY += pex

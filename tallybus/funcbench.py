@@ -136,6 +136,12 @@ def pinmap(spec, ports, netlist):
     return nets
 
 
+# 1 Tohm from every node to ground: a floating node (a planted cut) otherwise sends every
+# operating point through failed gmin stepping into source stepping (over 600 s for one
+# tb_mux4_2 bench, 5 s with it); on intact cells the outputs move by under 1 nV.
+RSHUNT = "rshunt=1e12"
+
+
 def _workdir(spec, netlist, corner, temp, vdd, tag):
     h = hashlib.sha1(str(Path(netlist).resolve()).encode()).hexdigest()[:8]
     d = paths.BUILD / "funcbench" / f"{spec.name}_{corner}_{temp:g}C_{vdd:g}V_{tag or h}"
@@ -176,7 +182,7 @@ def _values(log):
 def _header(spec, subckt, text, nets, corner, temp, vdd):
     lines = [f"* funcbench {spec.name} {corner} {temp:g} C {vdd:g} V",
              f".lib cornerMOSlv.lib mos_{corner}", text,
-             f".temp {temp:g}", ".option gmin=1e-15 reltol=1e-6 abstol=1e-15",
+             f".temp {temp:g}", f".option {RSHUNT} gmin=1e-15 reltol=1e-6 abstol=1e-15",
              f"Vvdd vdd 0 {vdd:g}"]
     for pin in spec.inputs:
         lines.append(f"Vi_{pin.lower()} i_{pin.lower()} 0 0")

@@ -18,3 +18,11 @@ def test_keeper_holds_with_margin():
 def test_without_keeper_a_level_is_lost():
     rows = keeper.hold_test(keeper=False, wd=paths.BUILD / "keeper-test")
     assert any(m <= 0 for *_, m in rows)
+
+
+def test_one_instance_with_m_equals_sixteen_copies():
+    # The bus uses `xd ... m=16` for the 16 disabled drivers; the same point with 16 copies agrees.
+    wd = paths.BUILD / "keeper-test"
+    v_m = keeper.hold(0, 1, wd=wd)
+    v_copies = keeper.hold(0, 1, wd=wd, copies=True)
+    assert abs(v_m - v_copies) < 1e-5, (v_m, v_copies)

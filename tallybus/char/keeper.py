@@ -64,8 +64,8 @@ def _ngspice(wd, deck):
 
 
 class Bus:
-    def __init__(self, model, temp, vdd, keeper=True):
-        self.model, self.temp, self.vdd, self.keeper = model, temp, vdd, keeper
+    def __init__(self, model, temp, vdd, keeper=True, copies=False):
+        self.model, self.temp, self.vdd, self.keeper, self.copies = model, temp, vdd, keeper, copies
         self.nets = {c: _net(c) for c in ("tb_ebuf_16", "tb_ebuf_1", "tb_buskeep_1")}
         self.kitspice = paths.stdcell("spice", "sg13g2_stdcell.spice")
 
@@ -82,9 +82,15 @@ class Bus:
 
     def bus_lines(self, a_level, extra_driver=None):
         L = [f"va ad 0 {self.vdd * a_level:g}", "ven0 en0 0 0"]
-        for k in range(N_DRIVERS):
-            L.append(_inst(f"xd{k}", "tb_ebuf_16", self.ports["tb_ebuf_16"],
-                           {"A": "ad", "EN": "en0", "Z": "bus", "VDD": "vdd", "VSS": "vss"}, self.nets["tb_ebuf_16"]))
+        # The drivers share every node, so one instance with m= is the same circuit as N copies
+        # (ngspice scales every device, R and C inside by m); N copies of the extracted netlist
+        # took minutes per operating point.
+        drv = _inst("xd", "tb_ebuf_16", self.ports["tb_ebuf_16"],
+                    {"A": "ad", "EN": "en0", "Z": "bus", "VDD": "vdd", "VSS": "vss"}, self.nets["tb_ebuf_16"])
+        if self.copies:
+            L += [drv.replace("xd ", f"xd{k} ", 1) for k in range(N_DRIVERS)]
+        else:
+            L.append(f"{drv} m={N_DRIVERS}")
         if self.keeper:
             L.append(_inst("xk", "tb_buskeep_1", self.ports["tb_buskeep_1"],
                            {"Z": "bus", "VDD": "vdd", "VSS": "vss"}, self.nets["tb_buskeep_1"]))
@@ -108,16 +114,16 @@ def switching_point(model, temp, vdd, wd):
     return vals["vm"]
 
 
-def hold(level, a_level, model=None, temp=HOT, vdd=None, keeper=True, wd=None):
+def hold(level, a_level, model=None, temp=HOT, vdd=None, keeper=True, wd=None, copies=False):
     info = kitlib.corner_info("slow")
     model = model or info["model"]
     vdd = vdd or info["voltage"]
-    b = Bus(model, temp, vdd, keeper)
+    b = Bus(model, temp, vdd, keeper, copies)
     L = b.header(f"keeper hold {level}, drivers' A = {a_level}")
     L += b.bus_lines(a_level)
     L += [f".nodeset v(bus)={vdd * level:g}", ".control", "op", "print v(bus) v(rout)", ".endc", ".end"]
     wd = wd or paths.BUILD / "keeper"
-    vals, out = _ngspice(wd / f"hold{level}_a{a_level}{'' if keeper else '_nokeeper'}", "\n".join(L) + "\n")
+    vals, out = _ngspice(wd / f"hold{level}_a{a_level}{'' if keeper else '_nokeeper'}{'_copies' if copies else ''}", "\n".join(L) + "\n")
     if "v(bus)" not in vals:
         raise TallyError(wd, f"hold {level}: no operating point (see deck.log)")
     return vals["v(bus)"]
@@ -148,7 +154,7 @@ def overpower(level):
     L += [f"vae ae 0 {vdd * (1 - level):g}",
           f"vene ene 0 pulse(0 {vdd:g} {T_EN:g}n 20p 20p {T_DIS - T_EN:g}n 1)",
           f".nodeset v(bus)={vdd * level:g}",
-          ".control", f"tran 1p {T_END:g}n 0 5p",
+          ".control", f"tran 1p {T_END:g}n 0 50p",  # a 5p cap moved tflip by 0.4 ps, at 8x the time
           f"meas tran tflip trig v(ene) val={vdd / 2:g} rise=1 targ v(bus) val={vm:g} cross=1",
           f"meas tran vend find v(bus) at={T_END:g}n",
           f"meas tran vstart find v(bus) at={T_EN * 0.5:g}n", ".endc", ".end"]

@@ -545,7 +545,8 @@ def faults(names=None, runs=POSTLAYOUT_RUNS):
                          "lvs_match": None, "lvs_detail": "", "good_lvs_match": None,
                          "good_lvs_detail": "", "function_caught": False, "lvs_caught": False,
                          "caught": False}
-    for name, (cell, spec, gds) in built.items():
+    def check(item):
+        name, (cell, spec, gds) = item
         froot = root / name / "pex"
         cdl = paths.CELLS / f"{cell}.cdl"
         extract_cell(cell, gds, cdl, froot)
@@ -554,12 +555,16 @@ def faults(names=None, runs=POSTLAYOUT_RUNS):
         # the LVS verdict only tells if the unfaulted layout matches: check it the same way
         good_gds, _ = cell_inputs(cell)
         good_ok, good_detail = kit_lvs(cell, good_gds, cdl, root / name / "lvs-good")
-        results[name] = {"cell": cell, "fault": spec, "built": True, "gds": str(gds), "runs": rows,
-                         "lvs_match": lvs_ok, "lvs_detail": lvs_detail,
-                         "good_lvs_match": good_ok, "good_lvs_detail": good_detail,
-                         "function_caught": bool(rows) and all(not r["ok"] for r in rows),
-                         "lvs_caught": good_ok and not lvs_ok}
-        results[name]["caught"] = results[name]["function_caught"] and results[name]["lvs_caught"]
+        r = {"cell": cell, "fault": spec, "built": True, "gds": str(gds), "runs": rows,
+             "lvs_match": lvs_ok, "lvs_detail": lvs_detail,
+             "good_lvs_match": good_ok, "good_lvs_detail": good_detail,
+             "function_caught": bool(rows) and all(not r["ok"] for r in rows),
+             "lvs_caught": good_ok and not lvs_ok}
+        r["caught"] = r["function_caught"] and r["lvs_caught"]
+        return name, r
+    # the faults are independent (own folders; each step is a subprocess or a process pool)
+    with ThreadPoolExecutor(max_workers=max(1, len(built))) as ex:
+        results.update(ex.map(check, sorted(built.items())))
     return results
 
 

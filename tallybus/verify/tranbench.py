@@ -44,7 +44,7 @@ def run(spec, netlist, subckt, corner="tt", temp=None, workdir=None):
     vecs = [{p: (code >> (len(ins) - 1 - i)) & 1 for i, p in enumerate(ins)} for code in order]
     lines = [f"* tranbench {spec.name} {corner} {temp:g} C {vdd:g} V",
              f".lib cornerMOSlv.lib mos_{corner}", text, f".temp {temp:g}",
-             ".option gmin=1e-15 reltol=1e-4", f"Vvdd vdd 0 {vdd:g}"]
+             f".option {funcbench.RSHUNT} gmin=1e-15 reltol=1e-4", f"Vvdd vdd 0 {vdd:g}"]
     for p in ins:
         pts = [f"0 {vecs[0][p] * vdd:g}"]
         for k in range(1, len(vecs)):

@@ -1,6 +1,6 @@
 # Keeper DC tests
 
-Written by `tallybus char --keeper` (`make keeper`). Netlists: tb_ebuf_16: `cells/tb_ebuf_16.cdl`, tb_ebuf_1: `build/pex/tb_ebuf_1/typ/tb_ebuf_1.spice`, tb_buskeep_1: `build/pex/tb_buskeep_1/typ/tb_buskeep_1.spice`; receiver: the kit's sg13g2_inv_1.
+Written by `tallybus char --keeper` (`make keeper`). Netlists: tb_ebuf_16: `build/pex/tb_ebuf_16/typ/tb_ebuf_16.spice`, tb_ebuf_1: `build/pex/tb_ebuf_1/typ/tb_ebuf_1.spice`, tb_buskeep_1: `build/pex/tb_buskeep_1/typ/tb_buskeep_1.spice`; receiver: the kit's sg13g2_inv_1.
 
 ## Hold: 16 disabled tb_ebuf_16 + tb_buskeep_1, mos_ss 1.08 V 150 C
 
@@ -17,7 +17,7 @@ Worst-case hold margin: 0.5298 V.
 
 | bus starts at | V(bus) before | flip time (EN 50 % to bus at VM) | V(bus) after the driver is disabled again | result |
 |---|---|---|---|---|
-| 0 | 0.0000 V | 2.739 ns | 1.3200 V | flips and stays |
-| 1 | 1.3200 V | 1.392 ns | 0.0002 V | flips and stays |
+| 0 | 0.0000 V | 4.836 ns | 1.3200 V | flips and stays |
+| 1 | 1.3200 V | 2.742 ns | 0.0002 V | flips and stays |
 
 Result: PASS

@@ -2,7 +2,7 @@
 # (Yosys, OpenROAD) to a merged GDS, then the kit's DRC and LVS, OpenSTA at typ and
 # slow, a gate-level Icarus test, and reports/block.md. The same arbiter built from
 # kit cells only (flow/arbiter/config_kit.mk) is the comparison.
-.PHONY: block block-check
+.PHONY: block block-check block-signoff
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := build/block
 FLOWGEN := build/flow/gen
@@ -69,8 +69,12 @@ block: reports/block.md
 block-check: block
 	$(PY) -m pytest -q -m block tests/test_block.py
 
-# Not in CHECKS yet: with our views the router stops at pin access (DRT-0073 on tb_tmux2_1 A0,
-# tb_ebuf_4 EN) and five cells are still layout_pending (issue 8 says so). `make block` runs it.
+# The sign-off part of the block for CI: our variant only (the kit-only variant is the
+# report's comparison, not a check), then every verdict of `block verify`.
+BLOCK_SIGNOFF := $(foreach s,counts sta sim drc lvs,$(BLOCK)/arbiter/$(s).json)
+block-signoff: $(BLOCK_SIGNOFF)
+	$(BLOCKPY) verify arbiter
+CHECKS += block-signoff
 
 # stamps and results made by pattern rules are kept
 .SECONDARY: $(foreach v,arbiter arbiter_kit,$(foreach f,views.sha flow.done counts.json sta.json sim.json drc.json lvs.json,$(BLOCK)/$(v)/$(f)))

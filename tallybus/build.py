@@ -97,6 +97,10 @@ def solve_cached(net, R, T, place_time=None, route_time=None, escape=None):
     return r
 
 
+def _fingers(net):
+    return sum(d.nf * d.m for d in net.devices)
+
+
 def _solve_task(a):
     """One solver job of `build all`: a whole cell, or one stage of a staged cell."""
     cell, stage = a
@@ -236,15 +240,29 @@ def run(args):
     if len(work) == 1:
         res = [_one(work[0])]
     else:
-        # solver jobs first (every stage of a staged cell is a job of its own), then drawing
+        # solver jobs first (every stage of a staged cell is a job of its own), the most
+        # fingers first: fingers track solver time best (of fingers, devices, CDL size, over
+        # the measured times), so the long jobs do not start last
         jobs_ = []
         for c, *_ in work:
-            st = spec.load(c).stages
-            jobs_ += [(c, None)] if not st else [(c, i) for i in range(len(st))]
+            try:
+                sp = spec.load(c)
+                net = cdlmod.parse(sp.cdl, sp)
+            except TallyError:
+                jobs_.append((0, (c, None)))        # build_cell reports the error
+                continue
+            if not sp.stages:
+                jobs_.append((_fingers(net), (c, None)))
+            else:
+                from . import compose
+                jobs_ += [(_fingers(sub), (c, i)) for i, sub in enumerate(compose.stages_of(net, sp)[0])]
+        jobs_ = [j for _, j in sorted(jobs_, key=lambda x: -x[0])]
         # a fresh process per job: z3 keeps state between solves in one process, so a job's
         # answer would depend on which jobs its worker ran before (timing), not on its inputs
+        t_start = time.time()
         with Pool(jobs, maxtasksperchild=1) as pool:
-            list(pool.imap_unordered(_solve_task, jobs_, chunksize=1))
+            for c, i in pool.imap_unordered(_solve_task, jobs_, chunksize=1):
+                print(f"solved {c}{'' if i is None else f' stage {i}'} at {time.time() - t_start:.0f} s", flush=True)
         with Pool(jobs, maxtasksperchild=1) as pool:
             res = pool.map(_one, work, chunksize=1)
     res.sort(key=lambda r: r["cell"])

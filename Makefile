@@ -35,13 +35,6 @@ pexvenv: $(PEXVENV)/.done
 
 include $(sort $(wildcard mk/*.mk))
 
-# The solvers (layout) and the characterisation of the hand CDL (char) need nothing of each
-# other: they run side by side, so that each fills the cores the other's last jobs leave idle.
-LIBRARY := $(patsubst layout,layout+char,$(LIBRARY))
-.PHONY: layout+char
-layout+char:
-	$(MAKE) --no-print-directory -j2 layout char
-
 .PHONY: library checks
 library: $(LIBRARY)
 checks: $(CHECKS)

@@ -25,10 +25,18 @@ CHECKS += lef-check abut
 
 # drt pin access (OpenROAD) on every laid-out cell in ihp-sg13g2 rows, every Metal2-track
 # phase and orientation (tests/cases/pin_access/pin_access.tcl); fails on any pin without an
-# access point (issue 8: DRT-0073). A few minutes, so it is a check of its own.
+# access point (issue 8: DRT-0073) or an instance without a valid access pattern (DRT-0087).
+# A few minutes, so it is a check of its own.
 .PHONY: pin-access
 # (`tallybus pin-access` runs the same reproducer and writes build/pin_access/summary.json.)
 pin-access: venv layout
 	$(PY) -m pytest -q -m pinaccess tests/test_pin_access.py
 
 CHECKS += pin-access
+
+# The same at the arbiter's real core origin (rows on the site grid from the die origin). Not in
+# CHECKS: it fails today (DRT-0087 on tb_ebuf_16 MX phase 4 and MY phase 1, DRT-0085) and runs
+# 23 min on 8 threads; issue 8. Writes build/pin_access/.
+.PHONY: pin-access-arbiter
+pin-access-arbiter: venv layout
+	TB_ARBITER_ORIGIN=1 $(TB) pin-access

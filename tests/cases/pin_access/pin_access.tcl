@@ -34,11 +34,20 @@ set roww 0
 foreach m $masters { set roww [expr {$roww + [$m getWidth]}] }
 set roww [expr {$phases * ($roww + ([llength $masters] + 1) * ([$kitinv getWidth] + round($site * $dbu)))}]
 set corew [expr {double($roww) / $dbu + ($phases * [llength $masters] * $phases + 8) * $site}]
-set nrows 4
-# the arbiter's floorplan origin (flow/arbiter/common.mk: core at 20 um)
-set core0 20.0
+set nrows [expr {[info exists ::env(TB_ROWS)] ? $::env(TB_ROWS) : 4}]
+# Core origin. TB_ARBITER_ORIGIN=1: as initialize_floorplan makes it for the arbiter from
+# CORE_AREA 20 20, snapped up to the site grid in x and to whole rows in y (the tracks start at
+# the die origin), so the 7 phases are the arbiter's. Default: 20.0 in x and y, off the site grid
+# (tracks then fall 0.02 um from any real placement); see README, issue 8.
+if {[info exists ::env(TB_ARBITER_ORIGIN)] && $::env(TB_ARBITER_ORIGIN)} {
+  set core0 [expr {ceil(20.0 / $site) * $site}]
+  set corey0 [expr {ceil(20.0 / 3.78) * 3.78}]
+} else {
+  set core0 20.0
+  set corey0 20.0
+}
 set corex1 [expr {$core0 + ceil($corew / $site) * $site}]
-set corey1 [expr {$core0 + $nrows * 3.78}]
+set corey1 [expr {$corey0 + $nrows * 3.78}]
 proc um {v} { return [expr {round($v * [[[ord::get_db] getTech] getDbUnitsPerMicron])}] }
 $block setDieArea [odb::new_Rect 0 0 [um [expr {$corex1 + 20}]] [um [expr {$corey1 + 20}]]]
 set coresite NULL
@@ -46,7 +55,7 @@ foreach lib [$db getLibs] { set s_ [$lib findSite CoreSite]; if {$s_ ne "NULL" &
 set nsites [expr {round(($corex1 - $core0) / $site)}]
 for {set r 0} {$r < $nrows} {incr r} {
   # rows alternate R0 / MX from the core's bottom, as initialize_floorplan makes them
-  odb::dbRow_create $block ROW_$r $coresite [um $core0] [um [expr {$core0 + $r * 3.78}]] \
+  odb::dbRow_create $block ROW_$r $coresite [um $core0] [um [expr {$corey0 + $r * 3.78}]] \
     [expr {$r % 2 ? "MX" : "R0"}] HORIZONTAL $nsites [um $site]
 }
 source $::env(PLATFORM_DIR)/make_tracks.tcl
@@ -67,7 +76,7 @@ foreach row $rows {
   set x [[$row getBBox] xMin]
   # two of the four rows flip the cells in x as well
   set ri [lsearch $rows $row]
-  if {$ri >= 2} { set orient [expr {$ro eq "R0" ? "MY" : "R180"}] } else { set orient $ro }
+  if {$ri % 4 >= 2} { set orient [expr {$ro eq "R0" ? "MY" : "R180"}] } else { set orient $ro }
   for {set ph 0} {$ph < $phases} {incr ph} {
     set x [expr {$x + $sitew}]
     place $block $kitinv k[incr n] $x $y $orient

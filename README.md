@@ -104,13 +104,16 @@ each stack is a stage; `reports/width.md` lists the stages of every staged cell.
 - klayout-pex's own LVS (printed by `make pex`) reports NoMatch with an unpaired pin on the cells
   whose pin nets run on in-cell Metal2/Metal3; the kit's LVS (the sign-off) matches every cell, and
   the post-layout function test on the kpex netlists passes. Not understood yet.
-- The routed arbiter (`make block`, `make block-signoff`) is not in `make test` yet. Pin access
-  on single cells (DRT-0073) is fixed in the LEF (`make pin-access`: every cell, phase and
-  orientation), but with all 18 cells in the arbiter, global routing's pin access ran 16 min on
-  8 threads and stopped with DRT-0085 (no valid access pattern for a tb_ebuf_16 at one Metal2
-  phase beside a tb_ebuf_4). Drt's pattern search is slow on our long Metal1 trunks: tb_ebuf_16
+- The routed arbiter (`make block`, `make block-signoff`) is not in `make test` yet. With all 18
+  cells, global routing's pin access ran 16 min on 8 threads and stopped with DRT-0085 (no valid
+  access pattern for a tb_ebuf_16 beside a tb_ebuf_4). `make pin-access` did not see this because
+  its reproducer puts the core at (20.0, 20.0), off the site grid: every placement then sits
+  0.02 um from the arbiter's track phases. At the arbiter's real origin (`make pin-access-arbiter`,
+  TB_ARBITER_ORIGIN=1) the reproducer shows the same failure (DRT-0087 on tb_ebuf_16 MX phase 4 and
+  MY phase 1) and takes 23 min. Drt's pattern search is slow on our long Metal1 trunks: tb_ebuf_16
   alone takes about 190 s for its 28 placements (76 s with its Metal3 in OBS, 106 s with only
-  Metal1 in the port; a kit cell takes a fraction of a second).
+  Metal1 in the port), against a fraction of a second for a kit cell. The generator's pin landings
+  assume the template's 0.48 um Metal2 grid; the platform's Metal2 tracks are 0.42 um apart.
 - The Liberty files are characterised from the hand CDL (`CHAR_SOURCE=cdl`), not yet from the
   kpex netlists: measured here, the kpex typical netlist makes a cell's characterisation about
   3x slower (tb_mux2_4 at typ: 135 s against 44 s; tb_mux4i_1 over 20 min against 8 min), which

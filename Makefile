@@ -39,12 +39,8 @@ include $(sort $(wildcard mk/*.mk))
 library: $(LIBRARY)
 checks: $(CHECKS)
 
-# The library is built stage by stage (a failing stage stops the run). Then the checks: the
-# long, mostly single-threaded ones (BACKGROUND_CHECKS, the block flow) start first in the
-# background, logging to build/<check>.log; the others run one after the other meanwhile.
-# Every check runs even when an earlier one fails; a table of result and time per stage and
-# check closes the run.
-BACKGROUND_CHECKS := $(filter block-signoff,$(CHECKS))
+# The library is built stage by stage (a failing stage stops the run), then every check runs
+# even when an earlier one fails; a table of result and time per stage and check closes the run.
 test:
 	@mkdir -p build; : > build/checks.tsv; \
 	for c in venv $(LIBRARY); do \
@@ -52,22 +48,12 @@ test:
 	  $(MAKE) --no-print-directory $$c && r=built || r=FAIL; \
 	  printf 'build:%s\t%s\t%ss\n' $$c $$r $$(( $$(date +%s) - s )) >> build/checks.tsv; \
 	  [ $$r = built ] || { column -t build/checks.tsv; exit 1; }; \
-	done; fail=0; pids=; \
-	for c in $(BACKGROUND_CHECKS); do \
-	  echo "=== check $$c (background, build/$$c.log)"; \
-	  ( s=$$(date +%s); $(MAKE) --no-print-directory $$c > build/$$c.log 2>&1 && r=pass || r=FAIL; \
-	    printf '%s\t%s\t%ss\n' $$c $$r $$(( $$(date +%s) - s )) > build/$$c.tsv ) & pids="$$pids $$!"; \
-	done; \
-	for c in $(filter-out $(BACKGROUND_CHECKS),$(CHECKS)) pytest; do \
+	done; fail=0; \
+	for c in $(CHECKS) pytest; do \
 	  s=$$(date +%s); echo "=== check $$c"; \
 	  if [ $$c = pytest ]; then $(PY) -m pytest -q --durations=10 -m "not block and not pinaccess"; else $(MAKE) --no-print-directory $$c; fi \
 	    && r=pass || { r=FAIL; fail=1; }; \
 	  printf '%s\t%s\t%ss\n' $$c $$r $$(( $$(date +%s) - s )) >> build/checks.tsv; \
-	done; \
-	for p in $$pids; do wait $$p; done; \
-	for c in $(BACKGROUND_CHECKS); do \
-	  echo "=== check $$c (its log, last 40 lines)"; tail -n 40 build/$$c.log; \
-	  cat build/$$c.tsv >> build/checks.tsv; grep -q pass build/$$c.tsv || fail=1; \
 	done; \
 	echo "=== summary"; column -t build/checks.tsv; exit $$fail
 

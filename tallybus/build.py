@@ -234,9 +234,7 @@ def run(args):
     if args.out and len(cells) != 1:
         raise TallyError("--out", "--out takes one cell")
     jobs = args.jobs or None
-    # the largest cells first, so that they do not finish last on one core
-    size = lambda c: (paths.CELLS / f"{c}.cdl").stat().st_size if (paths.CELLS / f"{c}.cdl").exists() else 0
-    work = [(c, args.fault, args.out) for c in sorted(cells, key=size, reverse=True)]
+    work = [(c, args.fault, args.out) for c in sorted(cells)]
     if len(work) == 1:
         res = [_one(work[0])]
     else:

@@ -34,7 +34,7 @@ set roww 0
 foreach m $masters { set roww [expr {$roww + [$m getWidth]}] }
 set roww [expr {$phases * ($roww + ([llength $masters] + 1) * ([$kitinv getWidth] + round($site * $dbu)))}]
 set corew [expr {double($roww) / $dbu + ($phases * [llength $masters] * $phases + 8) * $site}]
-set nrows [expr {[info exists ::env(TB_ROWS)] ? $::env(TB_ROWS) : 4}]
+set nrows 4
 # Core origin. TB_ARBITER_ORIGIN=1: as initialize_floorplan makes it for the arbiter from
 # CORE_AREA 20 20, snapped up to the site grid in x and to whole rows in y (the tracks start at
 # the die origin), so the 7 phases are the arbiter's. Default: 20.0 in x and y, off the site grid
@@ -76,7 +76,7 @@ foreach row $rows {
   set x [[$row getBBox] xMin]
   # two of the four rows flip the cells in x as well
   set ri [lsearch $rows $row]
-  if {$ri % 4 >= 2} { set orient [expr {$ro eq "R0" ? "MY" : "R180"}] } else { set orient $ro }
+  if {$ri >= 2} { set orient [expr {$ro eq "R0" ? "MY" : "R180"}] } else { set orient $ro }
   for {set ph 0} {$ph < $phases} {incr ph} {
     set x [expr {$x + $sitew}]
     place $block $kitinv k[incr n] $x $y $orient

@@ -78,7 +78,17 @@ class Geo:
         k = 1
         while (tr[1] - tr[0]) * k - self.w3 < self.m3s:
             k += 1
-        self.m3_tracks = tr[::k]
+        # Metal2 and Metal3 keep half their spacing from the cell's top and bottom edges, so that
+        # two rows that share an edge (one flipped) never touch or short on them
+        self.edge = max((self.m2s + 1) // 2, (self.m3s + 1) // 2)
+        half = max(self.w2, self.w3) // 2
+        lo, hi = plan.snap_up(self.edge + half), plan.snap(plan.H - self.edge - half)
+        inside = [y for y in tr[::k] if lo <= y <= hi]
+        # plus a ladder at the Metal3 pitch up from the lowest position and down from the highest,
+        # which the template's tracks miss where their end tracks fall on the rails
+        step = plan.snap_up(self.w3 + self.m3s)
+        ladder = list(range(lo, hi + 1, step)) + list(range(hi, lo - 1, -step))
+        self.m3_tracks = sorted(set(inside + ladder))
 
     def stub(self, x, y, Y, via1=True):
         """Metal2 from a Via1 at (x, y) (or from the net's own Metal2 trunk at y) to a Via2 at
@@ -88,6 +98,14 @@ class Geo:
         if via1 and abs(Y - y) < self.w2:
             return None
         pad = lambda v: (x - self.e2, v - self.w2 // 2, x + self.e2, v + self.w2 // 2)
+        if Y != y and abs(Y - y) < self.w2 + self.m2s:
+            # the two pads, nearer than M2.b beside the bar, would leave a notch: one pad over both
+            b = [x - self.e2, min(y, Y) - self.w2 // 2, x + self.e2, max(y, Y) + self.w2 // 2]
+            if not via1:
+                return [tuple(b), (x - self.w2 // 2, min(y, Y), x + self.w2 // 2, max(y, Y))]
+            while (b[2] - b[0]) * (b[3] - b[1]) < self.a2:     # on past the Via2 to the area rule
+                b[3 if Y > y else 1] += (1 if Y > y else -1) * self.plan.grid
+            return [tuple(b)]
         if not via1:
             # the trunk carries the area
             return [pad(Y)] + ([(x - self.w2 // 2, min(y, Y), x + self.w2 // 2, max(y, Y))] if Y != y else [])
@@ -196,7 +214,9 @@ def join(plan, stage_results, offsets, shared, ports, time_limit=30.0, _skip=())
                 continue
             for Yv in ys:
                 st = G.stub(x, y, Yv, v1)
-                if st is None or any(_clash(st, o, G.m2s, on == n) for on, o in m2_obs):
+                if st is None or any(b[1] < G.edge or b[3] > plan.H - G.edge for b in st):
+                    continue
+                if any(_clash(st, o, G.m2s, on == n) for on, o in m2_obs):
                     continue
                 vb = _via(x, y, G.v1)
                 # vias: the same net's may coincide, never overlap in part (V1.a: fixed size)
@@ -235,7 +255,8 @@ def join(plan, stage_results, offsets, shared, ports, time_limit=30.0, _skip=())
     for a, na in enumerate(shared):
         for nb in shared[a + 1:]:
             if "m3" not in _skip:
-                s.add(z3.Or(Y[na] != Y[nb], lo[nb] - hi[na] >= 2 * G.e3 + G.m3s, lo[na] - hi[nb] >= 2 * G.e3 + G.m3s))
+                s.add(z3.Or(z3.Abs(Y[na] - Y[nb]) >= G.w3 + G.m3s,
+                            lo[nb] - hi[na] >= 2 * G.e3 + G.m3s, lo[na] - hi[nb] >= 2 * G.e3 + G.m3s))
     # a pin shared by stages keeps one landing free of its own stub
     for p in ports:
         own = [k for k, t in enumerate(terms) if t[0] == p]
@@ -284,6 +305,10 @@ def check(res, G, m2_obs, v1_obs):
                 boxes.append((n, "V1", _via(st["x"], st["y"], G.v1)))
             boxes.append((n, "V2", _via(st["x"], e["Y"], G.v2)))
     space = {"M2": G.m2s, "M3": G.m3s, "V1": G.v1s, "V2": G.v2s}
+    for na, la, ba in boxes:
+        bs = ba if isinstance(ba, list) else [ba]
+        if la in ("M2", "M3") and any(b[1] < G.edge or b[3] > G.plan.H - G.edge for b in bs):
+            raise TallyError("compose", f"{la} of {na} within half a spacing of the cell's top or bottom edge")
     for a, (na, la, ba) in enumerate(boxes):
         for nb, lb, bb in boxes[a + 1:]:
             if na != nb and la == lb and _clash(ba, bb, space[la], False):

@@ -77,15 +77,41 @@ def test_stub_meets_area_and_refuses_a_shared_pad(geo):
 
 
 def test_check_catches_metal3_too_close(geo):
-    Y = geo.m3_tracks[4]
-    y = geo.m3_tracks[1]
+    tr = geo.plan.tracks       # the template's tracks, all inside the edges but the rail ones
+    Y, y = tr[4], tr[1]
     res = {"nets": {
         "a": {"Y": Y, "stubs": [{"x": 0, "y": y, "via1": True}, {"x": 1920, "y": y, "via1": True}]},
         "b": {"Y": Y, "stubs": [{"x": 960, "y": y, "via1": True}, {"x": 2880, "y": y, "via1": True}]}}}
     with pytest.raises(TallyError, match="M3 of a and b too close"):
         compose.check(res, geo, [], [])
-    res["nets"]["b"]["Y"] = geo.m3_tracks[6]
+    res["nets"]["b"]["Y"] = tr[6]
     compose.check(res, geo, [], [])
+
+
+def test_metal_keeps_off_the_row_edges(geo):
+    """No Metal3 position lets a wire reach within half M3.b of the cell's top or bottom edge
+    (the next row's cell shares it); the check refuses a join on the rail line."""
+    half = max(geo.w2, geo.w3) // 2
+    assert geo.m3_tracks and all(y - half >= geo.edge and y + half <= geo.plan.H - geo.edge for y in geo.m3_tracks)
+    y = geo.plan.tracks[2]
+    res = {"nets": {"a": {"Y": 0, "stubs": [{"x": 0, "y": y, "via1": True}, {"x": 1920, "y": y, "via1": True}]}}}
+    with pytest.raises(TallyError, match="edge"):
+        compose.check(res, geo, [], [])
+
+
+def test_stub_pads_never_leave_a_notch(geo):
+    """Two pads of one stub are either one box or apart by M2.b at least."""
+    y = geo.plan.tracks[2]
+    for Y in geo.m3_tracks:
+        for via1 in (True, False):
+            st = geo.stub(0, y, Y, via1)
+            if not st:
+                continue
+            pads = [b for b in st if b[2] - b[0] == 2 * geo.e2]
+            for a in pads:
+                for b in pads:
+                    gap = max(a[1] - b[3], b[1] - a[3])
+                    assert a == b or gap <= 0 or gap >= geo.m2s, (Y, via1, a, b)
 
 
 def test_check_catches_a_via_overlapping_the_stage_via(geo):

@@ -178,3 +178,21 @@ def test_obs_not_on_pin_nets(cell):
         for layer, reg in metal.items():
             ov = reg & obs.get(layer, db.Region())
             assert ov.is_empty(), (pin, layer, ov.bbox())
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_upper_layers_clear_of_row_edges(cell):
+    """Rows share their top and bottom edges (every other row flipped), so a cell's Metal2, Metal3
+    and vias keep half their layer's spacing inside those edges: a shape across an edge touches the
+    next row's cell there and shorts two nets, which the abutment DRC cannot see (touching shapes
+    merge). Issue 8: staged cells ran a Metal3 join on the VSS rail line."""
+    from tallybus import rules
+    R = rules.load()
+    ly, c = lef.read_gds(_gds(cell), cell)
+    L = lef.cell_layers(c, ly)
+    h = round(KIT["sg13g2_inv_1"]["size"][1] * 1000)
+    for layer, rule in (("Metal2", "M2.b"), ("Metal3", "M3.b"), ("Via1", "V1.b"), ("Via2", "V2.b")):
+        half = round(R.strict(rule) * 1000 / 2)
+        for p in L[layer].each():
+            b = p.bbox()
+            assert b.bottom >= half and b.top <= h - half, (layer, b.to_s())

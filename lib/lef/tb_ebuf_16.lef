@@ -70,34 +70,24 @@ MACRO tb_ebuf_16
         RECT 47.05 1.55 47.21 2.205 ;
       LAYER Via1 ;
         RECT 0.865 0.745 1.055 0.935 ;
-        RECT 12.865 0.745 13.055 0.935 ;
+        RECT 13.345 0.745 13.535 0.935 ;
         RECT 23.905 0.745 24.095 0.935 ;
         RECT 34.465 0.745 34.655 0.935 ;
         RECT 44.065 0.745 44.255 0.935 ;
       LAYER Metal2 ;
-        RECT 0.815 0.32 1.105 0.52 ;
-        RECT 0.815 0.74 1.105 0.94 ;
-        RECT 0.86 0.3 1.06 0.94 ;
-        RECT 12.815 0.32 13.105 0.52 ;
-        RECT 12.815 0.74 13.105 0.94 ;
-        RECT 12.86 0.3 13.06 0.94 ;
-        RECT 23.855 0.32 24.145 0.52 ;
-        RECT 23.855 0.74 24.145 0.94 ;
-        RECT 23.9 0.3 24.1 0.94 ;
-        RECT 34.415 0.32 34.705 0.52 ;
-        RECT 34.415 0.74 34.705 0.94 ;
-        RECT 34.46 0.3 34.66 0.94 ;
-        RECT 44.015 0.32 44.305 0.52 ;
-        RECT 44.015 0.74 44.305 0.94 ;
-        RECT 44.06 0.3 44.26 0.94 ;
+        RECT 0.815 0.44 1.105 0.94 ;
+        RECT 13.295 0.44 13.585 0.94 ;
+        RECT 23.855 0.44 24.145 0.94 ;
+        RECT 34.415 0.44 34.705 0.94 ;
+        RECT 44.015 0.44 44.305 0.94 ;
       LAYER Via2 ;
-        RECT 0.865 0.325 1.055 0.515 ;
-        RECT 12.865 0.325 13.055 0.515 ;
-        RECT 23.905 0.325 24.095 0.515 ;
-        RECT 34.465 0.325 34.655 0.515 ;
-        RECT 44.065 0.325 44.255 0.515 ;
+        RECT 0.865 0.52 1.055 0.71 ;
+        RECT 13.345 0.52 13.535 0.71 ;
+        RECT 23.905 0.52 24.095 0.71 ;
+        RECT 34.465 0.52 34.655 0.71 ;
+        RECT 44.065 0.52 44.255 0.71 ;
       LAYER Metal3 ;
-        RECT 0.815 0.32 44.305 0.52 ;
+        RECT 0.815 0.515 44.305 0.715 ;
     END
   END EN
   PIN Z
@@ -146,36 +136,29 @@ MACRO tb_ebuf_16
         RECT 8.385 2.005 8.575 2.195 ;
         RECT 9.205 2.005 9.395 2.195 ;
         RECT 16.485 2.005 16.675 2.195 ;
-        RECT 16.705 1.165 16.895 1.355 ;
         RECT 17.305 2.005 17.495 2.195 ;
         RECT 18.125 2.005 18.315 2.195 ;
         RECT 18.945 2.005 19.135 2.195 ;
         RECT 19.765 2.005 19.955 2.195 ;
-        RECT 30.145 0.745 30.335 0.935 ;
+        RECT 27.265 2.005 27.455 2.195 ;
         RECT 37.605 0.745 37.795 0.935 ;
+        RECT 37.825 2.005 38.015 2.195 ;
         RECT 40.885 0.745 41.075 0.935 ;
       LAYER Metal2 ;
-        RECT 6.095 -0.1 6.385 0.1 ;
-        RECT 6.095 2 6.385 2.2 ;
-        RECT 6.14 -0.1 6.34 2.2 ;
+        RECT 6.095 1.7 6.385 2.2 ;
         RECT 7.515 2 9.445 2.2 ;
         RECT 16.435 2 20.005 2.2 ;
-        RECT 16.655 -0.1 16.945 0.1 ;
-        RECT 16.655 1.16 16.945 1.36 ;
-        RECT 16.7 -0.1 16.9 1.36 ;
-        RECT 30.095 -0.1 30.385 0.1 ;
-        RECT 30.095 0.74 30.385 0.94 ;
-        RECT 30.14 -0.1 30.34 0.94 ;
+        RECT 16.655 1.745 16.945 2.2 ;
+        RECT 27.215 1.7 27.505 2.2 ;
         RECT 37.555 0.74 41.125 0.94 ;
-        RECT 37.775 -0.1 38.065 0.1 ;
-        RECT 37.82 -0.1 38.02 0.94 ;
+        RECT 37.775 1.7 38.065 2.2 ;
       LAYER Via2 ;
-        RECT 6.145 -0.095 6.335 0.095 ;
-        RECT 16.705 -0.095 16.895 0.095 ;
-        RECT 30.145 -0.095 30.335 0.095 ;
-        RECT 37.825 -0.095 38.015 0.095 ;
+        RECT 6.145 1.75 6.335 1.94 ;
+        RECT 16.705 1.75 16.895 1.94 ;
+        RECT 27.265 1.75 27.455 1.94 ;
+        RECT 37.825 1.75 38.015 1.94 ;
       LAYER Metal3 ;
-        RECT 6.095 -0.1 38.065 0.1 ;
+        RECT 6.095 1.745 38.065 1.945 ;
     END
   END Z
   PIN VDD
@@ -423,59 +406,41 @@ MACRO tb_ebuf_16
       RECT 45.025 2.425 45.215 2.615 ;
       RECT 46.625 1.585 46.815 1.775 ;
     LAYER Metal2 ;
-      RECT 1.295 2.42 1.585 2.62 ;
-      RECT 1.295 2.84 1.585 3.04 ;
-      RECT 1.34 2.42 1.54 3.06 ;
+      RECT 1.295 2.42 1.585 2.92 ;
       RECT 3.215 2.42 3.505 2.62 ;
-      RECT 3.215 3.26 3.505 3.46 ;
-      RECT 3.26 2.42 3.46 3.46 ;
+      RECT 3.215 3.065 3.505 3.265 ;
+      RECT 3.26 2.42 3.46 3.265 ;
       RECT 5.875 2.42 12.725 2.62 ;
       RECT 6.695 1.58 15.185 1.78 ;
-      RECT 8.015 2.84 8.305 3.04 ;
-      RECT 8.015 3.26 8.305 3.46 ;
-      RECT 8.06 2.84 8.26 3.48 ;
-      RECT 13.295 2.42 13.585 2.62 ;
-      RECT 13.295 2.84 13.585 3.04 ;
-      RECT 13.34 2.42 13.54 3.06 ;
+      RECT 8.015 2.84 8.305 3.34 ;
+      RECT 13.295 2.42 13.585 2.92 ;
       RECT 16.435 2.42 23.285 2.62 ;
-      RECT 17.135 2.84 17.425 3.04 ;
-      RECT 17.135 3.26 17.425 3.46 ;
-      RECT 17.18 2.84 17.38 3.48 ;
+      RECT 17.135 2.84 17.425 3.34 ;
       RECT 17.255 1.58 25.745 1.78 ;
-      RECT 23.855 2.42 24.145 2.62 ;
-      RECT 23.855 2.84 24.145 3.04 ;
-      RECT 23.9 2.42 24.1 3.06 ;
+      RECT 23.855 2.42 24.145 2.92 ;
       RECT 26.995 2.42 33.845 2.62 ;
       RECT 27.405 1.16 30.155 1.36 ;
       RECT 27.815 1.58 36.305 1.78 ;
-      RECT 29.615 2.84 29.905 3.04 ;
-      RECT 29.615 3.26 29.905 3.46 ;
-      RECT 29.66 2.84 29.86 3.48 ;
-      RECT 34.895 2.42 35.185 2.62 ;
-      RECT 34.895 2.84 35.185 3.04 ;
-      RECT 34.94 2.42 35.14 3.06 ;
+      RECT 29.615 2.84 29.905 3.34 ;
+      RECT 34.895 2.42 35.185 2.92 ;
       RECT 37.555 2.42 44.405 2.62 ;
       RECT 38.375 1.58 46.865 1.78 ;
-      RECT 39.695 2.84 39.985 3.04 ;
-      RECT 39.695 3.26 39.985 3.46 ;
-      RECT 39.74 2.84 39.94 3.48 ;
-      RECT 44.975 2.42 45.265 2.62 ;
-      RECT 44.975 2.84 45.265 3.04 ;
-      RECT 45.02 2.42 45.22 3.06 ;
+      RECT 39.695 2.84 39.985 3.34 ;
+      RECT 44.975 2.42 45.265 2.92 ;
     LAYER Via2 ;
-      RECT 1.345 2.845 1.535 3.035 ;
-      RECT 3.265 3.265 3.455 3.455 ;
-      RECT 8.065 3.265 8.255 3.455 ;
-      RECT 13.345 2.845 13.535 3.035 ;
-      RECT 17.185 3.265 17.375 3.455 ;
-      RECT 23.905 2.845 24.095 3.035 ;
-      RECT 29.665 3.265 29.855 3.455 ;
-      RECT 34.945 2.845 35.135 3.035 ;
-      RECT 39.745 3.265 39.935 3.455 ;
-      RECT 45.025 2.845 45.215 3.035 ;
+      RECT 1.345 2.66 1.535 2.85 ;
+      RECT 3.265 3.07 3.455 3.26 ;
+      RECT 8.065 3.07 8.255 3.26 ;
+      RECT 13.345 2.66 13.535 2.85 ;
+      RECT 17.185 3.07 17.375 3.26 ;
+      RECT 23.905 2.66 24.095 2.85 ;
+      RECT 29.665 3.07 29.855 3.26 ;
+      RECT 34.945 2.66 35.135 2.85 ;
+      RECT 39.745 3.07 39.935 3.26 ;
+      RECT 45.025 2.66 45.215 2.85 ;
     LAYER Metal3 ;
-      RECT 1.295 2.84 45.265 3.04 ;
-      RECT 3.215 3.26 39.985 3.46 ;
+      RECT 1.295 2.655 45.265 2.855 ;
+      RECT 3.215 3.065 39.985 3.265 ;
   END
 END tb_ebuf_16
 

@@ -259,19 +259,17 @@ MACRO tb_mux2i_4
     LAYER Metal2 ;
       RECT 0.935 2 8.195 2.2 ;
       RECT 0.935 2.42 11.065 2.62 ;
-      RECT 2.735 0.32 3.025 0.52 ;
-      RECT 2.735 0.74 3.025 0.94 ;
-      RECT 2.78 0.3 2.98 0.94 ;
+      RECT 2.735 0.44 3.025 0.94 ;
       RECT 4.215 0.74 11.885 0.94 ;
       RECT 12.935 1.58 22.245 1.78 ;
       RECT 13.345 1.16 18.555 1.36 ;
-      RECT 13.775 0.32 14.065 0.52 ;
-      RECT 13.82 0.32 14.02 1.36 ;
+      RECT 13.775 0.515 14.065 0.715 ;
+      RECT 13.82 0.515 14.02 1.36 ;
     LAYER Via2 ;
-      RECT 2.785 0.325 2.975 0.515 ;
-      RECT 13.825 0.325 14.015 0.515 ;
+      RECT 2.785 0.52 2.975 0.71 ;
+      RECT 13.825 0.52 14.015 0.71 ;
     LAYER Metal3 ;
-      RECT 2.735 0.32 14.065 0.52 ;
+      RECT 2.735 0.515 14.065 0.715 ;
   END
 END tb_mux2i_4
 

@@ -112,16 +112,14 @@ MACRO tb_mux3_2
         RECT 14.305 2.845 14.495 3.035 ;
       LAYER Metal2 ;
         RECT 7.535 2 7.825 2.2 ;
-        RECT 7.535 3.26 7.825 3.46 ;
-        RECT 7.58 2 7.78 3.46 ;
-        RECT 14.255 2.84 14.545 3.04 ;
-        RECT 14.255 3.26 14.545 3.46 ;
-        RECT 14.3 2.84 14.5 3.48 ;
+        RECT 7.535 2.565 7.825 2.765 ;
+        RECT 7.58 2 7.78 2.765 ;
+        RECT 14.255 2.54 14.545 3.04 ;
       LAYER Via2 ;
-        RECT 7.585 3.265 7.775 3.455 ;
-        RECT 14.305 3.265 14.495 3.455 ;
+        RECT 7.585 2.57 7.775 2.76 ;
+        RECT 14.305 2.57 14.495 2.76 ;
       LAYER Metal3 ;
-        RECT 7.535 3.26 14.545 3.46 ;
+        RECT 7.535 2.565 14.545 2.765 ;
     END
   END X
   PIN VDD
@@ -219,27 +217,23 @@ MACRO tb_mux3_2
       RECT 17.085 1.585 17.275 1.775 ;
       RECT 17.185 0.745 17.375 0.935 ;
     LAYER Metal2 ;
-      RECT 1.295 0.32 1.585 0.52 ;
+      RECT 1.295 0.515 1.585 0.715 ;
       RECT 1.295 1.16 1.585 1.36 ;
-      RECT 1.34 0.32 1.54 1.36 ;
-      RECT 8.015 -0.1 8.305 0.1 ;
+      RECT 1.34 0.515 1.54 1.36 ;
+      RECT 8.015 1.015 8.305 1.215 ;
       RECT 8.015 1.58 8.305 1.78 ;
-      RECT 8.06 -0.1 8.26 1.78 ;
+      RECT 8.06 1.015 8.26 1.78 ;
       RECT 12.935 1.58 17.325 1.78 ;
-      RECT 13.775 -0.1 14.065 0.1 ;
-      RECT 13.775 0.74 14.065 0.94 ;
-      RECT 13.82 -0.1 14.02 0.94 ;
-      RECT 17.135 0.32 17.425 0.52 ;
-      RECT 17.135 0.74 17.425 0.94 ;
-      RECT 17.18 0.3 17.38 0.94 ;
+      RECT 13.775 0.74 14.065 1.24 ;
+      RECT 17.135 0.44 17.425 0.94 ;
     LAYER Via2 ;
-      RECT 1.345 0.325 1.535 0.515 ;
-      RECT 8.065 -0.095 8.255 0.095 ;
-      RECT 13.825 -0.095 14.015 0.095 ;
-      RECT 17.185 0.325 17.375 0.515 ;
+      RECT 1.345 0.52 1.535 0.71 ;
+      RECT 8.065 1.02 8.255 1.21 ;
+      RECT 13.825 1.02 14.015 1.21 ;
+      RECT 17.185 0.52 17.375 0.71 ;
     LAYER Metal3 ;
-      RECT 1.295 0.32 17.425 0.52 ;
-      RECT 8.015 -0.1 14.065 0.1 ;
+      RECT 1.295 0.515 17.425 0.715 ;
+      RECT 8.015 1.015 14.065 1.215 ;
   END
 END tb_mux3_2
 

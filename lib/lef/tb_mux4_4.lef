@@ -74,14 +74,13 @@ MACRO tb_mux4_4
         RECT 6.625 0.745 6.815 0.935 ;
       LAYER Metal2 ;
         RECT 3.805 1.16 4.915 1.36 ;
-        RECT 6.575 0.74 6.865 0.94 ;
-        RECT 6.575 1.16 6.865 1.36 ;
-        RECT 6.62 0.74 6.82 1.38 ;
+        RECT 4.175 1.015 4.465 1.36 ;
+        RECT 6.575 0.74 6.865 1.24 ;
       LAYER Via2 ;
-        RECT 4.225 1.165 4.415 1.355 ;
-        RECT 6.625 1.165 6.815 1.355 ;
+        RECT 4.225 1.02 4.415 1.21 ;
+        RECT 6.625 1.02 6.815 1.21 ;
       LAYER Metal3 ;
-        RECT 4.175 1.16 6.865 1.36 ;
+        RECT 4.175 1.015 6.865 1.215 ;
     END
   END S0
   PIN S1
@@ -325,8 +324,8 @@ MACRO tb_mux4_4
       RECT 33.54 1.13 33.7 1.785 ;
       RECT 33.54 2.39 33.7 2.65 ;
     LAYER Via1 ;
-      RECT 2.305 2.425 2.495 2.615 ;
-      RECT 4.225 2.005 4.415 2.195 ;
+      RECT 1.345 2.425 1.535 2.615 ;
+      RECT 4.705 2.005 4.895 2.195 ;
       RECT 7.155 2.005 7.345 2.195 ;
       RECT 7.585 2.425 7.775 2.615 ;
       RECT 8.795 2.005 8.985 2.195 ;
@@ -363,45 +362,42 @@ MACRO tb_mux4_4
       RECT 31.885 1.585 32.075 1.775 ;
       RECT 33.525 1.585 33.715 1.775 ;
     LAYER Metal2 ;
-      RECT 2.255 0.32 2.545 0.52 ;
-      RECT 2.255 2.42 2.545 2.62 ;
-      RECT 2.3 0.32 2.5 2.62 ;
-      RECT 4.175 2 4.465 2.2 ;
-      RECT 4.175 2.42 4.465 2.62 ;
-      RECT 4.22 2 4.42 2.64 ;
+      RECT 1.295 0.105 1.585 0.305 ;
+      RECT 1.295 2.42 1.585 2.62 ;
+      RECT 1.34 0.105 1.54 2.62 ;
+      RECT 4.655 1.7 4.945 2.2 ;
       RECT 7.105 2 9.035 2.2 ;
       RECT 7.535 2.42 7.825 2.62 ;
       RECT 7.535 2.84 7.825 3.04 ;
       RECT 7.58 2.42 7.78 3.06 ;
-      RECT 8.495 2.42 8.785 2.62 ;
-      RECT 8.54 2 8.74 2.62 ;
+      RECT 8.495 1.745 8.785 2.2 ;
       RECT 10.675 2 22.035 2.2 ;
       RECT 11.495 2.42 21.625 2.62 ;
       RECT 11.905 0.74 17.935 0.94 ;
       RECT 12.315 2.84 17.935 3.04 ;
-      RECT 12.335 0.32 12.625 0.52 ;
-      RECT 12.38 0.32 12.58 0.94 ;
+      RECT 12.335 0.105 12.625 0.305 ;
+      RECT 12.38 0.105 12.58 0.94 ;
       RECT 24.045 1.16 30.895 1.36 ;
-      RECT 24.335 2 24.625 2.2 ;
-      RECT 24.38 1.16 24.58 2.2 ;
+      RECT 25.295 2 25.585 2.2 ;
+      RECT 25.34 1.16 25.54 2.2 ;
       RECT 26.095 1.58 33.765 1.78 ;
       RECT 31.055 2 31.345 2.2 ;
       RECT 31.055 2.84 31.345 3.04 ;
       RECT 31.1 2 31.3 3.04 ;
     LAYER Via2 ;
-      RECT 2.305 0.325 2.495 0.515 ;
-      RECT 4.225 2.425 4.415 2.615 ;
+      RECT 1.345 0.11 1.535 0.3 ;
+      RECT 4.705 1.75 4.895 1.94 ;
       RECT 7.585 2.845 7.775 3.035 ;
-      RECT 8.545 2.425 8.735 2.615 ;
-      RECT 12.385 0.325 12.575 0.515 ;
+      RECT 8.545 1.75 8.735 1.94 ;
+      RECT 12.385 0.11 12.575 0.3 ;
       RECT 21.505 2.005 21.695 2.195 ;
-      RECT 24.385 2.005 24.575 2.195 ;
+      RECT 25.345 2.005 25.535 2.195 ;
       RECT 31.105 2.845 31.295 3.035 ;
     LAYER Metal3 ;
-      RECT 2.255 0.32 12.625 0.52 ;
-      RECT 4.175 2.42 8.785 2.62 ;
+      RECT 1.295 0.105 12.625 0.305 ;
+      RECT 4.655 1.745 8.785 1.945 ;
       RECT 7.535 2.84 31.345 3.04 ;
-      RECT 21.455 2 24.625 2.2 ;
+      RECT 21.455 2 25.585 2.2 ;
   END
 END tb_mux4_4
 

@@ -69,17 +69,15 @@ MACRO tb_mux4i_1
         RECT 3.265 2.005 3.455 2.195 ;
         RECT 6.625 0.745 6.815 0.935 ;
       LAYER Metal2 ;
-        RECT 3.215 2 3.505 2.2 ;
-        RECT 3.215 2.42 3.505 2.62 ;
-        RECT 3.26 2 3.46 2.64 ;
+        RECT 3.215 1.7 3.505 2.2 ;
         RECT 6.575 0.74 6.865 0.94 ;
-        RECT 6.575 2.42 6.865 2.62 ;
-        RECT 6.62 0.74 6.82 2.62 ;
+        RECT 6.575 1.745 6.865 1.945 ;
+        RECT 6.62 0.74 6.82 1.945 ;
       LAYER Via2 ;
-        RECT 3.265 2.425 3.455 2.615 ;
-        RECT 6.625 2.425 6.815 2.615 ;
+        RECT 3.265 1.75 3.455 1.94 ;
+        RECT 6.625 1.75 6.815 1.94 ;
       LAYER Metal3 ;
-        RECT 3.215 2.42 6.865 2.62 ;
+        RECT 3.215 1.745 6.865 1.945 ;
     END
   END S0
   PIN S1
@@ -208,33 +206,29 @@ MACRO tb_mux4i_1
       RECT 16.465 2.005 16.655 2.195 ;
     LAYER Metal2 ;
       RECT 1.345 1.16 5.325 1.36 ;
-      RECT 2.255 2 2.545 2.2 ;
-      RECT 2.255 2.42 2.545 2.62 ;
-      RECT 2.3 1.98 2.5 2.62 ;
+      RECT 2.255 2.12 2.545 2.62 ;
       RECT 7.105 2 9.035 2.2 ;
       RECT 7.535 1.16 7.825 1.36 ;
       RECT 7.58 1.16 7.78 2.2 ;
-      RECT 8.495 0.32 8.785 0.52 ;
+      RECT 8.495 0.515 8.785 0.715 ;
       RECT 8.495 1.16 8.785 1.36 ;
-      RECT 8.54 0.32 8.74 1.36 ;
+      RECT 8.54 0.515 8.74 1.36 ;
       RECT 11.855 1.58 12.145 1.78 ;
-      RECT 11.855 2 12.145 2.2 ;
-      RECT 11.9 1.58 12.1 2.22 ;
+      RECT 11.855 2.155 12.145 2.355 ;
+      RECT 11.9 1.58 12.1 2.355 ;
       RECT 13.545 2 16.705 2.2 ;
-      RECT 14.735 0.32 15.025 0.52 ;
-      RECT 14.735 0.74 15.025 0.94 ;
-      RECT 14.78 0.3 14.98 0.94 ;
+      RECT 14.735 0.44 15.025 0.94 ;
     LAYER Via2 ;
-      RECT 2.305 2.005 2.495 2.195 ;
+      RECT 2.305 2.16 2.495 2.35 ;
       RECT 4.705 1.165 4.895 1.355 ;
       RECT 7.585 1.165 7.775 1.355 ;
-      RECT 8.545 0.325 8.735 0.515 ;
-      RECT 11.905 2.005 12.095 2.195 ;
-      RECT 14.785 0.325 14.975 0.515 ;
+      RECT 8.545 0.52 8.735 0.71 ;
+      RECT 11.905 2.16 12.095 2.35 ;
+      RECT 14.785 0.52 14.975 0.71 ;
     LAYER Metal3 ;
-      RECT 2.255 2 12.145 2.2 ;
+      RECT 2.255 2.155 12.145 2.355 ;
       RECT 4.655 1.16 7.825 1.36 ;
-      RECT 8.495 0.32 15.025 0.52 ;
+      RECT 8.495 0.515 15.025 0.715 ;
   END
 END tb_mux4i_1
 

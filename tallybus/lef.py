@@ -2,9 +2,10 @@
 
 Pins are the Metal1 drawing polygons under each pin's Metal1.pin shape and label (as the kit's
 LEF does: its pin ports cover the whole drawn Metal1 of the pin), plus the Via1, Metal2 and
-further Metal1 joined to them by in-cell Metal2 routes; OBS is the other Metal1, Via1 and Metal2.
-(Written as OBS, a pin's own Metal2 covers its Metal1 and OpenROAD's router finds no access
-point on it: issue 8, DRT-0073.)
+further Metal1 joined to them by in-cell routes; OBS is the other Metal1, Via1 and Metal2, and all
+Via2 and Metal3. (Written as OBS, a pin's own Metal2 covers its Metal1 and OpenROAD's router finds
+no access point on it: issue 8, DRT-0073. In the port, a staged cell's Metal3 join makes drt's
+pin access a hundred times slower: PORT_LAYERS.)
 ANTENNAGATEAREA / ANTENNADIFFAREA are the gate (GatPoly and Activ) and diffusion (Activ not
 GatPoly) areas reached from the pin through Cont, GatPoly, Metal1, Via1 and Metal2.
 Output is deterministic: rectangles sorted, numbers rounded on the database grid.
@@ -79,6 +80,10 @@ def _point_region(p):
 
 
 PIN_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+# A port carries the pin's Metal1, Via1 and Metal2; its Via2 and Metal3 (a staged cell's join) are
+# obstructions. With Metal3 in the port, drt's pin access took 40 s for each placement of
+# tb_ebuf_16 (0.3-3 s without), 17 of the arbiter's first 18 minutes of routing.
+PORT_LAYERS = PIN_LAYERS[:3]
 
 
 def _flood(seed_m1, layers, links):
@@ -200,6 +205,7 @@ def extract(layout, cell, directions, src="layout"):
         labs.setdefault(name, []).append(p)
     pins = {}
     used = {k: db.Region() for k in PIN_LAYERS}
+    port = {k: db.Region() for k in PORT_LAYERS}
     for pin, (direction, use) in directions.items():
         if pin not in labs:
             raise TallyError(src, f"{cell.name}: pin {pin} has no Metal1 label")
@@ -213,23 +219,25 @@ def extract(layout, cell, directions, src="layout"):
             raise TallyError(src, f"{cell.name}: pin {pin} has no drawn Metal1 under its pin shape")
         if not (pinshape - L["Metal1"]).is_empty():
             raise TallyError(src, f"{cell.name}: pin shape of {pin} is not covered by drawn Metal1")
-        # the port is the pin's whole metal net: Metal1, and the Via1 and Metal2 of in-cell
+        # the port is the pin's metal net up to Metal2: Metal1, and the Via1 and Metal2 of in-cell
         # routes on it (with those in OBS, a router sees its own pin covered by an obstruction)
         metal = metal_flood(m1, L)
         for k in PIN_LAYERS:
             if not (metal[k] & used[k]).is_empty():
                 raise TallyError(src, f"{cell.name}: pin {pin} shorts to another pin on {k}")
             used[k] += metal[k]
+        for k in PORT_LAYERS:
+            port[k] += metal[k]
         gate = diff = 0
         if use == "SIGNAL":
             net = net_flood(m1, L)
             gate = (L["gate"] & net["GatPoly"]).area()
             diff = net["diff"].area()
         pins[pin] = {"direction": direction, "use": use, "rects": rects(metal["Metal1"]),
-                     "layers": {k: rects(metal[k]) for k in PIN_LAYERS[1:] if not metal[k].is_empty()},
+                     "layers": {k: rects(metal[k]) for k in PORT_LAYERS[1:] if not metal[k].is_empty()},
                      "gate": gate, "diff": diff}
-    # internal routes of other nets may use Via1 and Metal2: the router must see them too
-    obs = {k: rects(L[k] - used[k]) for k in PIN_LAYERS}
+    # internal routes of other nets (and the pins' own Via2 and Metal3): the router must see them
+    obs = {k: rects(L[k] - port.get(k, db.Region())) for k in PIN_LAYERS}
     return Macro(cell.name, box.width(), box.height(), pins, obs)
 
 

@@ -177,7 +177,10 @@ def test_obs_not_on_pin_nets(cell):
         metal = lef.metal_flood(lef.pin_region(ly, c, pin, L), L)
         for layer, reg in metal.items():
             ov = reg & obs.get(layer, db.Region())
-            assert ov.is_empty(), (pin, layer, ov.bbox())
+            if layer in lef.PORT_LAYERS:
+                assert ov.is_empty(), (pin, layer, ov.bbox())
+            else:   # a join above the port is an obstruction, all of it
+                assert (reg - obs.get(layer, db.Region())).is_empty(), (pin, layer)
 
 
 @pytest.mark.parametrize("cell", CELLS)

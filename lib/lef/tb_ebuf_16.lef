@@ -80,14 +80,6 @@ MACRO tb_ebuf_16
         RECT 23.855 0.44 24.145 0.94 ;
         RECT 34.415 0.44 34.705 0.94 ;
         RECT 44.015 0.44 44.305 0.94 ;
-      LAYER Via2 ;
-        RECT 0.865 0.52 1.055 0.71 ;
-        RECT 13.345 0.52 13.535 0.71 ;
-        RECT 23.905 0.52 24.095 0.71 ;
-        RECT 34.465 0.52 34.655 0.71 ;
-        RECT 44.065 0.52 44.255 0.71 ;
-      LAYER Metal3 ;
-        RECT 0.815 0.515 44.305 0.715 ;
     END
   END EN
   PIN Z
@@ -152,13 +144,6 @@ MACRO tb_ebuf_16
         RECT 27.215 1.7 27.505 2.2 ;
         RECT 37.555 0.74 41.125 0.94 ;
         RECT 37.775 1.7 38.065 2.2 ;
-      LAYER Via2 ;
-        RECT 6.145 1.75 6.335 1.94 ;
-        RECT 16.705 1.75 16.895 1.94 ;
-        RECT 27.265 1.75 27.455 1.94 ;
-        RECT 37.825 1.75 38.015 1.94 ;
-      LAYER Metal3 ;
-        RECT 6.095 1.745 38.065 1.945 ;
     END
   END Z
   PIN VDD
@@ -428,19 +413,30 @@ MACRO tb_ebuf_16
       RECT 39.695 2.84 39.985 3.34 ;
       RECT 44.975 2.42 45.265 2.92 ;
     LAYER Via2 ;
+      RECT 0.865 0.52 1.055 0.71 ;
       RECT 1.345 2.66 1.535 2.85 ;
       RECT 3.265 3.07 3.455 3.26 ;
+      RECT 6.145 1.75 6.335 1.94 ;
       RECT 8.065 3.07 8.255 3.26 ;
+      RECT 13.345 0.52 13.535 0.71 ;
       RECT 13.345 2.66 13.535 2.85 ;
+      RECT 16.705 1.75 16.895 1.94 ;
       RECT 17.185 3.07 17.375 3.26 ;
+      RECT 23.905 0.52 24.095 0.71 ;
       RECT 23.905 2.66 24.095 2.85 ;
+      RECT 27.265 1.75 27.455 1.94 ;
       RECT 29.665 3.07 29.855 3.26 ;
+      RECT 34.465 0.52 34.655 0.71 ;
       RECT 34.945 2.66 35.135 2.85 ;
+      RECT 37.825 1.75 38.015 1.94 ;
       RECT 39.745 3.07 39.935 3.26 ;
+      RECT 44.065 0.52 44.255 0.71 ;
       RECT 45.025 2.66 45.215 2.85 ;
     LAYER Metal3 ;
+      RECT 0.815 0.515 44.305 0.715 ;
       RECT 1.295 2.655 45.265 2.855 ;
       RECT 3.215 3.065 39.985 3.265 ;
+      RECT 6.095 1.745 38.065 1.945 ;
   END
 END tb_ebuf_16
 

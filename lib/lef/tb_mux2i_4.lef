@@ -79,11 +79,6 @@ MACRO tb_mux2i_4
         RECT 13.295 2 13.585 2.2 ;
         RECT 13.295 2.42 13.585 2.62 ;
         RECT 13.34 2 13.54 2.64 ;
-      LAYER Via2 ;
-        RECT 0.385 2.425 0.575 2.615 ;
-        RECT 13.345 2.425 13.535 2.615 ;
-      LAYER Metal3 ;
-        RECT 0.335 2.42 13.585 2.62 ;
     END
   END S
   PIN Y
@@ -128,11 +123,6 @@ MACRO tb_mux2i_4
         RECT 12.335 0.74 12.625 0.94 ;
         RECT 12.335 1.58 12.625 1.78 ;
         RECT 12.38 0.74 12.58 1.78 ;
-      LAYER Via2 ;
-        RECT 7.105 1.585 7.295 1.775 ;
-        RECT 12.385 1.585 12.575 1.775 ;
-      LAYER Metal3 ;
-        RECT 7.055 1.58 12.625 1.78 ;
     END
   END Y
   PIN VDD
@@ -266,10 +256,16 @@ MACRO tb_mux2i_4
       RECT 13.775 0.515 14.065 0.715 ;
       RECT 13.82 0.515 14.02 1.36 ;
     LAYER Via2 ;
+      RECT 0.385 2.425 0.575 2.615 ;
       RECT 2.785 0.52 2.975 0.71 ;
+      RECT 7.105 1.585 7.295 1.775 ;
+      RECT 12.385 1.585 12.575 1.775 ;
+      RECT 13.345 2.425 13.535 2.615 ;
       RECT 13.825 0.52 14.015 0.71 ;
     LAYER Metal3 ;
+      RECT 0.335 2.42 13.585 2.62 ;
       RECT 2.735 0.515 14.065 0.715 ;
+      RECT 7.055 1.58 12.625 1.78 ;
   END
 END tb_mux2i_4
 

@@ -87,11 +87,6 @@ MACRO tb_mux3_2
         RECT 6.575 2 6.865 2.2 ;
         RECT 6.62 1.58 6.82 2.22 ;
         RECT 12.525 2 16.095 2.2 ;
-      LAYER Via2 ;
-        RECT 6.625 2.005 6.815 2.195 ;
-        RECT 13.345 2.005 13.535 2.195 ;
-      LAYER Metal3 ;
-        RECT 6.575 2 13.585 2.2 ;
     END
   END S1
   PIN X
@@ -115,11 +110,6 @@ MACRO tb_mux3_2
         RECT 7.535 2.565 7.825 2.765 ;
         RECT 7.58 2 7.78 2.765 ;
         RECT 14.255 2.54 14.545 3.04 ;
-      LAYER Via2 ;
-        RECT 7.585 2.57 7.775 2.76 ;
-        RECT 14.305 2.57 14.495 2.76 ;
-      LAYER Metal3 ;
-        RECT 7.535 2.565 14.545 2.765 ;
     END
   END X
   PIN VDD
@@ -228,11 +218,17 @@ MACRO tb_mux3_2
       RECT 17.135 0.44 17.425 0.94 ;
     LAYER Via2 ;
       RECT 1.345 0.52 1.535 0.71 ;
+      RECT 6.625 2.005 6.815 2.195 ;
+      RECT 7.585 2.57 7.775 2.76 ;
       RECT 8.065 1.02 8.255 1.21 ;
+      RECT 13.345 2.005 13.535 2.195 ;
       RECT 13.825 1.02 14.015 1.21 ;
+      RECT 14.305 2.57 14.495 2.76 ;
       RECT 17.185 0.52 17.375 0.71 ;
     LAYER Metal3 ;
       RECT 1.295 0.515 17.425 0.715 ;
+      RECT 6.575 2 13.585 2.2 ;
+      RECT 7.535 2.565 14.545 2.765 ;
       RECT 8.015 1.015 14.065 1.215 ;
   END
 END tb_mux3_2

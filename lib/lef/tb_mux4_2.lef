@@ -73,11 +73,6 @@ MACRO tb_mux4_2
         RECT 6.575 0.74 6.865 0.94 ;
         RECT 6.575 1.745 6.865 1.945 ;
         RECT 6.62 0.74 6.82 1.945 ;
-      LAYER Via2 ;
-        RECT 3.265 1.75 3.455 1.94 ;
-        RECT 6.625 1.75 6.815 1.94 ;
-      LAYER Metal3 ;
-        RECT 3.215 1.745 6.865 1.945 ;
     END
   END S0
   PIN S1
@@ -258,13 +253,16 @@ MACRO tb_mux4_2
       RECT 13.955 2.84 18.345 3.04 ;
     LAYER Via2 ;
       RECT 2.305 3.07 2.495 3.26 ;
+      RECT 3.265 1.75 3.455 1.94 ;
       RECT 4.705 2.16 4.895 2.35 ;
+      RECT 6.625 1.75 6.815 1.94 ;
       RECT 7.585 2.16 7.775 2.35 ;
       RECT 8.545 0.745 8.735 0.935 ;
       RECT 11.425 0.745 11.615 0.935 ;
       RECT 12.385 3.07 12.575 3.26 ;
     LAYER Metal3 ;
       RECT 2.255 3.065 12.625 3.265 ;
+      RECT 3.215 1.745 6.865 1.945 ;
       RECT 4.655 2.155 7.825 2.355 ;
       RECT 8.495 0.74 11.665 0.94 ;
   END

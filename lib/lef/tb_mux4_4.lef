@@ -76,11 +76,6 @@ MACRO tb_mux4_4
         RECT 3.805 1.16 4.915 1.36 ;
         RECT 4.175 1.015 4.465 1.36 ;
         RECT 6.575 0.74 6.865 1.24 ;
-      LAYER Via2 ;
-        RECT 4.225 1.02 4.415 1.21 ;
-        RECT 6.625 1.02 6.815 1.21 ;
-      LAYER Metal3 ;
-        RECT 4.175 1.015 6.865 1.215 ;
     END
   END S0
   PIN S1
@@ -127,11 +122,6 @@ MACRO tb_mux4_4
         RECT 26.255 2 26.545 2.2 ;
         RECT 26.255 3.26 26.545 3.46 ;
         RECT 26.3 2 26.5 3.46 ;
-      LAYER Via2 ;
-        RECT 10.945 3.265 11.135 3.455 ;
-        RECT 26.305 3.265 26.495 3.455 ;
-      LAYER Metal3 ;
-        RECT 10.895 3.26 26.545 3.46 ;
     END
   END S1
   PIN X
@@ -170,11 +160,6 @@ MACRO tb_mux4_4
         RECT 23.855 1.58 24.145 1.78 ;
         RECT 23.855 2.84 24.145 3.04 ;
         RECT 23.9 1.58 24.1 3.04 ;
-      LAYER Via2 ;
-        RECT 21.985 1.585 22.175 1.775 ;
-        RECT 23.905 1.585 24.095 1.775 ;
-      LAYER Metal3 ;
-        RECT 21.935 1.58 24.145 1.78 ;
     END
   END X
   PIN VDD
@@ -386,18 +371,27 @@ MACRO tb_mux4_4
       RECT 31.1 2 31.3 3.04 ;
     LAYER Via2 ;
       RECT 1.345 0.11 1.535 0.3 ;
+      RECT 4.225 1.02 4.415 1.21 ;
       RECT 4.705 1.75 4.895 1.94 ;
+      RECT 6.625 1.02 6.815 1.21 ;
       RECT 7.585 2.845 7.775 3.035 ;
       RECT 8.545 1.75 8.735 1.94 ;
+      RECT 10.945 3.265 11.135 3.455 ;
       RECT 12.385 0.11 12.575 0.3 ;
       RECT 21.505 2.005 21.695 2.195 ;
+      RECT 21.985 1.585 22.175 1.775 ;
+      RECT 23.905 1.585 24.095 1.775 ;
       RECT 25.345 2.005 25.535 2.195 ;
+      RECT 26.305 3.265 26.495 3.455 ;
       RECT 31.105 2.845 31.295 3.035 ;
     LAYER Metal3 ;
       RECT 1.295 0.105 12.625 0.305 ;
+      RECT 4.175 1.015 6.865 1.215 ;
       RECT 4.655 1.745 8.785 1.945 ;
       RECT 7.535 2.84 31.345 3.04 ;
+      RECT 10.895 3.26 26.545 3.46 ;
       RECT 21.455 2 25.585 2.2 ;
+      RECT 21.935 1.58 24.145 1.78 ;
   END
 END tb_mux4_4
 

@@ -73,11 +73,6 @@ MACRO tb_mux4i_1
         RECT 6.575 0.74 6.865 0.94 ;
         RECT 6.575 1.745 6.865 1.945 ;
         RECT 6.62 0.74 6.82 1.945 ;
-      LAYER Via2 ;
-        RECT 3.265 1.75 3.455 1.94 ;
-        RECT 6.625 1.75 6.815 1.94 ;
-      LAYER Metal3 ;
-        RECT 3.215 1.745 6.865 1.945 ;
     END
   END S0
   PIN S1
@@ -220,13 +215,16 @@ MACRO tb_mux4i_1
       RECT 14.735 0.44 15.025 0.94 ;
     LAYER Via2 ;
       RECT 2.305 2.16 2.495 2.35 ;
+      RECT 3.265 1.75 3.455 1.94 ;
       RECT 4.705 1.165 4.895 1.355 ;
+      RECT 6.625 1.75 6.815 1.94 ;
       RECT 7.585 1.165 7.775 1.355 ;
       RECT 8.545 0.52 8.735 0.71 ;
       RECT 11.905 2.16 12.095 2.35 ;
       RECT 14.785 0.52 14.975 0.71 ;
     LAYER Metal3 ;
       RECT 2.255 2.155 12.145 2.355 ;
+      RECT 3.215 1.745 6.865 1.945 ;
       RECT 4.655 1.16 7.825 1.36 ;
       RECT 8.495 0.515 15.025 0.715 ;
   END

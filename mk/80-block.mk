@@ -74,9 +74,7 @@ block-check: block
 BLOCK_SIGNOFF := $(foreach s,counts sta sim drc lvs,$(BLOCK)/arbiter/$(s).json)
 block-signoff: $(BLOCK_SIGNOFF)
 	$(BLOCKPY) verify arbiter
-# Not in CHECKS yet (issue 8): with all 18 cells, global routing's pin access takes 16 min on
-# 8 threads and stops with DRT-0085 (no valid access pattern for a tb_ebuf_16 next to a
-# tb_ebuf_4). Once it routes, `CHECKS += block-signoff` puts it in `make test`.
+CHECKS += block-signoff
 
 # stamps and results made by pattern rules are kept
 .SECONDARY: $(foreach v,arbiter arbiter_kit,$(foreach f,views.sha flow.done counts.json sta.json sim.json drc.json lvs.json,$(BLOCK)/$(v)/$(f)))

@@ -35,7 +35,7 @@ def routing_layers(platform):
     return out
 
 
-ARBITER_MK = paths.REPO / "flow" / "arbiter" / "common.mk"
+ARBITER_MK = paths.REPO / "flow" / "arbiter" / "config.mk"
 
 
 def via_in_pin_args(mk=ARBITER_MK):

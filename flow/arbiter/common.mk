@@ -14,12 +14,6 @@ export CORE_AREA = 20 20 160 160
 export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100
 
-# drt may land a Via1 inside a Metal1 pin (ORFS passes these to pin_access): without it, a pin
-# whose Metal1 no Metal3/Metal1 track crosses in some row phase (tb_ebuf_16 in MX rows) has no
-# valid access pattern (DRT-0085). tests/cases/pin_access/pin_access.tcl runs with the same.
-export VIA_IN_PIN_MIN_LAYER = Metal1
-export VIA_IN_PIN_MAX_LAYER = Metal1
-
 # Fill cells only: decaps break M1.b.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 

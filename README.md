@@ -16,8 +16,7 @@ Both create their own venvs (`.venv` from `pyproject.toml` on Python 3.11; `.ven
 klayout-pex on `$(pyenv root)/versions/3.12.1/bin/python`) and install any Debian package they need
 with `apt-get`. They read the kit in place from `$PDK_ROOT/ihp-sg13g2` and OpenROAD-flow-scripts from
 `$FLOW_HOME`; `PDK=ihp-sg13g2` is set by the Makefile. `make test` ends with a table of every library stage
-and check, pass/fail and its time; it fails when any check fails. (The routed block is not in it yet:
-see the state below.)
+and check, pass/fail and its time; it fails when any check fails.
 
 ## Decisions
 
@@ -86,8 +85,11 @@ from an on-grid point of its Metal1 (or Metal2) trunk in every stage. A second z
 (`tallybus/compose.py`) picks the Metal3 track of each shared net and the stub columns so that every
 stub keeps the rules against the stages' own Metal2 and Via1 and each other. The stage router is told
 on which side (up or down) each shared net's pin leaves its trunk, so that one track reaches all of
-them. Every signal pin keeps a free Via1 landing; in the LEF a pin's port carries its own net's Via1,
-Metal2, Via2 and Metal3, the other nets' are obstructions. `tb_ebuf_16`'s CDL is written as four parallel output stacks of 4 fingers, so that
+them. Every signal pin keeps a free Via1 landing. Metal2 and Metal3 keep half their spacing inside the
+row's top and bottom edges (the next row, flipped, shares them; `tests/test_lef.py` checks every
+cell's GDS). In the LEF a pin's port carries its own net's Metal1, Via1 and Metal2; the joins' Via2
+and Metal3 are obstructions, like the other nets' metal (in the port, drt's pin access took 40 s for
+each placement of tb_ebuf_16). `tb_ebuf_16`'s CDL is written as four parallel output stacks of 4 fingers, so that
 each stack is a stage; `reports/width.md` lists the stages of every staged cell.
 
 ## State of release 1 (what does not work yet)
@@ -104,16 +106,16 @@ each stack is a stage; `reports/width.md` lists the stages of every staged cell.
 - klayout-pex's own LVS (printed by `make pex`) reports NoMatch with an unpaired pin on the cells
   whose pin nets run on in-cell Metal2/Metal3; the kit's LVS (the sign-off) matches every cell, and
   the post-layout function test on the kpex netlists passes. Not understood yet.
-- The routed arbiter (`make block`, `make block-signoff`) is not in `make test` yet. With all 18
-  cells, global routing's pin access ran 16 min on 8 threads and stopped with DRT-0085 (no valid
-  access pattern for a tb_ebuf_16 beside a tb_ebuf_4). `make pin-access` did not see this because
-  its reproducer puts the core at (20.0, 20.0), off the site grid: every placement then sits
-  0.02 um from the arbiter's track phases. At the arbiter's real origin (`make pin-access-arbiter`,
-  TB_ARBITER_ORIGIN=1) the reproducer shows the same failure (DRT-0087 on tb_ebuf_16 MX phase 4 and
-  MY phase 1) and takes 23 min. Drt's pattern search is slow on our long Metal1 trunks: tb_ebuf_16
-  alone takes about 190 s for its 28 placements (76 s with its Metal3 in OBS, 106 s with only
-  Metal1 in the port), against a fraction of a second for a kit cell. The generator's pin landings
-  assume the template's 0.48 um Metal2 grid; the platform's Metal2 tracks are 0.42 um apart.
+- The routed arbiter (`flow/arbiter`, `make block-signoff`, in `make test`): every tb_ cell placed,
+  merged GDS DRC clean and LVS match, positive slack at typ and slow, gate-level test passing;
+  `reports/block.md` compares it with the kit-only build. Two fixes made it route: the staged cells'
+  Metal3 joins no longer sit on the rail line, and the arbiter lets drt land a Via1 inside a Metal1
+  pin (`VIA_IN_PIN_MIN_LAYER`/`VIA_IN_PIN_MAX_LAYER = Metal1` in `flow/arbiter/config.mk`; the kit-only
+  variant keeps the platform's default, since there the setting costs a kit pin its access): without
+  it, tb_ebuf_16 in an MX row at some track phases has no valid access pattern (DRT-0085). The
+  pin-access reproducer (`make pin-access`) runs drt with the same settings at the arbiter's core
+  origin. The generator's pin landings assume the template's 0.48 um grid; the platform's Metal2
+  tracks are 0.42 um apart, so drt uses off-track access points on some placements.
 - The Liberty files are characterised from the hand CDL (`CHAR_SOURCE=cdl`), not yet from the
   kpex netlists: measured here, the kpex typical netlist makes a cell's characterisation about
   3x slower (tb_mux2_4 at typ: 135 s against 44 s; tb_mux4i_1 over 20 min against 8 min), which

@@ -33,10 +33,3 @@ pin-access: venv layout
 	$(PY) -m pytest -q -m pinaccess tests/test_pin_access.py
 
 CHECKS += pin-access
-
-# The same at the arbiter's real core origin (rows on the site grid from the die origin). Not in
-# CHECKS: it fails today (DRT-0087 on tb_ebuf_16 MX phase 4 and MY phase 1, DRT-0085) and runs
-# 23 min on 8 threads; issue 8. Writes build/pin_access/.
-.PHONY: pin-access-arbiter
-pin-access-arbiter: venv layout
-	TB_ARBITER_ORIGIN=1 $(TB) pin-access

@@ -86,6 +86,22 @@ PIN_LAYERS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
 PORT_LAYERS = PIN_LAYERS[:3]
 
 
+def via1_landing(m1, L, R):
+    """Whether a router can land a Via1 on the pin's Metal1 `m1` clear of every Metal2 of the cell
+    (M2.b from the Via1's Metal2 pad, V1.a + M2.c / M2.c1 in either orientation). A pin that can
+    is written with its Metal1 alone (its own in-cell Via1 and Metal2 become obstructions): drt
+    finds no valid access pattern at most row phases for a pin with Metal2 in its port (tb_ebuf_16
+    A, DRT-0085). A pin that cannot keeps its Via1 and Metal2 in the port (else DRT-0073)."""
+    nm = lambda k: int(round(R.strict(k) * 1000))
+    cut, space = nm("V1.a"), nm("M2.b")
+    centres = m1.sized(-(cut // 2))         # the cut inside the pin's Metal1
+    for ex, ey in ((nm("M2.c1"), nm("M2.c")), (nm("M2.c"), nm("M2.c1"))):
+        blocked = L["Metal2"].sized(space + cut // 2 + ex - 1, space + cut // 2 + ey - 1)
+        if not (centres - blocked).is_empty():
+            return True
+    return False
+
+
 def _flood(seed_m1, layers, links):
     """Shapes of `layers` joined to the Metal1 polygons `seed_m1` along `links`: dict layer -> Region."""
     net = {k: db.Region() for pair in links for k in pair}
@@ -191,8 +207,11 @@ class Macro:
         self.name, self.width, self.height, self.pins, self.obs = name, width, height, pins, obs
 
 
-def extract(layout, cell, directions, src="layout"):
-    """Macro of `cell`; directions: ordered pin -> (DIRECTION text or None, USE)."""
+def extract(layout, cell, directions, src="layout", R=None):
+    """Macro of `cell`; directions: ordered pin -> (DIRECTION text or None, USE); R: the rule table."""
+    if R is None:
+        from . import rules
+        R = rules.load()
     L = cell_layers(cell, layout)
     bnd = region(cell, "prBoundary", layout)
     if bnd.is_empty():
@@ -226,7 +245,8 @@ def extract(layout, cell, directions, src="layout"):
             if not (metal[k] & used[k]).is_empty():
                 raise TallyError(src, f"{cell.name}: pin {pin} shorts to another pin on {k}")
             used[k] += metal[k]
-        for k in PORT_LAYERS:
+        layers = PORT_LAYERS[:1] if use == "SIGNAL" and via1_landing(metal["Metal1"], L, R) else PORT_LAYERS
+        for k in layers:
             port[k] += metal[k]
         gate = diff = 0
         if use == "SIGNAL":
@@ -234,7 +254,7 @@ def extract(layout, cell, directions, src="layout"):
             gate = (L["gate"] & net["GatPoly"]).area()
             diff = net["diff"].area()
         pins[pin] = {"direction": direction, "use": use, "rects": rects(metal["Metal1"]),
-                     "layers": {k: rects(metal[k]) for k in PORT_LAYERS[1:] if not metal[k].is_empty()},
+                     "layers": {k: rects(metal[k]) for k in layers[1:] if not metal[k].is_empty()},
                      "gate": gate, "diff": diff}
     # internal routes of other nets (and the pins' own Via2 and Metal3): the router must see them
     obs = {k: rects(L[k] - port.get(k, db.Region())) for k in PIN_LAYERS}

@@ -175,11 +175,12 @@ def test_obs_not_on_pin_nets(cell):
         obs.setdefault(layer, db.Region()).insert(_region([r]))
     for pin in m["pins"]:
         metal = lef.metal_flood(lef.pin_region(ly, c, pin, L), L)
+        in_port = {"Metal1"} | {ly_ for ly_, _ in m["pins"][pin].get("other", [])}
         for layer, reg in metal.items():
             ov = reg & obs.get(layer, db.Region())
-            if layer in lef.PORT_LAYERS:
+            if layer in in_port:
                 assert ov.is_empty(), (pin, layer, ov.bbox())
-            else:   # a join above the port is an obstruction, all of it
+            else:   # the pin's metal above its port is an obstruction, all of it
                 assert (reg - obs.get(layer, db.Region())).is_empty(), (pin, layer)
 
 
@@ -199,3 +200,18 @@ def test_upper_layers_clear_of_row_edges(cell):
         for p in L[layer].each():
             b = p.bbox()
             assert b.bottom >= half and b.top <= h - half, (layer, b.to_s())
+
+
+def test_port_layers_follow_the_via1_landing():
+    """A pin with a free Via1 landing is written with its Metal1 alone (tb_ebuf_16 A: with its
+    Metal2 in the port drt found no access pattern, DRT-0085); a pin without one keeps its Via1 and
+    Metal2 (tb_mux3_1 S0 lies under its own Metal2: Metal1 alone gave DRT-0073)."""
+    from tallybus import rules
+    R = rules.load()
+    for cell, pin, free in (("tb_ebuf_16", "A", True), ("tb_mux3_1", "S0", False)):
+        ly, c = lef.read_gds(_gds(cell), cell)
+        L = lef.cell_layers(c, ly)
+        metal = lef.metal_flood(lef.pin_region(ly, c, pin, L), L)
+        assert lef.via1_landing(metal["Metal1"], L, R) is free, (cell, pin)
+        other = {ly_ for ly_, _ in lef.parse((LEFDIR / f"{cell}.lef").read_text())[cell]["pins"][pin].get("other", [])}
+        assert other == (set() if free else {"Via1", "Metal2"}), (cell, pin, other)

@@ -25,13 +25,6 @@ MACRO tb_ebuf_16
         RECT 3.87 1.155 4.03 1.81 ;
         RECT 4.625 1.155 4.915 1.365 ;
         RECT 4.69 1.155 4.85 1.81 ;
-      LAYER Via1 ;
-        RECT 2.215 1.165 2.405 1.355 ;
-        RECT 3.035 1.165 3.225 1.355 ;
-        RECT 3.855 1.165 4.045 1.355 ;
-        RECT 4.675 1.165 4.865 1.355 ;
-      LAYER Metal2 ;
-        RECT 2.165 1.16 4.915 1.36 ;
     END
   END A
   PIN EN
@@ -68,18 +61,6 @@ MACRO tb_ebuf_16
         RECT 45.41 1.995 47.21 2.205 ;
         RECT 46.23 1.55 46.39 2.205 ;
         RECT 47.05 1.55 47.21 2.205 ;
-      LAYER Via1 ;
-        RECT 0.865 0.745 1.055 0.935 ;
-        RECT 13.345 0.745 13.535 0.935 ;
-        RECT 23.905 0.745 24.095 0.935 ;
-        RECT 34.465 0.745 34.655 0.935 ;
-        RECT 44.065 0.745 44.255 0.935 ;
-      LAYER Metal2 ;
-        RECT 0.815 0.44 1.105 0.94 ;
-        RECT 13.295 0.44 13.585 0.94 ;
-        RECT 23.855 0.44 24.145 0.94 ;
-        RECT 34.415 0.44 34.705 0.94 ;
-        RECT 44.015 0.44 44.305 0.94 ;
     END
   END EN
   PIN Z
@@ -122,28 +103,6 @@ MACRO tb_ebuf_16
         RECT 40.08 1.995 40.24 2.65 ;
         RECT 40.835 0.735 41.125 0.945 ;
         RECT 40.9 0.735 41.06 1.39 ;
-      LAYER Via1 ;
-        RECT 6.145 2.005 6.335 2.195 ;
-        RECT 7.565 2.005 7.755 2.195 ;
-        RECT 8.385 2.005 8.575 2.195 ;
-        RECT 9.205 2.005 9.395 2.195 ;
-        RECT 16.485 2.005 16.675 2.195 ;
-        RECT 17.305 2.005 17.495 2.195 ;
-        RECT 18.125 2.005 18.315 2.195 ;
-        RECT 18.945 2.005 19.135 2.195 ;
-        RECT 19.765 2.005 19.955 2.195 ;
-        RECT 27.265 2.005 27.455 2.195 ;
-        RECT 37.605 0.745 37.795 0.935 ;
-        RECT 37.825 2.005 38.015 2.195 ;
-        RECT 40.885 0.745 41.075 0.935 ;
-      LAYER Metal2 ;
-        RECT 6.095 1.7 6.385 2.2 ;
-        RECT 7.515 2 9.445 2.2 ;
-        RECT 16.435 2 20.005 2.2 ;
-        RECT 16.655 1.745 16.945 2.2 ;
-        RECT 27.215 1.7 27.505 2.2 ;
-        RECT 37.555 0.74 41.125 0.94 ;
-        RECT 37.775 1.7 38.065 2.2 ;
     END
   END Z
   PIN VDD
@@ -336,33 +295,50 @@ MACRO tb_ebuf_16
       RECT 46.575 1.575 46.865 1.785 ;
       RECT 46.64 1.13 46.8 1.785 ;
     LAYER Via1 ;
+      RECT 0.865 0.745 1.055 0.935 ;
       RECT 1.345 2.425 1.535 2.615 ;
+      RECT 2.215 1.165 2.405 1.355 ;
+      RECT 3.035 1.165 3.225 1.355 ;
       RECT 3.265 2.425 3.455 2.615 ;
+      RECT 3.855 1.165 4.045 1.355 ;
+      RECT 4.675 1.165 4.865 1.355 ;
       RECT 5.925 2.425 6.115 2.615 ;
+      RECT 6.145 2.005 6.335 2.195 ;
       RECT 6.745 1.585 6.935 1.775 ;
+      RECT 7.565 2.005 7.755 2.195 ;
       RECT 7.565 2.425 7.755 2.615 ;
       RECT 8.065 2.845 8.255 3.035 ;
       RECT 8.385 1.585 8.575 1.775 ;
+      RECT 8.385 2.005 8.575 2.195 ;
+      RECT 9.205 2.005 9.395 2.195 ;
       RECT 9.205 2.425 9.395 2.615 ;
       RECT 10.845 2.425 11.035 2.615 ;
       RECT 12.485 1.585 12.675 1.775 ;
       RECT 12.485 2.425 12.675 2.615 ;
       RECT 13.305 1.585 13.495 1.775 ;
+      RECT 13.345 0.745 13.535 0.935 ;
       RECT 13.345 2.425 13.535 2.615 ;
       RECT 14.945 1.585 15.135 1.775 ;
+      RECT 16.485 2.005 16.675 2.195 ;
       RECT 16.485 2.425 16.675 2.615 ;
       RECT 17.185 2.845 17.375 3.035 ;
       RECT 17.305 1.585 17.495 1.775 ;
+      RECT 17.305 2.005 17.495 2.195 ;
+      RECT 18.125 2.005 18.315 2.195 ;
       RECT 18.125 2.425 18.315 2.615 ;
       RECT 18.945 1.585 19.135 1.775 ;
+      RECT 18.945 2.005 19.135 2.195 ;
+      RECT 19.765 2.005 19.955 2.195 ;
       RECT 19.765 2.425 19.955 2.615 ;
       RECT 21.405 2.425 21.595 2.615 ;
       RECT 23.045 1.585 23.235 1.775 ;
       RECT 23.045 2.425 23.235 2.615 ;
       RECT 23.865 1.585 24.055 1.775 ;
+      RECT 23.905 0.745 24.095 0.935 ;
       RECT 23.905 2.425 24.095 2.615 ;
       RECT 25.505 1.585 25.695 1.775 ;
       RECT 27.045 2.425 27.235 2.615 ;
+      RECT 27.265 2.005 27.455 2.195 ;
       RECT 27.455 1.165 27.645 1.355 ;
       RECT 27.865 1.585 28.055 1.775 ;
       RECT 28.275 1.165 28.465 1.355 ;
@@ -376,41 +352,59 @@ MACRO tb_ebuf_16
       RECT 33.605 1.585 33.795 1.775 ;
       RECT 33.605 2.425 33.795 2.615 ;
       RECT 34.425 1.585 34.615 1.775 ;
+      RECT 34.465 0.745 34.655 0.935 ;
       RECT 34.945 2.425 35.135 2.615 ;
       RECT 36.065 1.585 36.255 1.775 ;
+      RECT 37.605 0.745 37.795 0.935 ;
       RECT 37.605 2.425 37.795 2.615 ;
+      RECT 37.825 2.005 38.015 2.195 ;
       RECT 38.425 1.585 38.615 1.775 ;
       RECT 39.245 2.425 39.435 2.615 ;
       RECT 39.745 2.845 39.935 3.035 ;
       RECT 40.065 1.585 40.255 1.775 ;
+      RECT 40.885 0.745 41.075 0.935 ;
       RECT 40.885 2.425 41.075 2.615 ;
       RECT 42.525 2.425 42.715 2.615 ;
+      RECT 44.065 0.745 44.255 0.935 ;
       RECT 44.165 1.585 44.355 1.775 ;
       RECT 44.165 2.425 44.355 2.615 ;
       RECT 44.985 1.585 45.175 1.775 ;
       RECT 45.025 2.425 45.215 2.615 ;
       RECT 46.625 1.585 46.815 1.775 ;
     LAYER Metal2 ;
+      RECT 0.815 0.44 1.105 0.94 ;
       RECT 1.295 2.42 1.585 2.92 ;
+      RECT 2.165 1.16 4.915 1.36 ;
       RECT 3.215 2.42 3.505 2.62 ;
       RECT 3.215 3.065 3.505 3.265 ;
       RECT 3.26 2.42 3.46 3.265 ;
       RECT 5.875 2.42 12.725 2.62 ;
+      RECT 6.095 1.7 6.385 2.2 ;
       RECT 6.695 1.58 15.185 1.78 ;
+      RECT 7.515 2 9.445 2.2 ;
       RECT 8.015 2.84 8.305 3.34 ;
+      RECT 13.295 0.44 13.585 0.94 ;
       RECT 13.295 2.42 13.585 2.92 ;
+      RECT 16.435 2 20.005 2.2 ;
       RECT 16.435 2.42 23.285 2.62 ;
+      RECT 16.655 1.745 16.945 2.2 ;
       RECT 17.135 2.84 17.425 3.34 ;
       RECT 17.255 1.58 25.745 1.78 ;
+      RECT 23.855 0.44 24.145 0.94 ;
       RECT 23.855 2.42 24.145 2.92 ;
       RECT 26.995 2.42 33.845 2.62 ;
+      RECT 27.215 1.7 27.505 2.2 ;
       RECT 27.405 1.16 30.155 1.36 ;
       RECT 27.815 1.58 36.305 1.78 ;
       RECT 29.615 2.84 29.905 3.34 ;
+      RECT 34.415 0.44 34.705 0.94 ;
       RECT 34.895 2.42 35.185 2.92 ;
+      RECT 37.555 0.74 41.125 0.94 ;
       RECT 37.555 2.42 44.405 2.62 ;
+      RECT 37.775 1.7 38.065 2.2 ;
       RECT 38.375 1.58 46.865 1.78 ;
       RECT 39.695 2.84 39.985 3.34 ;
+      RECT 44.015 0.44 44.305 0.94 ;
       RECT 44.975 2.42 45.265 2.92 ;
     LAYER Via2 ;
       RECT 0.865 0.52 1.055 0.71 ;

@@ -36,12 +36,6 @@ MACRO tb_ebuf_4
         RECT 8.79 1.155 8.95 1.81 ;
         RECT 9.545 1.155 9.835 1.365 ;
         RECT 9.61 1.155 9.77 1.81 ;
-      LAYER Via1 ;
-        RECT 3.035 1.165 3.225 1.355 ;
-        RECT 8.775 1.165 8.965 1.355 ;
-        RECT 9.595 1.165 9.785 1.355 ;
-      LAYER Metal2 ;
-        RECT 2.985 1.16 9.835 1.36 ;
     END
   END EN
   PIN Z
@@ -63,15 +57,6 @@ MACRO tb_ebuf_4
         RECT 6.74 1.575 6.9 2.65 ;
         RECT 7.495 1.575 7.785 1.785 ;
         RECT 7.56 1.13 7.72 1.785 ;
-      LAYER Via1 ;
-        RECT 3.445 1.585 3.635 1.775 ;
-        RECT 4.265 1.585 4.455 1.775 ;
-        RECT 5.085 1.585 5.275 1.775 ;
-        RECT 5.905 1.585 6.095 1.775 ;
-        RECT 6.725 1.585 6.915 1.775 ;
-        RECT 7.545 1.585 7.735 1.775 ;
-      LAYER Metal2 ;
-        RECT 3.395 1.58 7.785 1.78 ;
     END
   END Z
   PIN VDD
@@ -147,20 +132,29 @@ MACRO tb_ebuf_4
       RECT 0.165 2.005 0.355 2.195 ;
       RECT 0.985 2.005 1.175 2.195 ;
       RECT 1.805 0.745 1.995 0.935 ;
+      RECT 3.035 1.165 3.225 1.355 ;
       RECT 3.445 0.745 3.635 0.935 ;
+      RECT 3.445 1.585 3.635 1.775 ;
       RECT 3.855 2.425 4.045 2.615 ;
+      RECT 4.265 1.585 4.455 1.775 ;
       RECT 4.265 2.845 4.455 3.035 ;
       RECT 4.675 2.005 4.865 2.195 ;
       RECT 5.085 0.745 5.275 0.935 ;
+      RECT 5.085 1.585 5.275 1.775 ;
       RECT 5.495 2.005 5.685 2.195 ;
+      RECT 5.905 1.585 6.095 1.775 ;
       RECT 5.905 2.845 6.095 3.035 ;
       RECT 6.315 2.005 6.505 2.195 ;
       RECT 6.725 0.745 6.915 0.935 ;
+      RECT 6.725 1.585 6.915 1.775 ;
       RECT 7.135 2.005 7.325 2.195 ;
+      RECT 7.545 1.585 7.735 1.775 ;
       RECT 7.545 2.845 7.735 3.035 ;
       RECT 7.955 2.425 8.145 2.615 ;
       RECT 8.365 2.425 8.555 2.615 ;
+      RECT 8.775 1.165 8.965 1.355 ;
       RECT 9.185 2.425 9.375 2.615 ;
+      RECT 9.595 1.165 9.785 1.355 ;
       RECT 10.005 0.745 10.195 0.935 ;
       RECT 10.415 2.425 10.605 2.615 ;
       RECT 10.825 2.845 11.015 3.035 ;
@@ -168,6 +162,8 @@ MACRO tb_ebuf_4
     LAYER Metal2 ;
       RECT 0.115 2 7.375 2.2 ;
       RECT 1.755 0.74 10.245 0.94 ;
+      RECT 2.985 1.16 9.835 1.36 ;
+      RECT 3.395 1.58 7.785 1.78 ;
       RECT 3.805 2.42 11.475 2.62 ;
       RECT 4.215 2.84 11.065 3.04 ;
   END

@@ -76,13 +76,6 @@ MACRO tb_ebuf_8
         RECT 7.56 0.735 7.72 2.65 ;
         RECT 14.465 0.735 18.38 0.945 ;
         RECT 18.22 0.735 18.38 2.65 ;
-      LAYER Via1 ;
-        RECT 4.265 0.745 4.455 0.935 ;
-        RECT 5.905 0.745 6.095 0.935 ;
-        RECT 7.545 0.745 7.735 0.935 ;
-        RECT 14.515 0.745 14.705 0.935 ;
-      LAYER Metal2 ;
-        RECT 4.215 0.74 14.755 0.94 ;
     END
   END Z
   PIN VDD
@@ -213,14 +206,17 @@ MACRO tb_ebuf_8
       RECT 3.445 1.585 3.635 1.775 ;
       RECT 3.445 2.845 3.635 3.035 ;
       RECT 3.855 2.425 4.045 2.615 ;
+      RECT 4.265 0.745 4.455 0.935 ;
       RECT 4.675 2.425 4.865 2.615 ;
       RECT 5.085 1.585 5.275 1.775 ;
       RECT 5.085 2.845 5.275 3.035 ;
       RECT 5.495 2.425 5.685 2.615 ;
+      RECT 5.905 0.745 6.095 0.935 ;
       RECT 6.315 2.425 6.505 2.615 ;
       RECT 6.725 1.585 6.915 1.775 ;
       RECT 6.725 2.845 6.915 3.035 ;
       RECT 7.135 2.425 7.325 2.615 ;
+      RECT 7.545 0.745 7.735 0.935 ;
       RECT 7.955 2.425 8.145 2.615 ;
       RECT 8.365 1.585 8.555 1.775 ;
       RECT 8.365 2.845 8.555 3.035 ;
@@ -232,6 +228,7 @@ MACRO tb_ebuf_8
       RECT 12.875 2.005 13.065 2.195 ;
       RECT 13.285 1.585 13.475 1.775 ;
       RECT 13.285 2.845 13.475 3.035 ;
+      RECT 14.515 0.745 14.705 0.935 ;
       RECT 14.925 1.585 15.115 1.775 ;
       RECT 15.335 2.005 15.525 2.195 ;
       RECT 15.745 2.845 15.935 3.035 ;
@@ -252,6 +249,7 @@ MACRO tb_ebuf_8
       RECT 2.575 1.58 20.905 1.78 ;
       RECT 2.985 2 22.545 2.2 ;
       RECT 3.395 2.84 20.905 3.04 ;
+      RECT 4.215 0.74 14.755 0.94 ;
   END
 END tb_ebuf_8
 

@@ -32,11 +32,6 @@ MACRO tb_einv_1
         RECT 2.64 1.575 3.21 1.785 ;
         RECT 2.985 1.155 3.275 1.365 ;
         RECT 3.05 1.155 3.21 1.81 ;
-      LAYER Via1 ;
-        RECT 0.575 1.165 0.765 1.355 ;
-        RECT 3.035 1.165 3.225 1.355 ;
-      LAYER Metal2 ;
-        RECT 0.525 1.16 3.275 1.36 ;
     END
   END EN
   PIN Z
@@ -78,6 +73,11 @@ MACRO tb_einv_1
       RECT 1.82 1.155 2.8 1.365 ;
       RECT 2.23 1.55 2.39 2.205 ;
       RECT 2.64 1.13 2.8 1.39 ;
+    LAYER Via1 ;
+      RECT 0.575 1.165 0.765 1.355 ;
+      RECT 3.035 1.165 3.225 1.355 ;
+    LAYER Metal2 ;
+      RECT 0.525 1.16 3.275 1.36 ;
   END
 END tb_einv_1
 

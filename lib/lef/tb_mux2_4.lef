@@ -45,12 +45,6 @@ MACRO tb_mux2_4
         RECT 5.51 1.155 5.67 1.81 ;
         RECT 7.085 1.155 7.375 1.365 ;
         RECT 7.15 1.155 7.31 1.81 ;
-      LAYER Via1 ;
-        RECT 0.575 1.165 0.765 1.355 ;
-        RECT 5.495 1.165 5.685 1.355 ;
-        RECT 7.135 1.165 7.325 1.355 ;
-      LAYER Metal2 ;
-        RECT 0.525 1.16 7.375 1.36 ;
     END
   END S
   PIN X
@@ -116,15 +110,19 @@ MACRO tb_mux2_4
       RECT 8.38 2.39 8.54 2.65 ;
     LAYER Via1 ;
       RECT 0.165 0.745 0.355 0.935 ;
+      RECT 0.575 1.165 0.765 1.355 ;
       RECT 1.395 2.005 1.585 2.195 ;
       RECT 2.215 2.005 2.405 2.195 ;
       RECT 3.035 2.005 3.225 2.195 ;
       RECT 3.855 2.005 4.045 2.195 ;
+      RECT 5.495 1.165 5.685 1.355 ;
       RECT 5.905 2.005 6.095 2.195 ;
       RECT 6.315 0.745 6.505 0.935 ;
       RECT 6.725 2.005 6.915 2.195 ;
+      RECT 7.135 1.165 7.325 1.355 ;
     LAYER Metal2 ;
       RECT 0.115 0.74 6.555 0.94 ;
+      RECT 0.525 1.16 7.375 1.36 ;
       RECT 1.345 2 6.965 2.2 ;
   END
 END tb_mux2_4

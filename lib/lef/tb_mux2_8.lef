@@ -48,12 +48,6 @@ MACRO tb_mux2_8
         RECT 14.12 1.995 14.69 2.205 ;
         RECT 14.465 1.155 14.755 1.365 ;
         RECT 14.53 1.155 14.69 2.205 ;
-      LAYER Via1 ;
-        RECT 2.215 1.165 2.405 1.355 ;
-        RECT 3.035 1.165 3.225 1.355 ;
-        RECT 14.515 1.165 14.705 1.355 ;
-      LAYER Metal2 ;
-        RECT 2.165 1.16 15.165 1.36 ;
     END
   END S
   PIN X
@@ -171,7 +165,9 @@ MACRO tb_mux2_8
       RECT 0.985 1.585 1.175 1.775 ;
       RECT 1.395 2.845 1.585 3.035 ;
       RECT 1.805 2.005 1.995 2.195 ;
+      RECT 2.215 1.165 2.405 1.355 ;
       RECT 2.625 2.425 2.815 2.615 ;
+      RECT 3.035 1.165 3.225 1.355 ;
       RECT 3.035 2.005 3.225 2.195 ;
       RECT 3.445 2.005 3.635 2.195 ;
       RECT 5.495 2.425 5.685 2.615 ;
@@ -184,12 +180,14 @@ MACRO tb_mux2_8
       RECT 12.055 2.005 12.245 2.195 ;
       RECT 12.875 2.005 13.065 2.195 ;
       RECT 13.695 2.005 13.885 2.195 ;
+      RECT 14.515 1.165 14.705 1.355 ;
       RECT 14.515 2.845 14.705 3.035 ;
     LAYER Metal2 ;
       RECT 0.115 1.58 7.785 1.78 ;
       RECT 0.115 2 13.935 2.2 ;
       RECT 0.115 2.42 15.165 2.62 ;
       RECT 0.115 2.84 14.755 3.04 ;
+      RECT 2.165 1.16 15.165 1.36 ;
   END
 END tb_mux2_8
 

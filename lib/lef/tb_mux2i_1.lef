@@ -43,11 +43,6 @@ MACRO tb_mux2i_1
         RECT 2.23 1.575 2.8 1.785 ;
         RECT 4.625 1.155 4.915 1.365 ;
         RECT 4.69 1.155 4.85 1.81 ;
-      LAYER Via1 ;
-        RECT 2.215 1.165 2.405 1.355 ;
-        RECT 4.675 1.165 4.865 1.355 ;
-      LAYER Metal2 ;
-        RECT 2.165 1.16 4.915 1.36 ;
     END
   END S
   PIN Y
@@ -97,6 +92,11 @@ MACRO tb_mux2i_1
       RECT 3.05 1.55 3.21 2.205 ;
       RECT 3.46 1.13 3.62 1.39 ;
       RECT 5.1 1.13 5.26 2.65 ;
+    LAYER Via1 ;
+      RECT 2.215 1.165 2.405 1.355 ;
+      RECT 4.675 1.165 4.865 1.355 ;
+    LAYER Metal2 ;
+      RECT 2.165 1.16 4.915 1.36 ;
   END
 END tb_mux2i_1
 

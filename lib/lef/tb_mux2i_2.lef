@@ -59,13 +59,6 @@ MACRO tb_mux2i_2
         RECT 7.15 1.155 7.31 1.81 ;
         RECT 7.905 1.155 8.195 1.365 ;
         RECT 7.97 1.155 8.13 1.81 ;
-      LAYER Via1 ;
-        RECT 0.575 1.165 0.765 1.355 ;
-        RECT 6.315 1.165 6.505 1.355 ;
-        RECT 7.135 1.165 7.325 1.355 ;
-        RECT 7.955 1.165 8.145 1.355 ;
-      LAYER Metal2 ;
-        RECT 0.525 1.16 8.195 1.36 ;
     END
   END S
   PIN Y
@@ -131,6 +124,7 @@ MACRO tb_mux2i_2
       RECT 7.56 2.39 7.72 3.045 ;
     LAYER Via1 ;
       RECT 0.165 2.425 0.355 2.615 ;
+      RECT 0.575 1.165 0.765 1.355 ;
       RECT 1.805 1.585 1.995 1.775 ;
       RECT 1.805 2.005 1.995 2.195 ;
       RECT 3.445 0.745 3.635 0.935 ;
@@ -138,11 +132,15 @@ MACRO tb_mux2i_2
       RECT 5.495 2.425 5.685 2.615 ;
       RECT 5.905 0.745 6.095 0.935 ;
       RECT 5.905 2.005 6.095 2.195 ;
+      RECT 6.315 1.165 6.505 1.355 ;
       RECT 6.315 2.425 6.505 2.615 ;
+      RECT 7.135 1.165 7.325 1.355 ;
       RECT 7.545 1.585 7.735 1.775 ;
       RECT 7.545 2.845 7.735 3.035 ;
+      RECT 7.955 1.165 8.145 1.355 ;
     LAYER Metal2 ;
       RECT 0.115 2.42 6.555 2.62 ;
+      RECT 0.525 1.16 8.195 1.36 ;
       RECT 1.755 1.58 7.785 1.78 ;
       RECT 1.755 2 6.145 2.2 ;
       RECT 3.395 0.74 6.145 0.94 ;

@@ -62,23 +62,6 @@ MACRO tb_mux2i_4
         RECT 14.23 1.55 14.39 2.205 ;
         RECT 16.69 1.55 16.85 2.205 ;
         RECT 17.51 1.55 17.67 2.205 ;
-      LAYER Via1 ;
-        RECT 0.385 2.845 0.575 3.035 ;
-        RECT 0.575 1.165 0.765 1.355 ;
-        RECT 1.395 1.165 1.585 1.355 ;
-        RECT 2.215 1.165 2.405 1.355 ;
-        RECT 3.035 1.165 3.225 1.355 ;
-        RECT 5.495 1.165 5.685 1.355 ;
-        RECT 7.135 1.165 7.325 1.355 ;
-        RECT 13.345 2.005 13.535 2.195 ;
-      LAYER Metal2 ;
-        RECT 0.335 2.42 0.625 2.62 ;
-        RECT 0.335 2.84 0.625 3.04 ;
-        RECT 0.38 2.4 0.58 3.04 ;
-        RECT 0.525 1.16 7.375 1.36 ;
-        RECT 13.295 2 13.585 2.2 ;
-        RECT 13.295 2.42 13.585 2.62 ;
-        RECT 13.34 2 13.54 2.64 ;
     END
   END S
   PIN Y
@@ -110,19 +93,6 @@ MACRO tb_mux2i_4
         RECT 16.28 2.81 16.44 3.07 ;
         RECT 17.92 0.735 18.08 1.39 ;
         RECT 17.92 2.81 18.08 3.07 ;
-      LAYER Via1 ;
-        RECT 0.165 1.585 0.355 1.775 ;
-        RECT 1.805 1.585 1.995 1.775 ;
-        RECT 3.445 1.585 3.635 1.775 ;
-        RECT 5.085 1.585 5.275 1.775 ;
-        RECT 5.905 1.585 6.095 1.775 ;
-        RECT 7.545 1.585 7.735 1.775 ;
-        RECT 12.385 0.745 12.575 0.935 ;
-      LAYER Metal2 ;
-        RECT 0.115 1.58 7.785 1.78 ;
-        RECT 12.335 0.74 12.625 0.94 ;
-        RECT 12.335 1.58 12.625 1.78 ;
-        RECT 12.38 0.74 12.58 1.78 ;
     END
   END Y
   PIN VDD
@@ -218,17 +188,30 @@ MACRO tb_mux2i_4
       RECT 22.02 1.13 22.18 1.785 ;
       RECT 22.02 2.415 22.18 3.07 ;
     LAYER Via1 ;
+      RECT 0.165 1.585 0.355 1.775 ;
+      RECT 0.385 2.845 0.575 3.035 ;
+      RECT 0.575 1.165 0.765 1.355 ;
       RECT 0.985 2.005 1.175 2.195 ;
       RECT 0.985 2.425 1.175 2.615 ;
+      RECT 1.395 1.165 1.585 1.355 ;
+      RECT 1.805 1.585 1.995 1.775 ;
+      RECT 2.215 1.165 2.405 1.355 ;
       RECT 2.625 2.005 2.815 2.195 ;
       RECT 2.625 2.425 2.815 2.615 ;
       RECT 2.785 0.745 2.975 0.935 ;
+      RECT 3.035 1.165 3.225 1.355 ;
+      RECT 3.445 1.585 3.635 1.775 ;
       RECT 3.855 2.005 4.045 2.195 ;
       RECT 4.265 0.745 4.455 0.935 ;
       RECT 4.675 2.005 4.865 2.195 ;
+      RECT 5.085 1.585 5.275 1.775 ;
+      RECT 5.495 1.165 5.685 1.355 ;
+      RECT 5.905 1.585 6.095 1.775 ;
       RECT 5.905 2.005 6.095 2.195 ;
       RECT 6.315 2.005 6.505 2.195 ;
       RECT 6.725 0.745 6.915 0.935 ;
+      RECT 7.135 1.165 7.325 1.355 ;
+      RECT 7.545 1.585 7.735 1.775 ;
       RECT 7.545 2.005 7.735 2.195 ;
       RECT 7.955 2.005 8.145 2.195 ;
       RECT 8.365 0.745 8.555 0.935 ;
@@ -236,7 +219,9 @@ MACRO tb_mux2i_4
       RECT 10.005 0.745 10.195 0.935 ;
       RECT 10.825 2.425 11.015 2.615 ;
       RECT 11.645 0.745 11.835 0.935 ;
+      RECT 12.385 0.745 12.575 0.935 ;
       RECT 12.985 1.585 13.175 1.775 ;
+      RECT 13.345 2.005 13.535 2.195 ;
       RECT 13.395 1.165 13.585 1.355 ;
       RECT 14.625 1.585 14.815 1.775 ;
       RECT 15.035 1.165 15.225 1.355 ;
@@ -247,11 +232,22 @@ MACRO tb_mux2i_4
       RECT 20.365 1.585 20.555 1.775 ;
       RECT 22.005 1.585 22.195 1.775 ;
     LAYER Metal2 ;
+      RECT 0.115 1.58 7.785 1.78 ;
+      RECT 0.335 2.42 0.625 2.62 ;
+      RECT 0.335 2.84 0.625 3.04 ;
+      RECT 0.38 2.4 0.58 3.04 ;
+      RECT 0.525 1.16 7.375 1.36 ;
       RECT 0.935 2 8.195 2.2 ;
       RECT 0.935 2.42 11.065 2.62 ;
       RECT 2.735 0.44 3.025 0.94 ;
       RECT 4.215 0.74 11.885 0.94 ;
+      RECT 12.335 0.74 12.625 0.94 ;
+      RECT 12.335 1.58 12.625 1.78 ;
+      RECT 12.38 0.74 12.58 1.78 ;
       RECT 12.935 1.58 22.245 1.78 ;
+      RECT 13.295 2 13.585 2.2 ;
+      RECT 13.295 2.42 13.585 2.62 ;
+      RECT 13.34 2 13.54 2.64 ;
       RECT 13.345 1.16 18.555 1.36 ;
       RECT 13.775 0.515 14.065 0.715 ;
       RECT 13.82 0.515 14.02 1.36 ;

@@ -72,11 +72,6 @@ MACRO tb_mux3_1
         RECT 11.185 1.155 11.475 1.365 ;
         RECT 11.25 1.155 11.41 1.81 ;
         RECT 11.25 1.575 11.82 1.785 ;
-      LAYER Via1 ;
-        RECT 8.775 1.165 8.965 1.355 ;
-        RECT 11.235 1.165 11.425 1.355 ;
-      LAYER Metal2 ;
-        RECT 8.725 1.16 11.885 1.36 ;
     END
   END S1
   PIN X
@@ -169,9 +164,11 @@ MACRO tb_mux3_1
       RECT 6.315 2.845 6.505 3.035 ;
       RECT 7.135 0.745 7.325 0.935 ;
       RECT 7.955 1.165 8.145 1.355 ;
+      RECT 8.775 1.165 8.965 1.355 ;
       RECT 9.185 2.845 9.375 3.035 ;
       RECT 9.595 0.745 9.785 0.935 ;
       RECT 10.415 1.585 10.605 1.775 ;
+      RECT 11.235 1.165 11.425 1.355 ;
       RECT 11.645 0.745 11.835 0.935 ;
     LAYER Metal2 ;
       RECT 0.525 1.16 8.195 1.36 ;
@@ -180,6 +177,7 @@ MACRO tb_mux3_1
       RECT 3.395 2 6.145 2.2 ;
       RECT 5.855 2.84 9.425 3.04 ;
       RECT 6.265 0.74 11.885 0.94 ;
+      RECT 8.725 1.16 11.885 1.36 ;
   END
 END tb_mux3_1
 

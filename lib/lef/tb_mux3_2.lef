@@ -54,11 +54,6 @@ MACRO tb_mux3_2
         RECT 2.23 1.575 2.8 1.785 ;
         RECT 4.625 1.155 4.915 1.365 ;
         RECT 4.69 1.155 4.85 1.81 ;
-      LAYER Via1 ;
-        RECT 2.215 1.165 2.405 1.355 ;
-        RECT 4.675 1.165 4.865 1.355 ;
-      LAYER Metal2 ;
-        RECT 2.165 1.16 4.915 1.36 ;
     END
   END S0
   PIN S1
@@ -102,14 +97,6 @@ MACRO tb_mux3_2
         RECT 13.82 1.13 13.98 3.045 ;
         RECT 13.82 2.835 16.03 3.045 ;
         RECT 15.46 2.81 15.62 3.07 ;
-      LAYER Via1 ;
-        RECT 7.585 2.005 7.775 2.195 ;
-        RECT 14.305 2.845 14.495 3.035 ;
-      LAYER Metal2 ;
-        RECT 7.535 2 7.825 2.2 ;
-        RECT 7.535 2.565 7.825 2.765 ;
-        RECT 7.58 2 7.78 2.765 ;
-        RECT 14.255 2.54 14.545 3.04 ;
     END
   END X
   PIN VDD
@@ -200,9 +187,13 @@ MACRO tb_mux3_2
       RECT 17.92 2.39 18.08 2.65 ;
     LAYER Via1 ;
       RECT 1.345 1.165 1.535 1.355 ;
+      RECT 2.215 1.165 2.405 1.355 ;
+      RECT 4.675 1.165 4.865 1.355 ;
+      RECT 7.585 2.005 7.775 2.195 ;
       RECT 8.065 1.585 8.255 1.775 ;
       RECT 12.985 1.585 13.175 1.775 ;
       RECT 13.825 0.745 14.015 0.935 ;
+      RECT 14.305 2.845 14.495 3.035 ;
       RECT 14.625 1.585 14.815 1.775 ;
       RECT 17.085 1.585 17.275 1.775 ;
       RECT 17.185 0.745 17.375 0.935 ;
@@ -210,11 +201,16 @@ MACRO tb_mux3_2
       RECT 1.295 0.515 1.585 0.715 ;
       RECT 1.295 1.16 1.585 1.36 ;
       RECT 1.34 0.515 1.54 1.36 ;
+      RECT 2.165 1.16 4.915 1.36 ;
+      RECT 7.535 2 7.825 2.2 ;
+      RECT 7.535 2.565 7.825 2.765 ;
+      RECT 7.58 2 7.78 2.765 ;
       RECT 8.015 1.015 8.305 1.215 ;
       RECT 8.015 1.58 8.305 1.78 ;
       RECT 8.06 1.015 8.26 1.78 ;
       RECT 12.935 1.58 17.325 1.78 ;
       RECT 13.775 0.74 14.065 1.24 ;
+      RECT 14.255 2.54 14.545 3.04 ;
       RECT 17.135 0.44 17.425 0.94 ;
     LAYER Via2 ;
       RECT 1.345 0.52 1.535 0.71 ;

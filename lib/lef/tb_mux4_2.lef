@@ -65,14 +65,6 @@ MACRO tb_mux4_2
         RECT 4.69 1.55 4.85 2.205 ;
         RECT 6.35 0.735 8.15 0.945 ;
         RECT 7.99 0.735 8.15 1.81 ;
-      LAYER Via1 ;
-        RECT 3.265 2.005 3.455 2.195 ;
-        RECT 6.625 0.745 6.815 0.935 ;
-      LAYER Metal2 ;
-        RECT 3.215 1.7 3.505 2.2 ;
-        RECT 6.575 0.74 6.865 0.94 ;
-        RECT 6.575 1.745 6.865 1.945 ;
-        RECT 6.62 0.74 6.82 1.945 ;
     END
   END S0
   PIN S1
@@ -91,13 +83,6 @@ MACRO tb_mux4_2
         RECT 17.71 1.155 17.87 1.81 ;
         RECT 18.465 1.155 18.755 1.365 ;
         RECT 18.53 1.155 18.69 1.81 ;
-      LAYER Via1 ;
-        RECT 11.135 1.165 11.325 1.355 ;
-        RECT 16.875 1.165 17.065 1.355 ;
-        RECT 17.695 1.165 17.885 1.355 ;
-        RECT 18.515 1.165 18.705 1.355 ;
-      LAYER Metal2 ;
-        RECT 11.085 1.16 18.755 1.36 ;
     END
   END S1
   PIN X
@@ -213,13 +198,16 @@ MACRO tb_mux4_2
       RECT 1.395 1.165 1.585 1.355 ;
       RECT 2.305 2.425 2.495 2.615 ;
       RECT 3.035 1.165 3.225 1.355 ;
+      RECT 3.265 2.005 3.455 2.195 ;
       RECT 4.705 2.425 4.895 2.615 ;
       RECT 5.085 1.165 5.275 1.355 ;
+      RECT 6.625 0.745 6.815 0.935 ;
       RECT 7.155 2.005 7.345 2.195 ;
       RECT 8.545 1.165 8.735 1.355 ;
       RECT 8.795 2.005 8.985 2.195 ;
       RECT 10.725 2.425 10.915 2.615 ;
       RECT 11.135 0.745 11.325 0.935 ;
+      RECT 11.135 1.165 11.325 1.355 ;
       RECT 11.955 0.745 12.145 0.935 ;
       RECT 12.365 1.585 12.555 1.775 ;
       RECT 12.365 2.005 12.555 2.195 ;
@@ -230,15 +218,22 @@ MACRO tb_mux4_2
       RECT 16.055 2.425 16.245 2.615 ;
       RECT 16.465 0.745 16.655 0.935 ;
       RECT 16.465 2.005 16.655 2.195 ;
+      RECT 16.875 1.165 17.065 1.355 ;
       RECT 16.875 2.425 17.065 2.615 ;
+      RECT 17.695 1.165 17.885 1.355 ;
       RECT 18.105 1.585 18.295 1.775 ;
       RECT 18.105 2.845 18.295 3.035 ;
+      RECT 18.515 1.165 18.705 1.355 ;
     LAYER Metal2 ;
       RECT 1.345 1.16 5.325 1.36 ;
       RECT 2.255 2.42 2.545 2.62 ;
       RECT 2.255 3.065 2.545 3.265 ;
       RECT 2.3 2.42 2.5 3.265 ;
+      RECT 3.215 1.7 3.505 2.2 ;
       RECT 4.655 2.12 4.945 2.62 ;
+      RECT 6.575 0.74 6.865 0.94 ;
+      RECT 6.575 1.745 6.865 1.945 ;
+      RECT 6.62 0.74 6.82 1.945 ;
       RECT 7.105 2 9.035 2.2 ;
       RECT 7.535 2 7.825 2.355 ;
       RECT 8.495 0.74 8.785 0.94 ;
@@ -246,6 +241,7 @@ MACRO tb_mux4_2
       RECT 8.54 0.72 8.74 1.36 ;
       RECT 10.675 2.42 17.115 2.62 ;
       RECT 11.085 0.74 13.015 0.94 ;
+      RECT 11.085 1.16 18.755 1.36 ;
       RECT 12.315 1.58 18.345 1.78 ;
       RECT 12.315 2 16.705 2.2 ;
       RECT 12.335 2.84 12.625 3.34 ;

@@ -68,14 +68,6 @@ MACRO tb_mux4_4
         RECT 4.69 1.155 4.85 1.81 ;
         RECT 6.35 0.735 8.15 0.945 ;
         RECT 7.99 0.735 8.15 1.81 ;
-      LAYER Via1 ;
-        RECT 3.855 1.165 4.045 1.355 ;
-        RECT 4.675 1.165 4.865 1.355 ;
-        RECT 6.625 0.745 6.815 0.935 ;
-      LAYER Metal2 ;
-        RECT 3.805 1.16 4.915 1.36 ;
-        RECT 4.175 1.015 4.465 1.36 ;
-        RECT 6.575 0.74 6.865 1.24 ;
     END
   END S0
   PIN S1
@@ -105,23 +97,6 @@ MACRO tb_mux4_4
         RECT 28.21 1.55 28.37 2.205 ;
         RECT 29.03 1.55 29.19 2.205 ;
         RECT 29.85 1.55 30.01 2.205 ;
-      LAYER Via1 ;
-        RECT 10.945 2.845 11.135 3.035 ;
-        RECT 11.135 1.165 11.325 1.355 ;
-        RECT 12.775 1.165 12.965 1.355 ;
-        RECT 14.415 1.165 14.605 1.355 ;
-        RECT 17.695 1.165 17.885 1.355 ;
-        RECT 18.515 1.165 18.705 1.355 ;
-        RECT 19.335 1.165 19.525 1.355 ;
-        RECT 26.305 2.005 26.495 2.195 ;
-      LAYER Metal2 ;
-        RECT 10.895 2.84 11.185 3.04 ;
-        RECT 10.895 3.26 11.185 3.46 ;
-        RECT 10.94 2.84 11.14 3.48 ;
-        RECT 11.085 1.16 19.575 1.36 ;
-        RECT 26.255 2 26.545 2.2 ;
-        RECT 26.255 3.26 26.545 3.46 ;
-        RECT 26.3 2 26.5 3.46 ;
     END
   END S1
   PIN X
@@ -149,17 +124,6 @@ MACRO tb_mux4_4
         RECT 27.8 0.735 27.96 1.39 ;
         RECT 27.8 2.81 27.96 3.07 ;
         RECT 29.44 0.735 29.6 1.39 ;
-      LAYER Via1 ;
-        RECT 13.185 1.585 13.375 1.775 ;
-        RECT 14.005 1.585 14.195 1.775 ;
-        RECT 20.565 1.585 20.755 1.775 ;
-        RECT 22.205 1.585 22.395 1.775 ;
-        RECT 23.905 2.845 24.095 3.035 ;
-      LAYER Metal2 ;
-        RECT 13.135 1.58 22.445 1.78 ;
-        RECT 23.855 1.58 24.145 1.78 ;
-        RECT 23.855 2.84 24.145 3.04 ;
-        RECT 23.9 1.58 24.1 3.04 ;
     END
   END X
   PIN VDD
@@ -310,16 +274,25 @@ MACRO tb_mux4_4
       RECT 33.54 2.39 33.7 2.65 ;
     LAYER Via1 ;
       RECT 1.345 2.425 1.535 2.615 ;
+      RECT 3.855 1.165 4.045 1.355 ;
+      RECT 4.675 1.165 4.865 1.355 ;
       RECT 4.705 2.005 4.895 2.195 ;
+      RECT 6.625 0.745 6.815 0.935 ;
       RECT 7.155 2.005 7.345 2.195 ;
       RECT 7.585 2.425 7.775 2.615 ;
       RECT 8.795 2.005 8.985 2.195 ;
       RECT 10.725 2.005 10.915 2.195 ;
+      RECT 10.945 2.845 11.135 3.035 ;
+      RECT 11.135 1.165 11.325 1.355 ;
       RECT 11.545 2.425 11.735 2.615 ;
       RECT 11.955 0.745 12.145 0.935 ;
       RECT 12.365 2.845 12.555 3.035 ;
+      RECT 12.775 1.165 12.965 1.355 ;
+      RECT 13.185 1.585 13.375 1.775 ;
       RECT 13.595 2.005 13.785 2.195 ;
+      RECT 14.005 1.585 14.195 1.775 ;
       RECT 14.005 2.005 14.195 2.195 ;
+      RECT 14.415 1.165 14.605 1.355 ;
       RECT 14.825 2.425 15.015 2.615 ;
       RECT 15.235 0.745 15.425 0.935 ;
       RECT 15.645 2.845 15.835 3.035 ;
@@ -328,17 +301,24 @@ MACRO tb_mux4_4
       RECT 16.875 0.745 17.065 0.935 ;
       RECT 17.285 2.845 17.475 3.035 ;
       RECT 17.695 0.745 17.885 0.935 ;
+      RECT 17.695 1.165 17.885 1.355 ;
       RECT 17.695 2.845 17.885 3.035 ;
       RECT 18.105 2.005 18.295 2.195 ;
+      RECT 18.515 1.165 18.705 1.355 ;
+      RECT 19.335 1.165 19.525 1.355 ;
       RECT 19.745 2.425 19.935 2.615 ;
       RECT 20.155 2.005 20.345 2.195 ;
+      RECT 20.565 1.585 20.755 1.775 ;
       RECT 20.975 2.005 21.165 2.195 ;
       RECT 21.385 2.425 21.575 2.615 ;
       RECT 21.795 2.005 21.985 2.195 ;
+      RECT 22.205 1.585 22.395 1.775 ;
+      RECT 23.905 2.845 24.095 3.035 ;
       RECT 24.095 1.165 24.285 1.355 ;
       RECT 24.915 1.165 25.105 1.355 ;
       RECT 25.735 1.165 25.925 1.355 ;
       RECT 26.145 1.585 26.335 1.775 ;
+      RECT 26.305 2.005 26.495 2.195 ;
       RECT 27.375 1.165 27.565 1.355 ;
       RECT 28.605 1.585 28.795 1.775 ;
       RECT 29.835 1.165 30.025 1.355 ;
@@ -350,22 +330,36 @@ MACRO tb_mux4_4
       RECT 1.295 0.105 1.585 0.305 ;
       RECT 1.295 2.42 1.585 2.62 ;
       RECT 1.34 0.105 1.54 2.62 ;
+      RECT 3.805 1.16 4.915 1.36 ;
+      RECT 4.175 1.015 4.465 1.36 ;
       RECT 4.655 1.7 4.945 2.2 ;
+      RECT 6.575 0.74 6.865 1.24 ;
       RECT 7.105 2 9.035 2.2 ;
       RECT 7.535 2.42 7.825 2.62 ;
       RECT 7.535 2.84 7.825 3.04 ;
       RECT 7.58 2.42 7.78 3.06 ;
       RECT 8.495 1.745 8.785 2.2 ;
       RECT 10.675 2 22.035 2.2 ;
+      RECT 10.895 2.84 11.185 3.04 ;
+      RECT 10.895 3.26 11.185 3.46 ;
+      RECT 10.94 2.84 11.14 3.48 ;
+      RECT 11.085 1.16 19.575 1.36 ;
       RECT 11.495 2.42 21.625 2.62 ;
       RECT 11.905 0.74 17.935 0.94 ;
       RECT 12.315 2.84 17.935 3.04 ;
       RECT 12.335 0.105 12.625 0.305 ;
       RECT 12.38 0.105 12.58 0.94 ;
+      RECT 13.135 1.58 22.445 1.78 ;
+      RECT 23.855 1.58 24.145 1.78 ;
+      RECT 23.855 2.84 24.145 3.04 ;
+      RECT 23.9 1.58 24.1 3.04 ;
       RECT 24.045 1.16 30.895 1.36 ;
       RECT 25.295 2 25.585 2.2 ;
       RECT 25.34 1.16 25.54 2.2 ;
       RECT 26.095 1.58 33.765 1.78 ;
+      RECT 26.255 2 26.545 2.2 ;
+      RECT 26.255 3.26 26.545 3.46 ;
+      RECT 26.3 2 26.5 3.46 ;
       RECT 31.055 2 31.345 2.2 ;
       RECT 31.055 2.84 31.345 3.04 ;
       RECT 31.1 2 31.3 3.04 ;

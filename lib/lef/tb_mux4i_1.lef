@@ -65,14 +65,6 @@ MACRO tb_mux4i_1
         RECT 4.69 1.55 4.85 2.205 ;
         RECT 6.35 0.735 8.15 0.945 ;
         RECT 7.99 0.735 8.15 1.81 ;
-      LAYER Via1 ;
-        RECT 3.265 2.005 3.455 2.195 ;
-        RECT 6.625 0.745 6.815 0.935 ;
-      LAYER Metal2 ;
-        RECT 3.215 1.7 3.505 2.2 ;
-        RECT 6.575 0.74 6.865 0.94 ;
-        RECT 6.575 1.745 6.865 1.945 ;
-        RECT 6.62 0.74 6.82 1.945 ;
     END
   END S0
   PIN S1
@@ -89,12 +81,6 @@ MACRO tb_mux4i_1
         RECT 14.43 1.155 14.59 1.81 ;
         RECT 16.005 1.155 16.295 1.365 ;
         RECT 16.07 1.155 16.23 1.81 ;
-      LAYER Via1 ;
-        RECT 12.775 1.165 12.965 1.355 ;
-        RECT 14.415 1.165 14.605 1.355 ;
-        RECT 16.055 1.165 16.245 1.355 ;
-      LAYER Metal2 ;
-        RECT 12.725 1.16 16.295 1.36 ;
     END
   END S1
   PIN Y
@@ -191,17 +177,26 @@ MACRO tb_mux4i_1
       RECT 1.395 1.165 1.585 1.355 ;
       RECT 2.305 2.425 2.495 2.615 ;
       RECT 3.035 1.165 3.225 1.355 ;
+      RECT 3.265 2.005 3.455 2.195 ;
       RECT 5.085 1.165 5.275 1.355 ;
+      RECT 6.625 0.745 6.815 0.935 ;
       RECT 7.155 2.005 7.345 2.195 ;
       RECT 8.545 1.165 8.735 1.355 ;
       RECT 8.795 2.005 8.985 2.195 ;
       RECT 11.905 1.585 12.095 1.775 ;
+      RECT 12.775 1.165 12.965 1.355 ;
       RECT 13.595 2.005 13.785 2.195 ;
+      RECT 14.415 1.165 14.605 1.355 ;
       RECT 14.785 0.745 14.975 0.935 ;
+      RECT 16.055 1.165 16.245 1.355 ;
       RECT 16.465 2.005 16.655 2.195 ;
     LAYER Metal2 ;
       RECT 1.345 1.16 5.325 1.36 ;
       RECT 2.255 2.12 2.545 2.62 ;
+      RECT 3.215 1.7 3.505 2.2 ;
+      RECT 6.575 0.74 6.865 0.94 ;
+      RECT 6.575 1.745 6.865 1.945 ;
+      RECT 6.62 0.74 6.82 1.945 ;
       RECT 7.105 2 9.035 2.2 ;
       RECT 7.535 1.16 7.825 1.36 ;
       RECT 7.58 1.16 7.78 2.2 ;
@@ -211,6 +206,7 @@ MACRO tb_mux4i_1
       RECT 11.855 1.58 12.145 1.78 ;
       RECT 11.855 2.155 12.145 2.355 ;
       RECT 11.9 1.58 12.1 2.355 ;
+      RECT 12.725 1.16 16.295 1.36 ;
       RECT 13.545 2 16.705 2.2 ;
       RECT 14.735 0.44 15.025 0.94 ;
     LAYER Via2 ;

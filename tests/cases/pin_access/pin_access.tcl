@@ -34,12 +34,14 @@ set roww 0
 foreach m $masters { set roww [expr {$roww + [$m getWidth]}] }
 set roww [expr {$phases * ($roww + ([llength $masters] + 1) * ([$kitinv getWidth] + round($site * $dbu)))}]
 set corew [expr {double($roww) / $dbu + ($phases * [llength $masters] * $phases + 8) * $site}]
-set nrows 4
-# Core origin. TB_ARBITER_ORIGIN=1: as initialize_floorplan makes it for the arbiter from
-# CORE_AREA 20 20, snapped up to the site grid in x and to whole rows in y (the tracks start at
-# the die origin), so the 7 phases are the arbiter's. Default: 20.0 in x and y, off the site grid
-# (tracks then fall 0.02 um from any real placement); see README, issue 8.
-if {[info exists ::env(TB_ARBITER_ORIGIN)] && $::env(TB_ARBITER_ORIGIN)} {
+# 8 rows: a row's height is not a multiple of the 0.48 um Metal1/Metal3 track pitch, so 8 rows
+# meet the tracks at all 8 y phases (R0 and MX alternate; rows 2, 3, 6, 7 flip the cells in x)
+set nrows 8
+# Core origin: as initialize_floorplan makes it for the arbiter from CORE_AREA 20 20, snapped up to
+# the site grid in x and to whole rows in y (the tracks start at the die origin), so the phases are
+# the arbiter's. TB_ARBITER_ORIGIN=0: 20.0 in x and y, off the site grid (every placement then sits
+# 0.02 um from the arbiter's track phases; README, issue 8).
+if {![info exists ::env(TB_ARBITER_ORIGIN)] || $::env(TB_ARBITER_ORIGIN)} {
   set core0 [expr {ceil(20.0 / $site) * $site}]
   set corey0 [expr {ceil(20.0 / 3.78) * 3.78}]
 } else {
@@ -74,9 +76,9 @@ foreach row $rows {
   set ro [$row getOrient]
   set y [[$row getBBox] yMin]
   set x [[$row getBBox] xMin]
-  # two of the four rows flip the cells in x as well
+  # two of every four rows flip the cells in x as well
   set ri [lsearch $rows $row]
-  if {$ri >= 2} { set orient [expr {$ro eq "R0" ? "MY" : "R180"}] } else { set orient $ro }
+  if {$ri % 4 >= 2} { set orient [expr {$ro eq "R0" ? "MY" : "R180"}] } else { set orient $ro }
   for {set ph 0} {$ph < $phases} {incr ph} {
     set x [expr {$x + $sitew}]
     place $block $kitinv k[incr n] $x $y $orient
@@ -107,7 +109,7 @@ file mkdir $::env(TB_OUT)
 write_def $::env(TB_OUT)/pa.def
 # the platform's routing layers (ORFS: MIN_ROUTING_LAYER / MAX_ROUTING_LAYER)
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
-# the arbiter's VIA_IN_PIN_MIN_LAYER / VIA_IN_PIN_MAX_LAYER, as ORFS passes them (flow/arbiter/common.mk)
+# the arbiter's VIA_IN_PIN_MIN_LAYER / VIA_IN_PIN_MAX_LAYER, as ORFS passes them (flow/arbiter/config.mk)
 set pa_args [expr {[info exists ::env(TB_PA_ARGS)] ? $::env(TB_PA_ARGS) : {}}]
 set rc [catch {pin_access -verbose 0 {*}$pa_args} msg]
 puts "PA_STATUS $rc $msg"

@@ -87,9 +87,12 @@ stub keeps the rules against the stages' own Metal2 and Via1 and each other. The
 on which side (up or down) each shared net's pin leaves its trunk, so that one track reaches all of
 them. Every signal pin keeps a free Via1 landing. Metal2 and Metal3 keep half their spacing inside the
 row's top and bottom edges (the next row, flipped, shares them; `tests/test_lef.py` checks every
-cell's GDS). In the LEF a pin's port carries its own net's Metal1, Via1 and Metal2; the joins' Via2
-and Metal3 are obstructions, like the other nets' metal (in the port, drt's pin access took 40 s for
-each placement of tb_ebuf_16). `tb_ebuf_16`'s CDL is written as four parallel output stacks of 4 fingers, so that
+cell's GDS). In the LEF a pin's port carries its Metal1, and its own in-cell Via1 and Metal2 only
+where no Via1 can land on that Metal1 clear of the cell's Metal2 (`lef.via1_landing`, from the rule
+table); everything else, the joins' Via2 and Metal3 included, is an obstruction. Both halves were
+measured with drt: Metal2 in a port leaves tb_ebuf_16's A without a valid access pattern at most
+row phases (DRT-0085), a pin under its own Metal2 written as Metal1 alone has no access point
+(DRT-0073), and Metal3 in a port made pin access take 40 s per tb_ebuf_16 placement. `tb_ebuf_16`'s CDL is written as four parallel output stacks of 4 fingers, so that
 each stack is a stage; `reports/width.md` lists the stages of every staged cell.
 
 ## State of release 1 (what does not work yet)
@@ -108,14 +111,13 @@ each stack is a stage; `reports/width.md` lists the stages of every staged cell.
   the post-layout function test on the kpex netlists passes. Not understood yet.
 - The routed arbiter (`flow/arbiter`, `make block-signoff`, in `make test`): every tb_ cell placed,
   merged GDS DRC clean and LVS match, positive slack at typ and slow, gate-level test passing;
-  `reports/block.md` compares it with the kit-only build. Two fixes made it route: the staged cells'
-  Metal3 joins no longer sit on the rail line, and the arbiter lets drt land a Via1 inside a Metal1
-  pin (`VIA_IN_PIN_MIN_LAYER`/`VIA_IN_PIN_MAX_LAYER = Metal1` in `flow/arbiter/config.mk`; the kit-only
-  variant keeps the platform's default, since there the setting costs a kit pin its access): without
-  it, tb_ebuf_16 in an MX row at some track phases has no valid access pattern (DRT-0085). The
-  pin-access reproducer (`make pin-access`) runs drt with the same settings at the arbiter's core
-  origin. The generator's pin landings assume the template's 0.48 um grid; the platform's Metal2
-  tracks are 0.42 um apart, so drt uses off-track access points on some placements.
+  `reports/block.md` compares it with the kit-only build. Both run with the platform's own router
+  settings. What made it route: the staged cells' joins no longer cross the row edges, and the LEF
+  ports above (pin access of the whole arbiter 83 s, from 8.6 min that ended in DRT-0085). The
+  pin-access reproducer (`make pin-access`) places every cell at the arbiter's core origin, at all
+  7 x phases against the 0.42 um Metal2 tracks and all 8 y phases against the 0.48 um Metal1/Metal3
+  tracks, in all four orientations. The generator's pin landings assume the template's 0.48 um
+  grid, so drt uses off-track access points on some placements.
 - The Liberty files are characterised from the hand CDL (`CHAR_SOURCE=cdl`), not yet from the
   kpex netlists: measured here, the kpex typical netlist makes a cell's characterisation about
   3x slower (tb_mux2_4 at typ: 135 s against 44 s; tb_mux4i_1 over 20 min against 8 min), which

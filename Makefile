@@ -49,13 +49,19 @@ test:
 	  printf 'build:%s\t%s\t%ss\n' $$c $$r $$(( $$(date +%s) - s )) >> build/checks.tsv; \
 	  [ $$r = built ] || { column -t build/checks.tsv; exit 1; }; \
 	done; fail=0; \
-	for c in $(CHECKS) pytest; do \
+	for c in $(CHECKS) damage pytest; do \
 	  s=$$(date +%s); echo "=== check $$c"; \
-	  if [ $$c = pytest ]; then $(PY) -m pytest -q --durations=10 -m "not block and not pinaccess"; else $(MAKE) --no-print-directory $$c; fi \
+	  if [ $$c = pytest ]; then $(PY) -m pytest -q --durations=10 -m "not block and not pinaccess and not damage"; else $(MAKE) --no-print-directory $$c; fi \
 	    && r=pass || { r=FAIL; fail=1; }; \
 	  printf '%s\t%s\t%ss\n' $$c $$r $$(( $$(date +%s) - s )) >> build/checks.tsv; \
 	done; \
 	echo "=== summary"; column -t build/checks.tsv; exit $$fail
+
+# The planted damages of the contract (spacing cut, lost contact, swapped inputs, cut node, moved
+# LEF pin, halved Liberty delay, narrowed rail, kit copy), each named with the check that caught it.
+.PHONY: damage
+damage: venv
+	$(PY) -m pytest -v -m damage
 
 clean:
 	rm -rf build

@@ -51,20 +51,24 @@ def test_clean_cell_passes(results):
     assert results["lvs_clean"]["match"], results["lvs_clean"]["reasons"]
 
 
+@pytest.mark.damage
 def test_spacing_cut_is_caught_by_drc(results):
     assert results["drc_space"]["errors"].get("M1.b", 0) >= 1
 
 
+@pytest.mark.damage
 def test_removed_contact_is_caught_by_lvs(results):
     assert not results["lvs_nocont"]["match"]
 
 
+@pytest.mark.damage
 def test_swapped_pins_are_caught_by_lvs(results):
     r = results["lvs_swap"]
     assert not r["match"]
     assert any("A0" in x and "A1" in x for x in r["reasons"])
 
 
+@pytest.mark.damage
 def test_cut_net_is_caught_by_lvs(results):
     assert not results["lvs_cut"]["match"]
 

@@ -185,6 +185,7 @@ def test_kit_cell_postlayout_passes(kit_extraction):
     assert all(r["dc_ok"] and r["tran_ok"] and r["tran_checked"] == 8 for r in rows)
 
 
+@pytest.mark.damage
 def test_swapped_pins_fail_postlayout(kit_extraction):
     """The same kit layout with its A0/A1 labels exchanged must fail on every netlist."""
     tmp = kit_extraction
@@ -212,6 +213,7 @@ def test_tranbench_gray_order_and_spec_errors(tmp_path):
 
 
 # ------------------------------------------------------------------ the planted faults
+@pytest.mark.damage
 def test_planted_faults_fail():
     """Both planted faults (built by the generator) fail the function test and LVS.
     `make faults-pex` (run by `make test` before pytest) writes build/pex/faults.json."""

@@ -13,12 +13,12 @@ Clock period 5.00 ns (flow/arbiter/constraint.sdc), inputs/outputs at 20 % of it
 
 | check | result |
 |---|---|
-| kit DRC `run_drc.py --no_density --mp` (extra rules on) on 6_final.gds | 0 items (76.3 s) |
-| kit LVS `run_lvs.py --run_mode=deep`, read from the .lvsdb | match, 47 circuits, 0 problems (9.6 s) |
+| kit DRC `run_drc.py --no_density --mp` (extra rules on) on 6_final.gds | 0 items (41.0 s) |
+| kit LVS `run_lvs.py --run_mode=deep`, read from the .lvsdb | match, 47 circuits, 0 problems (7.4 s) |
 | Yosys check (relaxed `check -mapped`) | 16 multi-driver bus nets, 0 other problems |
 | gate-level Icarus test of 6_final.v | pass, 300 cycles, 254 grants |
-| enable arc in timing (typ) | drv[7].bit_[12].u.genblk1.x16.c: tb_ebuf_16 EN -> Z |
-| enable arc in timing (slow) | drv[7].bit_[4].u.genblk1.x16.c: tb_ebuf_16 EN -> Z |
+| enable arc in timing (typ) | drv[7].bit_[1].u.genblk1.x16.c: tb_ebuf_16 EN -> Z |
+| enable arc in timing (slow) | drv[7].bit_[1].u.genblk1.x16.c: tb_ebuf_16 EN -> Z |
 
 ## Side by side
 
@@ -26,18 +26,18 @@ Clock period 5.00 ns (flow/arbiter/constraint.sdc), inputs/outputs at 20 % of it
 |---|---|---|
 | LVS (kit deck, deep) | match | match |
 | core area (um^2) | 19007.7 | 19007.7 |
-| std-cell area (um^2, ORFS) | 15963.1 | 10245.9 |
-| utilisation | 0.840 | 0.539 |
-| logic cells in final netlist | 539 | 582 |
+| std-cell area (um^2, ORFS) | 15984.9 | 10245.9 |
+| utilisation | 0.841 | 0.539 |
+| logic cells in final netlist | 542 | 582 |
 | area of our cells (um^2, Liberty) | 11815.4 | 0 |
-| area of kit cells (um^2, Liberty) | 4147.6 | 10245.7 |
+| area of kit cells (um^2, Liberty) | 4169.4 | 10245.7 |
 | WNS typ (ns) | 0.000 | 0.000 |
 | TNS typ (ns) | 0.000 | 0.000 |
-| worst setup slack typ (ns) | 2.310 | 2.150 |
+| worst setup slack typ (ns) | 2.190 | 2.150 |
 | worst hold slack typ (ns) | 0.200 | 0.300 |
 | WNS slow (ns) | 0.000 | 0.000 |
 | TNS slow (ns) | 0.000 | 0.000 |
-| worst setup slack slow (ns) | 0.820 | 1.140 |
+| worst setup slack slow (ns) | 0.910 | 1.140 |
 | worst hold slack slow (ns) | 0.380 | 0.530 |
 
 WNS/TNS are OpenSTA's (0 when no path fails); the worst slack shows the margin.
@@ -74,7 +74,7 @@ Both corners use the flow's SPEF (OpenRCX, typical extraction).
 | sg13g2_and3_1 | 5 | 1 | 0 | 5 |
 | sg13g2_and4_1 | 0 | 1 | 0 | 0 |
 | sg13g2_and4_2 | 0 | 1 | 0 | 0 |
-| sg13g2_buf_1 | 179 | 207 | 0 | 25 |
+| sg13g2_buf_1 | 182 | 207 | 0 | 25 |
 | sg13g2_buf_2 | 3 | 0 | 0 | 4 |
 | sg13g2_buf_8 | 6 | 5 | 0 | 4 |
 | sg13g2_dfrbpq_1 | 27 | 27 | 0 | 27 |
@@ -118,27 +118,27 @@ Cells abc picked itself from our Liberty (beyond those instantiated by name): tb
 | stage | tally-bus | kit only |
 |---|---|---|
 | 1_1_yosys_canonicalize | 0.2 | 0.2 |
-| 1_2_yosys | 0.7 | 0.9 |
-| 1_synth | 0.3 | 0.3 |
-| 2_1_floorplan | 0.4 | 0.5 |
-| 2_2_floorplan_macro | 0.2 | 0.3 |
-| 2_3_floorplan_tapcell | 0.2 | 0.3 |
+| 1_2_yosys | 0.8 | 0.8 |
+| 1_synth | 0.3 | 0.2 |
+| 2_1_floorplan | 0.4 | 0.4 |
+| 2_2_floorplan_macro | 0.3 | 0.2 |
+| 2_3_floorplan_tapcell | 0.3 | 0.2 |
 | 2_4_floorplan_pdn | 0.3 | 0.3 |
-| 3_1_place_gp_skip_io | 0.3 | 23.1 |
+| 3_1_place_gp_skip_io | 0.4 | 0.3 |
 | 3_2_place_iop | 0.3 | 0.3 |
-| 3_3_place_gp | 0.8 | 19.1 |
-| 3_4_place_resized | 0.5 | 0.6 |
-| 3_5_place_dp | 0.5 | 0.6 |
-| 4_1_cts | 2.4 | 2.6 |
-| 5_1_grt | 41.9 | 45.4 |
-| 5_2_route | 151.1 | 85.3 |
-| 5_3_fillcell | 0.4 | 0.3 |
-| 6_1_fill | 0.3 | 0.3 |
-| 6_1_merge | 1.8 | 1.7 |
-| 6_cdl | 0.3 | 0.3 |
-| 6_report | 2.2 | 1.9 |
-| ORFS total | 205.1 | 184.3 |
-| kit DRC | 76.3 | - |
-| kit LVS | 9.6 | - |
-| OpenSTA typ + slow | 0.6 | 0.4 |
+| 3_3_place_gp | 0.9 | 0.9 |
+| 3_4_place_resized | 0.6 | 0.5 |
+| 3_5_place_dp | 0.7 | 0.6 |
+| 4_1_cts | 3.6 | 2.4 |
+| 5_1_grt | 85.2 | 29.0 |
+| 5_2_route | 177.1 | 104.0 |
+| 5_3_fillcell | 0.4 | 0.4 |
+| 6_1_fill | 0.3 | 0.4 |
+| 6_1_merge | 2.0 | 2.1 |
+| 6_cdl | 0.3 | 0.7 |
+| 6_report | 2.4 | 3.4 |
+| ORFS total | 277.0 | 147.2 |
+| kit DRC | 41.0 | - |
+| kit LVS | 7.4 | - |
+| OpenSTA typ + slow | 0.5 | 1.1 |
 | Icarus gate-level test | 0.1 | - |

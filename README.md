@@ -65,6 +65,13 @@ its own Python 3.12 venv.
 - **DRC and LVS** use the kit's own `run_drc.py --no_density` (extra rules on) and `run_lvs.py`;
   counts come from the `.lyrdb`, and the LVS verdict from the `.lvsdb` (every circuit and every pin
   name), because `run_lvs.py` exits 0 on a mismatch.
+- **Damage**: `make test` runs `make damage`, which lists each planted damage of the contract with
+  the check that caught it (spacing cut: DRC; lost contact, swapped inputs, cut node: LVS and the
+  post-layout function test; moved LEF pin: the LEF check; halved Liberty delay: re-simulation;
+  narrowed rail: abutment DRC; a kit copy: XOR). A damage that is not caught fails the run.
+- **Datasheets**: `make datasheets` writes `build/datasheets/<cell>.pdf` (layout picture, pins,
+  function, area, delay and transition at typ and slow, off-leakage against temperature, keeper
+  margin) and the same numbers as text in `docs/datasheets/<cell>.md` (committed, all 18 cells).
 - **Solvers are bounded by work, not by the clock**: CP-SAT by deterministic time on one worker, z3 by
   its resource count, so a cell places and routes the same way on a loaded or an idle machine.
 - **Parasitic corners**: klayout-pex's typical stack, and min/max corners made by scaling every

@@ -140,6 +140,10 @@ def pinmap(spec, ports, netlist):
 # operating point through failed gmin stepping into source stepping (over 600 s for one
 # tb_mux4_2 bench, 5 s with it); on intact cells the outputs move by under 1 nV.
 RSHUNT = "rshunt=1e12"
+# reltol as in the characterisation and the transient bench: at 1e-6, Newton cannot meet it on an
+# extracted netlist with sub-ohm resistors (tb_mux4_4's kpex typical netlist: gmin and source
+# stepping failed, over 600 s for one bench; 15 s at 1e-4). The pass/fail levels are unchanged.
+RELTOL = "reltol=1e-4"
 
 
 def _workdir(spec, netlist, corner, temp, vdd, tag):
@@ -182,7 +186,7 @@ def _values(log):
 def _header(spec, subckt, text, nets, corner, temp, vdd):
     lines = [f"* funcbench {spec.name} {corner} {temp:g} C {vdd:g} V",
              f".lib cornerMOSlv.lib mos_{corner}", text,
-             f".temp {temp:g}", f".option {RSHUNT} gmin=1e-15 reltol=1e-6 abstol=1e-15",
+             f".temp {temp:g}", f".option {RSHUNT} gmin=1e-15 {RELTOL} abstol=1e-15",
              f"Vvdd vdd 0 {vdd:g}"]
     for pin in spec.inputs:
         lines.append(f"Vi_{pin.lower()} i_{pin.lower()} 0 0")

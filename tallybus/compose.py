@@ -90,6 +90,10 @@ class Geo:
         ladder = list(range(lo, hi + 1, step)) + list(range(hi, lo - 1, -step))
         self.m3_tracks = sorted(set(inside + ladder))
 
+    def off_edge(self, boxes):
+        """Whether any box comes within half a spacing of the cell's top or bottom edge."""
+        return any(b[1] < self.edge or b[3] > self.plan.H - self.edge for b in boxes)
+
     def stub(self, x, y, Y, via1=True):
         """Metal2 from a Via1 at (x, y) (or from the net's own Metal2 trunk at y) to a Via2 at
         (x, Y): a horizontal pad at each via (its endcaps along x, so that the stub ends no
@@ -214,7 +218,7 @@ def join(plan, stage_results, offsets, shared, ports, time_limit=30.0, _skip=())
                 continue
             for Yv in ys:
                 st = G.stub(x, y, Yv, v1)
-                if st is None or any(b[1] < G.edge or b[3] > plan.H - G.edge for b in st):
+                if st is None or G.off_edge(st):
                     continue
                 if any(_clash(st, o, G.m2s, on == n) for on, o in m2_obs):
                     continue
@@ -306,8 +310,7 @@ def check(res, G, m2_obs, v1_obs):
             boxes.append((n, "V2", _via(st["x"], e["Y"], G.v2)))
     space = {"M2": G.m2s, "M3": G.m3s, "V1": G.v1s, "V2": G.v2s}
     for na, la, ba in boxes:
-        bs = ba if isinstance(ba, list) else [ba]
-        if la in ("M2", "M3") and any(b[1] < G.edge or b[3] > G.plan.H - G.edge for b in bs):
+        if la in ("M2", "M3") and G.off_edge(ba if isinstance(ba, list) else [ba]):
             raise TallyError("compose", f"{la} of {na} within half a spacing of the cell's top or bottom edge")
     for a, (na, la, ba) in enumerate(boxes):
         for nb, lb, bb in boxes[a + 1:]:

@@ -35,21 +35,6 @@ def routing_layers(platform):
     return out
 
 
-ARBITER_MK = paths.REPO / "flow" / "arbiter" / "config.mk"
-
-
-def via_in_pin_args(mk=ARBITER_MK):
-    """pin_access options from the arbiter's VIA_IN_PIN_MIN_LAYER / VIA_IN_PIN_MAX_LAYER, as
-    ORFS's global_route.tcl passes them, so that the reproducer runs drt as the block does."""
-    text = Path(mk).read_text()
-    args = []
-    for key, opt in (("VIA_IN_PIN_MIN_LAYER", "-via_in_pin_bottom_layer"), ("VIA_IN_PIN_MAX_LAYER", "-via_in_pin_top_layer")):
-        m = re.search(rf"^\s*export\s+{key}\s*\??=\s*(\S+)", text, re.M)
-        if m:
-            args += [opt, m.group(1)]
-    return args
-
-
 def run_pa(lef_files, out, cells=None, phases=None, threads=None):
     """Run the reproducer; returns (status line, {(inst, master, orient, pin): n}, log text)."""
     out = Path(out)
@@ -57,7 +42,6 @@ def run_pa(lef_files, out, cells=None, phases=None, threads=None):
     plat = flow_platform()
     env = dict(os.environ, TB_LEFS=" ".join(str(f) for f in lef_files), TB_OUT=str(out),
                PLATFORM_DIR=str(plat), STDCELL_LEF_DIR=str(paths.stdcell("lef")), **routing_layers(plat))
-    env["TB_PA_ARGS"] = " ".join(via_in_pin_args())
     if cells:
         env["TB_CELLS"] = " ".join(cells)
     if phases:

@@ -109,9 +109,7 @@ file mkdir $::env(TB_OUT)
 write_def $::env(TB_OUT)/pa.def
 # the platform's routing layers (ORFS: MIN_ROUTING_LAYER / MAX_ROUTING_LAYER)
 set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
-# the arbiter's VIA_IN_PIN_MIN_LAYER / VIA_IN_PIN_MAX_LAYER, as ORFS passes them (flow/arbiter/config.mk)
-set pa_args [expr {[info exists ::env(TB_PA_ARGS)] ? $::env(TB_PA_ARGS) : {}}]
-set rc [catch {pin_access -verbose 0 {*}$pa_args} msg]
+set rc [catch {pin_access -verbose 0} msg]
 puts "PA_STATUS $rc $msg"
 foreach inst [$block getInsts] {
   set m [$inst getMaster]

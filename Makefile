@@ -42,26 +42,30 @@ checks: $(CHECKS)
 # The library is built stage by stage (a failing stage stops the run), then every check runs
 # even when an earlier one fails; a table of result and time per stage and check closes the run.
 test:
-	@mkdir -p build; : > build/checks.tsv; \
+	@mkdir -p build; printf 'cores\t%s\t0s\n' $$(nproc) > build/checks.tsv; t0=$$(date +%s); \
 	for c in venv $(LIBRARY); do \
 	  s=$$(date +%s); echo "=== build $$c"; \
 	  $(MAKE) --no-print-directory $$c && r=built || r=FAIL; \
 	  printf 'build:%s\t%s\t%ss\n' $$c $$r $$(( $$(date +%s) - s )) >> build/checks.tsv; \
 	  [ $$r = built ] || { column -t build/checks.tsv; exit 1; }; \
 	done; fail=0; \
-	for c in $(CHECKS) damage pytest; do \
+	for c in $(CHECKS) pytest damage; do \
 	  s=$$(date +%s); echo "=== check $$c"; \
-	  if [ $$c = pytest ]; then $(PY) -m pytest -q --durations=10 -m "not block and not pinaccess and not damage"; else $(MAKE) --no-print-directory $$c; fi \
+	  if [ $$c = pytest ]; then $(PY) -m pytest -q --durations=15 -m "not block and not pinaccess" --junitxml=build/pytest.xml; \
+	  elif [ $$c = damage ]; then $(TB) damage build/pytest.xml; else $(MAKE) --no-print-directory $$c; fi \
 	    && r=pass || { r=FAIL; fail=1; }; \
 	  printf '%s\t%s\t%ss\n' $$c $$r $$(( $$(date +%s) - s )) >> build/checks.tsv; \
 	done; \
+	printf 'total\t%s\t%ss\n' $$([ $$fail = 0 ] && echo pass || echo FAIL) $$(( $$(date +%s) - t0 )) >> build/checks.tsv; \
+	$(TB) ci-time --record build/checks.tsv; \
 	echo "=== summary"; column -t build/checks.tsv; exit $$fail
 
 # The planted damages of the contract (spacing cut, lost contact, swapped inputs, cut node, moved
 # LEF pin, halved Liberty delay, narrowed rail, kit copy), each named with the check that caught it.
+# (`make test` runs them inside its one pytest session and lists them from its report.)
 .PHONY: damage
 damage: venv
-	$(PY) -m pytest -v -m damage
+	$(PY) -m pytest -v -m damage --junitxml=build/damage.xml; $(TB) damage build/damage.xml
 
 clean:
 	rm -rf build

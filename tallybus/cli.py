@@ -23,6 +23,8 @@ COMMANDS = {
     "char": "char",
     "liberty": "liberty",
     "datasheet": "datasheet",
+    "ci-time": "citime",
+    "damage": "damage",
 }
 
 

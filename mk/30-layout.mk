@@ -15,18 +15,18 @@ build/gds/tally_bus.gds: $(VENV)/.done build/rules.json build/template.json $(LA
 	$(TB) build all --jobs $(JOBS) --keep-going
 layout: build/gds/tally_bus.gds
 
-# Each runs every cell (in parallel) and fails if any cell has a DRC item or an LVS mismatch.
+# DRC: every cell in one run of the kit's deck (cells far apart, markers mapped back to their
+# cell); LVS: every cell, in parallel. Each fails if any cell has a DRC item or an LVS mismatch,
+# and leaves one result per cell in build/drc/, build/lvs/.
 drc-cells: layout
-	$(TB) drc all --jobs $(JOBS)
+	$(TB) drc all
 lvs-cells: layout
 	$(TB) lvs all --jobs $(JOBS)
 
-# reports/width.md from the build, DRC and LVS results (written even when a cell fails, so
-# the report shows it; the checks above carry the failure).
+# reports/width.md from the build and the results the two checks above left (a cell without
+# a result is shown so; the checks carry the failure).
 width: layout
-	-$(TB) drc all --jobs $(JOBS)
-	-$(TB) lvs all --jobs $(JOBS)
 	$(TB) build all --width-report
 
-LIBRARY += template layout width
-CHECKS += drc-cells lvs-cells
+LIBRARY += template layout
+CHECKS += drc-cells lvs-cells width

@@ -48,20 +48,21 @@ def pairs_of(seq):
 
 
 def load_cells(sources):
-    """sources: ordered {cell: gds path}; returns (layout, {cell: (Cell, width, height)})."""
+    """sources: ordered {cell: gds path, or (gds path, name of the cell in it)}; returns
+    (layout, {cell: (Cell, width, height)})."""
     ly = db.Layout()
     ly.dbu = 0.001
     bl, bd = kit_layers()["prBoundary"]
     cache, cells = {}, {}
     for name, gds in sources.items():
-        gds = Path(gds)
+        gds, inner = (Path(gds[0]), gds[1]) if isinstance(gds, tuple) else (Path(gds), name)
         if gds in cache:
             src = cache[gds]
-            sc = src.cell(name)
+            sc = src.cell(inner)
             if sc is None:
-                raise TallyError(gds, f"no cell {name}")
+                raise TallyError(gds, f"no cell {inner}")
         else:
-            src, sc = read_gds(gds, name)
+            src, sc = read_gds(gds, inner)
             cache[gds] = src
         if abs(src.dbu - ly.dbu) > 1e-12:
             raise TallyError(gds, f"database unit {src.dbu} is not {ly.dbu}")
@@ -164,7 +165,8 @@ def check(sources, out, run_root, jobs, chunks=None):
     chunks = chunks or max(1, jobs)
     tops, walk, where = build(sources, out, chunks)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        res = list(ex.map(lambda t: (t, run_drc(out, t, Path(run_root) / t)), tops))
+        threads = 1     # the runs share the cores (and KLayout 0.30.8 has crashed in deep mode with threads)
+        res = list(ex.map(lambda t: (t, run_drc(out, t, Path(run_root) / t, threads=threads)), tops))
     blamed = {}
     for t, counts in res:
         if counts:
@@ -175,7 +177,7 @@ def check(sources, out, run_root, jobs, chunks=None):
 
 def add_arguments(p):
     p.add_argument("cells", nargs="*", help="tb_ cells (default: every cell spec)")
-    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    p.add_argument("--jobs", type=int, default=paths.cores())
     p.add_argument("--no-drc", action="store_true", help="only write build/gds/abut.gds")
 
 

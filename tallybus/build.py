@@ -4,6 +4,7 @@ Writes build/gds/<cell>.gds (top cell = cell name), build/layout/<cell>.json (pl
 routing, times) and the library build/gds/tally_bus.gds. With --fault/--out it writes a
 damaged copy only (never the library).
 """
+import functools
 import json
 import time
 from multiprocessing import Pool
@@ -21,6 +22,13 @@ ATTEMPTS = [(0, False, False), (2, False, False), (0, True, False), (0, True, Tr
 
 
 PLACE_TIME = ROUTE_TIME = 20.0      # solver budgets (deterministic units, see place.py/route.py)
+# Phase 2 of the placements made for the Metal1-only attempts gets this share of the budget (the
+# Metal2 attempts' placements keep place.PHASE2_SHARE): most cells need Metal2, so these
+# placements are mostly thrown away, and they were half the layout time.
+METAL1_PHASE2_SHARE = 0.125
+# Share of the routing budget for shortening the wire once a routing is found (route.OPT_SHARE is
+# the full one); a staged cell whose stages then leave no Metal3 join is routed again with the full.
+ROUTE_OPT_SHARE = 0.125
 
 
 def gds_dir():
@@ -73,23 +81,24 @@ def _key(net, budget, escape):
     for f in [paths.BUILD / "rules.json", paths.BUILD / "template.json"] + [Path(__file__).parent / m for m in SOLVER_SRC]:
         h.update(Path(f).read_bytes())
     import inspect
-    h.update((inspect.getsource(solve) + repr(ATTEMPTS)).encode())      # this module's part
+    h.update((inspect.getsource(solve) + repr((ATTEMPTS, METAL1_PHASE2_SHARE))).encode())      # this module's part
     return h.hexdigest()[:20]
 
 
-def solve_cached(net, R, T, place_time=None, route_time=None, escape=None):
+def solve_cached(net, R, T, place_time=None, route_time=None, escape=None, opt_share=None):
     """solve(), its answer kept in build/layout/solve/ under a key of all its inputs, so that
     stages solve in parallel before their cell is drawn, and the damaged copies of a cell built
     in the same run redraw the library's placement and routing. A changed input changes the key."""
     import pickle
     place_time = PLACE_TIME if place_time is None else place_time
     route_time = ROUTE_TIME if route_time is None else route_time
-    p = json_dir() / "solve" / f"{net.name}-{_key(net, (place_time, route_time), escape)}.pkl"
+    opt_share = ROUTE_OPT_SHARE if opt_share is None else opt_share
+    p = json_dir() / "solve" / f"{net.name}-{_key(net, (place_time, route_time, opt_share), escape)}.pkl"
     try:
         return pickle.loads(p.read_bytes())
     except (OSError, EOFError, pickle.UnpicklingError):
         pass
-    r = solve(net, R, T, place_time, route_time, escape=escape)
+    r = solve(net, R, T, place_time, route_time, escape=escape, opt_share=opt_share)
     p.parent.mkdir(parents=True, exist_ok=True)
     tmp = p.with_name(p.name + f".{__import__('os').getpid()}.tmp")
     tmp.write_bytes(pickle.dumps(r))
@@ -122,8 +131,12 @@ def _solve_task(a):
 def _build_staged(cell, sp, net, R, T, fault, out, t0, t1, place_time, route_time):
     """A cell of abutted stages (spec `stages`), joined over Metal2/Metal3 (compose.py)."""
     from . import compose
-    ly, cinfo = compose.build(net, sp, R, T, solve_cached, fault,
-                              place_time, route_time)
+    try:
+        ly, cinfo = compose.build(net, sp, R, T, solve_cached, fault, place_time, route_time)
+    except compose.JoinError:
+        full = functools.partial(solve_cached, opt_share=route.OPT_SHARE)
+        ly, cinfo = compose.build(net, sp, R, T, full, fault, place_time, route_time)
+        cinfo["join"]["stages_rerouted"] = f"with the full clean-up share {route.OPT_SHARE}"
     t4 = time.time()
     st = cinfo["stages"]
     troute = sum(a["seconds"] for s_ in st for a in s_["route_attempts"]) + cinfo["join"]["seconds"]
@@ -153,13 +166,13 @@ def _write(cell, ly, info, out):
     return info
 
 
-def solve(net, R, T, place_time=20.0, route_time=30.0, escape=None):
+def solve(net, R, T, place_time=20.0, route_time=30.0, escape=None, opt_share=None):
     """Placement then routing; on a routing failure, spare columns, then Metal2 trunks."""
     plan = layout.Plan(R, T)
     cache = {}
     # the narrowest placement first; if z3 finds no routing, re-place with two more
     # columns (a diffusion break the router can use) and try again
-    pl = place.place(net, plan, time_limit=place_time, cache=cache)
+    pl = place.place(net, plan, time_limit=place_time, cache=cache, phase2_share=METAL1_PHASE2_SHARE)
     rt, tries, troute = None, [], 0.0
     min_last = pl.objective
     base = pl
@@ -171,7 +184,8 @@ def solve(net, R, T, place_time=20.0, route_time=30.0, escape=None):
             min_last = base.objective
         if extra:
             try:
-                pl = place.place(net, plan, time_limit=place_time, extra_cols=extra, cache=cache)
+                pl = place.place(net, plan, time_limit=place_time, extra_cols=extra, cache=cache,
+                                 phase2_share=place.PHASE2_SHARE if m2 else METAL1_PHASE2_SHARE)
             except TallyError as e:
                 tries.append({"spare_cols": extra, "metal2": m2, "doglegs_all": flex, "routed": False, "seconds": 0.0,
                               "placement": str(e)})
@@ -181,7 +195,7 @@ def solve(net, R, T, place_time=20.0, route_time=30.0, escape=None):
             pl = base
         tr0 = time.time()
         rt = route.route(pl, plan, net, time_limit=route_time * (3 if flex else 1), metal2=m2, flex=flex,
-                         escape=escape)
+                         escape=escape, opt_share=route.OPT_SHARE if opt_share is None else opt_share)
         troute += time.time() - tr0
         tries.append({"spare_cols": extra, "metal2": m2, "doglegs_all": flex, "routed": rt is not None,
                       "z3": route.LAST["status"], "seconds": round(time.time() - tr0, 3)})

@@ -13,6 +13,11 @@ TEMPLATES = REPO / "templates"
 SHARED = Path(os.environ.get("TALLYBUS_SHARED", REPO.parent / "shared"))
 
 
+def cores():
+    """Cores this process may run on (what `nproc` says; os.cpu_count() ignores taskset)."""
+    return len(os.sched_getaffinity(0))
+
+
 def pdk_root():
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     if not root.is_dir():

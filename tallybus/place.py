@@ -7,7 +7,7 @@ needs a diffusion break, which costs two half-pitch columns. Objective: minimum 
 """
 import math
 import time
-from dataclasses import dataclass, field
+from dataclasses import astuple, dataclass, field
 
 from .errors import TallyError
 
@@ -105,8 +105,12 @@ def units_of(F):
     return units
 
 
+# phase 2 (short nets) gets this share of the placement budget; phase 1 (width) the whole budget
+PHASE2_SHARE = 0.5
+
+
 def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, max_cols=None, cache=None,
-          _units=False):
+          _units=False, phase2_share=PHASE2_SHARE):
     """CP-SAT orders the gate columns and flips each finger: every column in every allowed
     orientation is a node of a circuit (AddMultipleCircuit picks one orientation per column);
     an arc costs a diffusion break (two half-pitch columns) when a row's facing nets differ.
@@ -205,15 +209,44 @@ def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, ma
     solver.parameters.max_deterministic_time = time_limit
     solver.parameters.max_time_in_seconds = 20 * time_limit
     phase1 = None
-    ckey = (cdl.name, plan.h, max_cols, rich)
+    # the model is built from the fingers alone (not the column pitch), so the narrow grid's
+    # phase 1 serves the Via1 grid's whenever both split the devices alike
+    ckey = (cdl.name, tuple(astuple(f) for f in F), max_cols, rich)
     if cache is not None and ("units",) + ckey[:3] in cache:
         # the full pairing model timed out before: go straight to the paired model
         if rich:
-            return place(cdl, plan, time_limit, workers, extra_cols, min_last, max_cols, cache, _units=True)
+            return place(cdl, plan, time_limit, workers, extra_cols, min_last, max_cols, cache, _units=True,
+                         phase2_share=phase2_share)
+    def greedy_hints():
+        # a greedy start (columns in CDL order, each flipped to share with its left
+        # neighbour when it can) so that CP-SAT always has a solution to improve
+        prev, chosen = None, []
+        for ci in range(len(cands)):
+            ks = [k for k in range(K) if nodes[k][0] == ci]
+            k = min(ks, key=lambda k: brk(prev, k) if prev is not None else 0)
+            chosen.append(k)
+            prev = k
+        on = set(chosen)
+        for k in range(K):
+            mdl.AddHint(inn[k], k in on)
+        nxt = {a: b for a, b in zip([None] + chosen, chosen + [None])}
+        for (k1, k2), lit in arcv.items():
+            mdl.AddHint(lit, nxt.get(k1, "x") == k2 and (k1 is None or k1 in on))
+        for i, k in enumerate(chosen):
+            mdl.AddHint(pos[k], i)
+
     if cache is not None and ckey in cache and min_last is None:
         # phase 1 of this model was solved before: reuse its answer (variables are created
         # in the same order every time)
-        min_last, phase1, hint = cache[ckey]
+        min_last, phase1, hint, grid = cache[ckey]
+        if grid != plan.h and not extra_cols:
+            # the first placement on this grid: the model phase 2 gets is the one it gets after
+            # solving phase 1 here (same hints, objective set and cleared), so the answer is too
+            mdl.Minimize(last)
+            if not rich:
+                greedy_hints()
+            mdl.ClearObjective()
+            cache[ckey] = (min_last, phase1, hint, plan.h)
         allv = list(arcv.values()) + inn + pos
         for var in allv:
             mdl.AddHint(var, hint[var.Index()])
@@ -223,29 +256,15 @@ def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, ma
     elif min_last is None:
         mdl.Minimize(last)
         if not rich:
-            # a greedy start (columns in CDL order, each flipped to share with its left
-            # neighbour when it can) so that CP-SAT always has a solution to improve
-            prev, chosen = None, []
-            for ci in range(len(cands)):
-                ks = [k for k in range(K) if nodes[k][0] == ci]
-                k = min(ks, key=lambda k: brk(prev, k) if prev is not None else 0)
-                chosen.append(k)
-                prev = k
-            on = set(chosen)
-            for k in range(K):
-                mdl.AddHint(inn[k], k in on)
-            nxt = {a: b for a, b in zip([None] + chosen, chosen + [None])}
-            for (k1, k2), lit in arcv.items():
-                mdl.AddHint(lit, nxt.get(k1, "x") == k2 and (k1 is None or k1 in on))
-            for i, k in enumerate(chosen):
-                mdl.AddHint(pos[k], i)
+            greedy_hints()
         st = solver.Solve(mdl)
         status = solver.StatusName(st)
         if st == cp_model.UNKNOWN and rich:
             # the full pairing choice found nothing in time: pair in CDL order instead
             if cache is not None:
                 cache[("units",) + ckey[:3]] = True
-            return place(cdl, plan, time_limit, workers, extra_cols, min_last, max_cols, cache, _units=True)
+            return place(cdl, plan, time_limit, workers, extra_cols, min_last, max_cols, cache, _units=True,
+                         phase2_share=phase2_share)
         if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             raise TallyError(cdl.path, f"placement of {cdl.name} is {status}: no column order fits the "
                              f"{sum(f.typ == 'n' for f in F)} NMOS and {sum(f.typ == 'p' for f in F)} PMOS fingers"
@@ -254,7 +273,7 @@ def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, ma
         phase1 = (status, round(time.time() - t0, 3), min_last)
         if cache is not None:
             allv = list(arcv.values()) + inn + pos + [tail, nbrk]
-            cache[ckey] = (min_last, phase1, {v.Index(): solver.Value(v) for v in allv})
+            cache[ckey] = (min_last, phase1, {v.Index(): solver.Value(v) for v in allv}, plan.h)
         value = solver.Value
         span_status = None
         mdl.ClearObjective()
@@ -284,7 +303,7 @@ def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, ma
             mdl.Add(sum(cross) <= dens)
         # phase 2: short nets (easier routing); spare width as breaks rather than a tail
         mdl.Minimize(1000 * dens + 4 * sum(span_terms) + tail)
-        solver.parameters.max_deterministic_time = time_limit / 2
+        solver.parameters.max_deterministic_time = time_limit * phase2_share
         st = solver.Solve(mdl)
         if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             value = solver.Value

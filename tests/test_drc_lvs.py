@@ -8,6 +8,7 @@ from tallybus import build, paths
 from tallybus.verify import drc, lvs
 
 CELL = "tb_einv_1"
+NEIGHBOUR = "tb_einv_1_clean"
 CASES = Path(__file__).parent / "cases" / "layout"
 
 
@@ -22,14 +23,9 @@ def _make(args):
 def built():
     jobs = [("clean", CELL, None), ("space", CELL, "cut-space:M1.b"), ("nocont", CELL, "drop-contact"),
             ("swap", "tb_mux2i_1", "swap-pins:A0,A1"), ("cut", CELL, "cut-net:ENB")]
-    with Pool(len(jobs)) as p:
+    with Pool(min(len(jobs), paths.cores())) as p:
         outs = p.map(_make, jobs)
     return {j[0]: (j[1], o) for j, o in zip(jobs, outs)}
-
-
-def _drc(a):
-    cell, gds = a
-    return drc.drc_cell(cell, gds)
 
 
 def _lvs(a):
@@ -38,16 +34,20 @@ def _lvs(a):
 
 
 @pytest.fixture(scope="module")
-def results(built):
-    with Pool(8) as p:
-        d = p.map(_drc, [built["clean"], built["space"]])
+def results(built, tmp_path_factory):
+    # DRC as `tallybus drc all` runs it: one run of the deck over cells far apart, the damaged
+    # cell beside a clean one; each marker must land on its own cell
+    src = {CELL: built["space"][1], NEIGHBOUR: (built["clean"][1], CELL)}
+    d = {r["cell"]: r for r in drc.drc_all(src, tmp_path_factory.mktemp("drc_all"))}
+    with Pool(paths.cores()) as p:
         v = p.map(_lvs, [built["clean"], built["nocont"], built["swap"], built["cut"]])
-    return {"drc_clean": d[0], "drc_space": d[1], "lvs_clean": v[0], "lvs_nocont": v[1],
-            "lvs_swap": v[2], "lvs_cut": v[3]}
+    return {"drc_clean": d.pop(NEIGHBOUR), "drc_space": d.pop(CELL), "drc_other": d,
+            "lvs_clean": v[0], "lvs_nocont": v[1], "lvs_swap": v[2], "lvs_cut": v[3]}
 
 
 def test_clean_cell_passes(results):
     assert results["drc_clean"]["count"] == 0, results["drc_clean"]["errors"]
+    assert results["drc_other"] == {}       # no marker between or outside the cells
     assert results["lvs_clean"]["match"], results["lvs_clean"]["reasons"]
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from tallybus import cdl as cdlmod
-from tallybus import build, draw, layout, place, route, rules, template
+from tallybus import build, draw, layout, place, route, rules, spec, template
 from tallybus.errors import TallyError
 
 CASES = Path(__file__).parent / "cases" / "layout"
@@ -98,3 +98,26 @@ def test_unknown_fault():
     assert draw.parse_fault("swap-pins:A0,A1") == ("swap-pins", "A0,A1")
     with pytest.raises(TallyError):
         draw.parse_fault("cut-net")
+
+
+def test_budgets_cost_no_width():
+    """The solver budgets were cut (placement phase 2, routing clean-up) to fit CI on two cores:
+    every cell of this build is no wider than with the former full budgets (recorded in
+    tests/cases/layout/widths_full_budget.json), and the difference per cell is printed."""
+    ref = json.loads((CASES / "widths_full_budget.json").read_text())["sites"]
+    got = {c: json.loads((build.json_dir() / f"{c}.json").read_text())["sites"] for c in ref}
+    print({c: (ref[c], got[c]) for c in ref if ref[c] != got[c]})
+    assert {c for c in ref if got[c] > ref[c]} == set(), {c: (ref[c], got[c]) for c in ref}
+
+
+def test_shared_phase1_gives_the_same_placement(R, T):
+    """The Via1 grid reuses the narrow grid's phase 1 (same fingers, same model): its placement
+    must equal the one solved afresh on that grid."""
+    sp = spec.load("tb_mux2i_1")
+    net = cdlmod.parse(sp.cdl, sp)
+    via, narrow = layout.Plan(R, T, via_grid=True), layout.Plan(R, T)
+    fresh = place.place(net, via, time_limit=10.0, cache={})
+    cache = {}
+    place.place(net, narrow, time_limit=10.0, cache=cache, phase2_share=build.METAL1_PHASE2_SHARE)
+    shared = place.place(net, via, time_limit=10.0, cache=cache)
+    assert shared.slots == fresh.slots and shared.last_col == fresh.last_col

@@ -1,4 +1,5 @@
-"""`tallybus drc <cell>|all`: the kit's run_drc.py (--no_density, extra rules ON) on each cell.
+"""`tallybus drc <cell>|all`: the kit's run_drc.py (--no_density, extra rules ON) on each cell;
+`all` checks every cell in one run of the deck (cells far apart), markers mapped back to their cell.
 
 The count comes from the .lyrdb (every <item>), never from the exit code.
 """
@@ -9,7 +10,6 @@ import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ET
-from multiprocessing import Pool
 from pathlib import Path
 
 from .. import paths
@@ -36,8 +36,9 @@ def count_lyrdb(path):
     return out
 
 
-def run_drc(gds, top, run_dir, mp=1):
-    """Run the kit deck; returns {category: count}. Raises if no report was written."""
+def run_drc(gds, top, run_dir, mp=1, threads=None):
+    """Run the kit deck; returns {category: count}. Raises if no report was written.
+    `threads` per KLayout process (run_drc.py's default is every core of the machine)."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -45,12 +46,20 @@ def run_drc(gds, top, run_dir, mp=1):
     script = paths.kit("libs.tech", "klayout", "tech", "drc", "run_drc.py")
     env = dict(os.environ, PDK="ihp-sg13g2")
     cmd = [kit_python(), str(script), f"--path={Path(gds).resolve()}", f"--topcell={top}",
-           f"--run_dir={run_dir.resolve()}", "--no_density", f"--mp={mp}"]
+           f"--run_dir={run_dir.resolve()}", "--no_density", f"--mp={mp}",
+           f"--density_thr={threads or max(1, paths.cores() // mp)}"]
     p = subprocess.run(cmd, cwd=run_dir, env=env, capture_output=True, text=True)
-    (run_dir / "run_drc.log").write_text(p.stdout + p.stderr)
+    log = p.stdout + p.stderr
+    (run_dir / "run_drc.log").write_text(log)
     dbs = sorted(run_dir.glob("*.lyrdb"))
-    if not dbs:
-        raise TallyError(gds, f"run_drc.py wrote no .lyrdb (exit {p.returncode}); see {run_dir / 'run_drc.log'}")
+    # every deck (main tables, extra rules) must have run: run_drc.py merges their reports into one
+    # *_full.lyrdb, and logs a deck that crashed (KLayout 0.30.8 can crash in deep mode with
+    # several threads) but still exits as if only violations were found
+    crashed = [ln for ln in log.splitlines() if "non-zero exit status" in ln or "generated an exception" in ln]
+    if crashed or [d.name.endswith("_full.lyrdb") for d in dbs] != [True]:
+        raise TallyError(gds, f"run_drc.py did not complete every deck (exit {p.returncode}, reports "
+                         f"{[d.name for d in dbs]}{'; ' + crashed[0][:200] if crashed else ''}); "
+                         f"see {run_dir / 'run_drc.log'}")
     total = {}
     for db in dbs:
         for k, n in count_lyrdb(db).items():
@@ -78,6 +87,89 @@ def _one(a):
         return {"cell": a[0], "error": str(e), "count": None}
 
 
+# ---- every cell in one run -------------------------------------------------------------------
+# Rule families that act on the layers a cell draws; their longest reach (the latch-up distance to
+# a tie, LU.b) keeps the cells of the one-run layout apart, so that no cell borrows another's tie,
+# well or space: each is checked as if alone, and the deck starts once instead of once per cell.
+REACH_FAMILIES = ("Act", "Gat", "Cnt", "CntB", "M1", "M2", "M3", "V1", "V2", "NW", "pSD", "nSDB", "LU")
+ALL_TOP = "tb_drc_all"
+
+
+def isolation_nm():
+    """Twice the longest rule reach of REACH_FAMILIES, from the rule table (never typed)."""
+    rp = paths.BUILD / "rules.json"
+    try:
+        table = json.loads(rp.read_text())["rules"]
+    except (OSError, ValueError, KeyError) as e:
+        raise TallyError(rp, f"rule table not readable ({e}): run `tallybus rules`")
+    reach = [v["value"] for k, v in table.items() if k.split(".")[0] in REACH_FAMILIES
+             and v.get("unit") == "um" and isinstance(v.get("value"), (int, float))]
+    if not reach:
+        raise TallyError(rp, f"no rule of the families {', '.join(REACH_FAMILIES)}")
+    return 2 * round(max(reach) * 1000)
+
+
+def all_layout(sources, out):
+    """One GDS whose top cell holds every cell ({cell: gds}) side by side, isolation_nm() apart;
+    returns {cell: placed box} and the layout cells under each placed cell."""
+    import klayout.db as db
+    from ..abut import load_cells
+    ly, loaded = load_cells(sources)
+    top = ly.create_cell(ALL_TOP)
+    gap, x, placed, owns = isolation_nm(), 0, {}, {}
+    for c in sources:
+        cell, w, h = loaded[c]
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Trans.R0, x, 0)))
+        placed[c] = db.Box(x, 0, x + w, h)
+        owns[c] = {ly.cell(i).name for i in cell.called_cells()} | {c}
+        x += w + gap
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out) + ".tmp.gds")
+    Path(str(out) + ".tmp.gds").replace(out)
+    return placed, owns
+
+
+def blame_cells(run_dir, placed, owns):
+    """{cell: {category: count}} from the run's markers; a marker in the top cell goes to every
+    cell it touches, and one that touches none to '(between cells)'."""
+    from ..abut import blame
+    where = [(c, False, False, b) for c, b in placed.items()]
+    out = {}
+    for (cat, names), n in blame(run_dir, ALL_TOP, where).items():
+        hit = []
+        for nm in names:
+            inner = nm[len("inside "):] if nm.startswith("inside ") else nm
+            hit += [c for c in placed if inner in owns[c]] or [inner]
+        for c in hit or ["(between cells)"]:
+            e = out.setdefault(c, {})
+            e[cat] = e.get(cat, 0) + n
+    return out
+
+
+def drc_all(sources, run_root, mp=1, threads=1):
+    """The kit's deck once over every cell of {cell: gds}; one result per cell as drc_cell gives
+    (plus one per marker that lies between cells, which fails the run too)."""
+    t0 = time.time()
+    for c, g in sources.items():
+        g = g[0] if isinstance(g, tuple) else g
+        if not Path(g).exists():
+            raise TallyError(g, f"GDS of {c} missing: run `tallybus build`")
+    gds = Path(run_root) / f"{ALL_TOP}.gds"
+    placed, owns = all_layout(sources, gds)
+    run_drc(gds, ALL_TOP, Path(run_root) / "run", mp, threads)
+    found = blame_cells(Path(run_root) / "run", placed, owns)
+    secs = round(time.time() - t0, 2)
+    note = f"one run of {len(sources)} cells ({gds}), {isolation_nm()} nm apart"
+    res = [{"cell": c, "gds": str(g[0] if isinstance(g, tuple) else g), "errors": found.pop(c, {}),
+            "seconds": secs, "run": note}
+           for c, g in sources.items()]
+    res += [{"cell": c, "gds": str(gds), "errors": e, "seconds": secs, "run": note} for c, e in found.items()]
+    for r in res:
+        r["count"] = sum(r["errors"].values())
+    return res
+
+
 def add_arguments(p):
     p.add_argument("cell", help="cell name or 'all'")
     p.add_argument("--gds", default=None, help="GDS to check (default build/gds/<cell>.gds)")
@@ -87,12 +179,17 @@ def add_arguments(p):
 def run(args):
     from .. import spec
     cells = spec.layout_cells() if args.cell == "all" else [args.cell]
-    work = [(c, args.gds) for c in cells]
-    if len(work) == 1:
-        res = [_one(work[0])]
+    if len(cells) == 1 or args.gds:
+        res = [_one((c, args.gds)) for c in cells]
     else:
-        with Pool(args.jobs or None) as pool:
-            res = pool.map(_one, work, chunksize=1)
+        missing = [c for c in cells if not (paths.BUILD / "gds" / f"{c}.gds").exists()]
+        res = [{"cell": c, "error": "GDS missing: run `tallybus build`", "count": None} for c in missing]
+        src = {c: paths.BUILD / "gds" / f"{c}.gds" for c in cells if c not in missing}
+        # one KLayout process, one thread: 19 s for all 18 cells on 2 cores, against 60 s with the
+        # tables split over two processes (deep mode with threads has also crashed KLayout 0.30.8)
+        res += drc_all(src, paths.BUILD / "drc" / "all")
+        for r in res:       # a missing cell's old result must not stand
+            paths.write_atomic(paths.BUILD / "drc" / f"{r['cell']}.json", json.dumps(r, indent=1))
     bad = 0
     for r in res:
         if r.get("error"):
@@ -103,4 +200,5 @@ def run(args):
             bad += 1
         else:
             print(f"{r['cell']}: DRC clean ({r['seconds']} s)")
+    print(f"DRC: {len(res)} cells, {bad} with errors")
     return 1 if bad else 0

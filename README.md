@@ -16,7 +16,10 @@ Both create their own venvs (`.venv` from `pyproject.toml` on Python 3.11; `.ven
 klayout-pex on `$(pyenv root)/versions/3.12.1/bin/python`) and install any Debian package they need
 with `apt-get`. They read the kit in place from `$PDK_ROOT/ihp-sg13g2` and OpenROAD-flow-scripts from
 `$FLOW_HOME`; `PDK=ihp-sg13g2` is set by the Makefile. `make test` ends with a table of every library stage
-and check, pass/fail and its time; it fails when any check fails.
+and check, pass/fail and its time; it fails when any check fails. It keeps that table as
+`reports/ci-time/<n>cores.tsv` (n: the cores it ran on) and writes `reports/ci-time.md` from every kept
+table (`tallybus ci-time`): each stage's wall time on 2 cores (`taskset -c 0,1 bash .ci/run`) beside
+a run on all cores, against the contract's 60 minutes on 2 cores.
 
 ## Decisions
 
@@ -64,8 +67,12 @@ its own Python 3.12 venv.
 
 - **DRC and LVS** use the kit's own `run_drc.py --no_density` (extra rules on) and `run_lvs.py`;
   counts come from the `.lyrdb`, and the LVS verdict from the `.lvsdb` (every circuit and every pin
-  name), because `run_lvs.py` exits 0 on a mismatch.
-- **Damage**: `make test` runs `make damage`, which lists each planted damage of the contract with
+  name), because `run_lvs.py` exits 0 on a mismatch. `tallybus drc all` checks every cell in one run
+  of the deck: the cells stand side by side in one layout, twice the longest reach of any rule of
+  their layers apart (LU.b, from the rule table), and each marker is mapped back to its cell (a marker
+  between cells fails the run); the deck starts once instead of once per cell.
+- **Damage**: the damage tests run inside `make test`'s one pytest session (their fixtures shared with
+  the other tests), and `tallybus damage build/pytest.xml` lists each planted damage of the contract with
   the check that caught it (spacing cut: DRC; lost contact, swapped inputs, cut node: LVS and the
   post-layout function test; moved LEF pin: the LEF check; halved Liberty delay: re-simulation;
   narrowed rail: abutment DRC; a kit copy: XOR). A damage that is not caught fails the run.
@@ -74,6 +81,16 @@ its own Python 3.12 venv.
   margin) and the same numbers as text in `docs/datasheets/<cell>.md` (committed, all 18 cells).
 - **Solvers are bounded by work, not by the clock**: CP-SAT by deterministic time on one worker, z3 by
   its resource count, so a cell places and routes the same way on a loaded or an idle machine.
+  Budgets (tallybus/build.py): phase 1 of the placement (minimum width) gets the whole budget and is
+  solved once per cell (the Via1 grid reuses the narrow grid's answer: the model is built from the
+  fingers alone; `tests/test_layout.py` checks that the placement is the one solved afresh); phase 2
+  (short nets) gets half of it for the placements the Metal2 attempts route, and an eighth for the
+  Metal1-only attempts' placements (most cells need Metal2, so those are mostly thrown away); once a
+  routing is found, shortening its wire gets an eighth of the routing budget (it had half), and a
+  staged cell whose stages then leave no Metal3 join is routed again with half. The verdict of every
+  routing attempt, and so every width, comes from the first check at the full budget;
+  `test_budgets_cost_no_width` compares every cell's width with the former budgets'
+  (tests/cases/layout/widths_full_budget.json).
 - **Parasitic corners**: klayout-pex's typical stack, and min/max corners made by scaling every
   extracted R and C by the Min/Target and Max/Target ratios that `pdftotext` reads from the kit's
   process specification; exactly how is written in `reports/pex.md`. Magic (`lrlc`, `hrhc`) is the

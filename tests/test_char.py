@@ -70,3 +70,12 @@ def test_resim_passes_and_catches_a_halved_delay(tmp_path):
     _, rows = resim.check(bad, source="cdl")
     worst = max(rows, key=lambda r: r[-1])
     assert worst[-1] > resim.TOLERANCE and worst[0] == "tb_mux2i_1"
+
+
+def test_resim_deck_runs_one_thread():
+    """ngspice -b runs OSDI devices on two OpenMP threads unless the deck says otherwise."""
+    sp = specmod.load("tb_mux2i_1")
+    arc = next(a for a in arcs.expand(sp) if a.type == "combinational" and not a.default_of)
+    deck = resim._deck(sp, sp.cdl, kitlib.corner_info("typ"), arc.frm, arc.to, arc.vectors["both"], 0.1, 0.01, 1.0)
+    lines = deck.splitlines()
+    assert "set num_threads=1" in lines[lines.index(".control"):lines.index(".endc")]

@@ -45,7 +45,8 @@ def _batch_deck(bench, arc, vec, pulse, load, tstop, tmax):
             i = f"i_{arc.frm.lower()}"
             out += [f".tran {min(tmax, 1e-12):g} {tstop:g} 0 {tmax:g}",
                     f".meas tran d1 trig v({i}) val={half:g} rise=1 targ v({o}) val={half:g} cross=1",
-                    f".meas tran d2 trig v({i}) val={half:g} fall=1 targ v({o}) val={half:g} cross=2"]
+                    f".meas tran d2 trig v({i}) val={half:g} fall=1 targ v({o}) val={half:g} cross=2",
+                    ".control", "set num_threads=1", ".endc"]   # one OpenMP thread, as the session
         out.append(l)
     return "\n".join(out) + "\n"
 

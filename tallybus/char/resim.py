@@ -60,7 +60,8 @@ def _deck(spec, netlist, info, frm, to, vec, slew_ns, load_pf, hold_ns):
     L.append(f".tran 1p {0.1 + 2 * ramp + 2 * hold_ns:g}n 0 2p")
     L.append(f".meas tran d_inrise trig v(i_{frm.lower()}) val={hin:g} rise=1 targ v(o_{to.lower()}) val={half:g} cross=1")
     L.append(f".meas tran d_infall trig v(i_{frm.lower()}) val={hin:g} fall=1 targ v(o_{to.lower()}) val={half:g} cross=2")
-    L.append(".end")
+    # one OpenMP thread (ngspice -b runs OSDI devices on 2 by default, whatever OMP_NUM_THREADS says)
+    L += [".control", "set num_threads=1", ".endc", ".end"]
     return "\n".join(L) + "\n"
 
 

@@ -154,12 +154,21 @@ def _workdir(spec, netlist, corner, temp, vdd, tag):
     return d
 
 
-def _ngspice(workdir, deck):
-    (workdir / "bench.sp").write_text(deck)
+# First lines of every .control block: one thread per ngspice run (the default two OpenMP
+# threads spin against each other and against the other workers: a tb_mux4_2 bench took
+# 135 s instead of 3 s on a busy 2-core machine).
+CONTROL = [".control", "set noaskquit", "set num_threads=1"]
+
+
+def ngspice(workdir, deck, name="bench"):
+    """Run `deck` with `ngspice -b` in workdir; return its output. No wall-clock limit: every
+    analysis is bounded by ngspice's own iteration and step counts, so a slow run is never
+    turned into a verdict."""
+    (workdir / f"{name}.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
-    p = subprocess.run([NGSPICE, "-b", "bench.sp"], cwd=workdir, env=env, capture_output=True,
-                       text=True, timeout=600)
-    (workdir / "bench.log").write_text(p.stdout + p.stderr)
+    p = subprocess.run([NGSPICE, "-b", f"{name}.sp"], cwd=workdir, env=env, capture_output=True,
+                       text=True)
+    (workdir / f"{name}.log").write_text(p.stdout + p.stderr)
     return p.stdout + "\n" + p.stderr
 
 
@@ -218,7 +227,7 @@ def run(spec, netlist_path, subckt=None, corner="tt", temp=None, vdd=None, tag=N
     for o in outs:
         lines += [f"Rpull_{o.lower()} o_{o.lower()} p_{o.lower()} {RPULL:g}",
                   f"Vpull_{o.lower()} p_{o.lower()} 0 0"]
-    ctl = [".control", "set noaskquit"]
+    ctl = CONTROL[:]
     vecs = list(spec.vectors())
     for i, v in enumerate(vecs):
         for pin, bit in v.items():
@@ -231,7 +240,7 @@ def run(spec, netlist_path, subckt=None, corner="tt", temp=None, vdd=None, tag=N
                 ctl += [f"echo R {i} {o} {side}", f"print v(o_{o.lower()})"]
             ctl.append("destroy all")
     ctl += ["echo R done", "print 1", "quit", ".endc", ".end"]
-    log = _ngspice(wd, "\n".join(lines + ctl) + "\n")
+    log = ngspice(wd, "\n".join(lines + ctl) + "\n")
     vals = _values(log)
     if "done" not in vals:
         res.error = f"ngspice did not finish: see {wd / 'bench.log'}"
@@ -264,13 +273,13 @@ def _keeper(spec, res, head, pin, wd, vdd, ihold=IHOLD, rdrive=RDRIVE):
         a, b = (o, "0") if level else ("vdd", o)
         lines += [f"Ileak {a} {b} dc 0", f"Rdrv {o} d 1e12", f"Vd d 0 {(1 - level) * vdd:g}",
                   f".nodeset v({o})={level * vdd:g}"]
-        ctl = [".control", "set noaskquit", f"dc ileak 0 {ihold:g} {ihold / 20:g}",
+        ctl = CONTROL + [f"dc ileak 0 {ihold:g} {ihold / 20:g}",
                "echo R hold_min", f"print vecmin(v({o}))",
                "echo R hold_max", f"print vecmax(v({o}))", "destroy all",
                "alter ileak dc = 0", f"alter rdrv = {rdrive:g}", "op",
                "echo R flip", f"print v({o})",
                "echo R done", "print 1", "quit", ".endc", ".end"]
-        log = _ngspice(wd, "\n".join(lines + ctl) + "\n")
+        log = ngspice(wd, "\n".join(lines + ctl) + "\n")
         (wd / f"bench_{level}.log").write_text(log)
         vals = _values(log)
         if "done" not in vals:

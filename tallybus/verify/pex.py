@@ -387,11 +387,44 @@ def tool_versions():
 
 
 # ------------------------------------------------------------------ post-layout function test
-def postlayout(cells, root=None, runs=POSTLAYOUT_RUNS, specs=None):
-    """Run the function bench (tallybus.funcbench, its own process pool) on every extracted
-    netlist; return one row per (cell, netlist corner, device corner, temperature).
-    `specs` maps a cell to a spec YAML path (default: cells/<cell>.yaml)."""
+def run_pool(fn, work, cost=None):
+    """fn over work on jobs() processes, the costliest first (so that no long job starts
+    last); results in work order."""
+    order = sorted(range(len(work)), key=lambda i: -cost(work[i])) if cost else range(len(work))
+    out = [None] * len(work)
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs(), len(work)))) as ex:
+        futs = {ex.submit(fn, work[i]): i for i in order}
+        for f in as_completed(futs):
+            out[futs[f]] = f.result()
+    return out
+
+
+def _bench_cost(w):
+    """Relative cost of a bench: netlist size times the number of input vectors."""
+    from .. import spec as specmod
+    try:
+        return Path(w[1]).stat().st_size * 2 ** len(specmod.load(w[0]).inputs)
+    except (OSError, TallyError):
+        return 0        # the bench itself reports the error
+
+
+def _bench_job(w):
+    """Both benches on one netlist at one corner: (funcbench Result, tranbench dict)."""
     from .. import funcbench
+    from . import tranbench
+    spec, path, cell, dev, temp = w
+    t0 = time.time()
+    res = funcbench._job((spec, path, cell, dev, temp, None, None))
+    t1 = time.time()
+    tr = tranbench.job((spec, path, cell, dev, temp, Path(path).parent / f"tran_{dev}_{temp:g}"))
+    return res, tr, (round(t1 - t0, 2), round(time.time() - t1, 2))
+
+
+def postlayout(cells, root=None, runs=POSTLAYOUT_RUNS, specs=None):
+    """Run the DC function bench (tallybus.funcbench) and the transient bench (tranbench) on
+    every extracted netlist, one job per (cell, netlist, corner, temperature) on `jobs()`
+    processes; return one row per job. `specs` maps a cell to a spec YAML path (default:
+    cells/<cell>.yaml)."""
     specs = specs or {}
     work, keys = [], []
     for cell in cells:
@@ -402,13 +435,8 @@ def postlayout(cells, root=None, runs=POSTLAYOUT_RUNS, specs=None):
             work.append((str(specs.get(cell, cell)), str(p), cell, dev, temp))
             keys.append((cell, corner, dev, temp, p))
     t0 = time.time()
-    results = funcbench.run_many(work, processes=jobs())
-    from . import tranbench
-    tjobs = [(w[0], w[1], w[2], w[3], w[4], Path(w[1]).parent / f"tran_{w[3]}_{w[4]:g}") for w in work]
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs(), len(tjobs)))) as ex:
-        trans = list(ex.map(tranbench.job, tjobs))
     rows = []
-    for (cell, corner, dev, temp, p), res, tr in zip(keys, results, trans):
+    for (cell, corner, dev, temp, p), (res, tr, secs) in zip(keys, run_pool(_bench_job, work, _bench_cost)):
         fails = res.failures()
         dc_ok = bool(res.ok)
         rows.append({"cell": cell, "netlist": corner, "corner": dev, "temp": temp, "vdd": res.vdd,
@@ -417,7 +445,7 @@ def postlayout(cells, root=None, runs=POSTLAYOUT_RUNS, specs=None):
                      "vectors": len(res.vectors), "checks": len(res.checks), "failing": len(fails),
                      "detail": "; ".join(fails[:3])[:600], "summary": res.summary(),
                      "tran_checked": tr["checked"], "tran_failing": tr["failing"],
-                     "tran_detail": tr["detail"]})
+                     "tran_detail": tr["detail"], "seconds": {"dc": secs[0], "tran": secs[1]}})
     for r in rows:
         r["seconds_total"] = round(time.time() - t0, 1)
     return rows

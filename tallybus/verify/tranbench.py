@@ -8,10 +8,8 @@ PERIOD is a stated settle window, not a rule or process value: the cells' delays
 Liberty loads are ~0.1 ns, and the check asks that each output has reached its rail (within the
 funcbench thresholds) PERIOD after the input edge, with the extracted R and C.
 """
-import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 from .. import funcbench, paths
@@ -65,16 +63,11 @@ def run(spec, netlist, subckt, corner="tt", temp=None, workdir=None):
                 lines.append(f".meas tran {name} find v(o_{o.lower()}) at={(k + 1) * PERIOD - RISE:.6g}")
     if not want:
         return {"ok": None, "checked": 0, "failing": 0, "detail": "no driven output to sample"}
-    lines += [f".tran {STEP:g} {len(vecs) * PERIOD:.6g}", ".end"]
+    lines += funcbench.CONTROL + [f"tran {STEP:g} {len(vecs) * PERIOD:.6g}", "quit", ".endc", ".end"]
     wd = Path(workdir) if workdir else paths.BUILD / "pex" / "tran" / f"{spec.name}_{corner}_{temp:g}"
     wd.mkdir(parents=True, exist_ok=True)
     shutil.copy(paths.kit("libs.tech", "ngspice", ".spiceinit"), wd / ".spiceinit")
-    (wd / "tran.sp").write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    p = subprocess.run([funcbench.NGSPICE, "-b", "tran.sp"], cwd=wd, env=env, capture_output=True,
-                       text=True, timeout=1800)
-    log = p.stdout + p.stderr
-    (wd / "tran.log").write_text(log)
+    log = funcbench.ngspice(wd, "\n".join(lines) + "\n", "tran")
     got = {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(log)}
     bad = []
     for name, (k, o, e, v) in want.items():

@@ -1,37 +1,77 @@
-"""Run klayout-pex with a technology file of our choice (the min/max parasitic corners).
+"""Run klayout-pex at several technologies (the typical and the min/max parasitic corners) of one
+cell in one process.
 
 klayout-pex 0.6 takes its technology only from `--pdk` (its bundled typical stack). This
 launcher runs under the klayout-pex venv's Python (.venv-pex, 3.12; it imports nothing from
 tallybus) and replaces the technology path after kpex has validated its arguments:
 
-    .venv-pex/bin/python kpex_launch.py TECH.pb.json  extract --pdk ihp-sg13g2 ...
+    .venv-pex/bin/python kpex_launch.py TECH OUT_DIR [TECH OUT_DIR ...] -- <kpex arguments>
 
-With TECH '-' it runs kpex unchanged.
+TECH '-' keeps kpex's own technology. Each pair is one `kpex <arguments> --out-dir OUT_DIR`
+run; the first one's LVS database is reused by the others through `--cache-dir`. One process
+saves kpex's start-up per corner, and two pure repeats inside kpex are done once: the extraction
+summary (computed three times per run from the same results) and the verbatim CSV echo to the
+console (`--log-level info`; the CSV file is still written). The netlists are the same bytes.
+Prints `kpex-run OUT_DIR EXIT` per pair; exits non-zero if any run failed.
 """
+import copy
 import os
 import sys
 
 
-def main():
-    if len(sys.argv) < 3:
-        print("usage: kpex_launch.py TECH.pb.json|- <kpex arguments>", file=sys.stderr)
-        return 2
-    tech = sys.argv[1]
-    from klayout_pex import kpex_cli
-    if tech != "-":
-        if not os.path.isfile(tech):
-            print(f"{tech}: technology file not found", file=sys.stderr)
-            return 2
-        original = kpex_cli.KpexCLI.validate_args
+def _patch(kpex_cli, extraction_results, tech):
+    """kpex's validate_args, then our technology file; summarize() once per result."""
+    cls = kpex_cli.KpexCLI
+    if not hasattr(cls, "_tb_validate"):
+        cls._tb_validate = cls.validate_args
 
         def validate_args(args):
-            result = original(args)
-            args.tech_pbjson_path = os.path.abspath(tech)
+            result = cls._tb_validate(args)
+            if cls._tb_tech != "-":
+                args.tech_pbjson_path = os.path.abspath(cls._tb_tech)
             return result
-        kpex_cli.KpexCLI.validate_args = staticmethod(validate_args)
-    from klayout_pex.__main__ import main as kpex_main
-    sys.argv = ["kpex"] + sys.argv[2:]
-    return kpex_main()
+        cls.validate_args = staticmethod(validate_args)
+        res = extraction_results.ExtractionResults
+        once = res.summarize
+
+        def summarize(self):
+            if getattr(self, "_tb_summary", None) is None:
+                self._tb_summary = once(self)
+            return copy.deepcopy(self._tb_summary)
+        res.summarize = summarize
+    cls._tb_tech = tech
+
+
+def _run(pair, args):
+    from klayout_pex import kpex_cli
+    from klayout_pex.rcx25 import extraction_results
+    tech, out = pair
+    if tech != "-" and not os.path.isfile(tech):
+        print(f"{tech}: technology file not found", file=sys.stderr)
+        return 2
+    _patch(kpex_cli, extraction_results, tech)
+    try:
+        kpex_cli.KpexCLI().main(["kpex"] + args + ["--log-level", "info", "--out-dir", out])
+    except SystemExit as e:
+        return e.code if isinstance(e.code, int) else 1
+    return 0
+
+
+def main():
+    argv = sys.argv[1:]
+    if "--" not in argv or argv.index("--") % 2 or argv.index("--") == 0:
+        print("usage: kpex_launch.py TECH OUT_DIR [TECH OUT_DIR ...] -- <kpex arguments>", file=sys.stderr)
+        return 2
+    cut = argv.index("--")
+    pairs = list(zip(argv[:cut:2], argv[1:cut:2]))
+    from klayout_pex.util.stdio import use_utf8_stdio
+    use_utf8_stdio()
+    worst = 0
+    for pair in pairs:
+        code = _run(pair, argv[cut + 1:])
+        print(f"kpex-run {pair[1]} {code}", flush=True)
+        worst = worst or code
+    return worst
 
 
 if __name__ == "__main__":

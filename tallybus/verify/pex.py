@@ -57,28 +57,34 @@ def kpex_python():
     return py
 
 
-def kpex_extract(cell, gds, cdl, corner, root=None):
-    """Run klayout-pex 2.5D RC on one cell at one corner; return the netlist path."""
-    out = netlist(cell, corner, root)
-    run = out.parent / "run"
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
-    tech = "-" if corner == "typ" else str(corners.tech_path(corner))
-    cache = out.parent.parent / "kpex_cache"       # the LVS part is shared by the three corners
-    cmd = [str(kpex_python()), str(LAUNCH), tech, "extract", "--pdk", "ihp-sg13g2",
+def kpex_extract(cell, gds, cdl, which=KPEX_CORNERS, root=None):
+    """Run klayout-pex 2.5D RC on one cell at the kpex corners in `which`, in one process (the
+    first corner's LVS is cached for the others); return {corner: netlist path}."""
+    outs, pairs = {}, []
+    for corner in which:
+        out = netlist(cell, corner, root)
+        run = out.parent / "run"
+        if run.exists():
+            shutil.rmtree(run)
+        run.mkdir(parents=True)
+        outs[corner] = out
+        pairs += ["-" if corner == "typ" else str(corners.tech_path(corner)), str(run)]
+    cache = netlist(cell, "typ", root).parent.parent / "kpex_cache"
+    cmd = [str(kpex_python()), str(LAUNCH), *pairs, "--", "extract", "--pdk", "ihp-sg13g2",
            "--gds", str(Path(gds).resolve()), "--schematic", str(Path(cdl).resolve()),
-           "--cell", cell, "--2.5D", "--mode", "RC", "--out-dir", str(run),
-           "--cache-dir", str(cache), "--threads", "1"]
+           "--cell", cell, "--2.5D", "--mode", "RC", "--cache-dir", str(cache), "--threads", "1"]
     env = dict(os.environ, PDK="ihp-sg13g2")
-    r = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=900)
-    (out.parent / "kpex.log").write_text(r.stdout + r.stderr)
-    hits = sorted(run.glob(f"*/{cell}_k25d_pex_netlist.spice"))
-    if r.returncode != 0 or not hits:
-        raise TallyError(out.parent / "kpex.log",
-                         f"klayout-pex ({corner}) on {cell} failed (exit {r.returncode})")
-    shutil.copyfile(hits[0], out)
-    return out
+    r = subprocess.run(cmd, env=env, capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    codes = dict(re.findall(r"^kpex-run (\S+) (-?\d+)$", log, re.M))
+    for corner, out in outs.items():
+        (out.parent / "kpex.log").write_text(log)
+        hits = sorted((out.parent / "run").glob(f"*/{cell}_k25d_pex_netlist.spice"))
+        code = codes.get(str(out.parent / "run"), f"none (launcher exit {r.returncode})")
+        if code != "0" or not hits:
+            raise TallyError(out.parent / "kpex.log", f"klayout-pex ({corner}) on {cell} failed (exit {code})")
+        shutil.copyfile(hits[0], out)
+    return outs
 
 
 def cell_inputs(cell):
@@ -102,13 +108,15 @@ def extract_cell(cell, gds=None, cdl=None, root=None, which=CORNERS):
         g, c = cell_inputs(cell)
         gds, cdl = gds or g, cdl or c
     times = {}
-    for corner in which:
+    kp = [c for c in KPEX_CORNERS if c in which]
+    if kp:
         t0 = time.time()
-        if corner in KPEX_CORNERS:
-            kpex_extract(cell, gds, cdl, corner, root)
-        else:
-            out = netlist(cell, corner, root)
-            magic.extract(cell, gds, out.parent, magic.STYLES[corner], cdl_ports(cdl, cell))
+        kpex_extract(cell, gds, cdl, kp, root)
+        times["+".join(kp)] = round(time.time() - t0, 2)
+    for corner in (c for c in which if c not in KPEX_CORNERS):
+        t0 = time.time()
+        out = netlist(cell, corner, root)
+        magic.extract(cell, gds, out.parent, magic.STYLES[corner], cdl_ports(cdl, cell))
         times[corner] = round(time.time() - t0, 2)
     return times
 

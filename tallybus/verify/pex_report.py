@@ -269,7 +269,7 @@ def _extract(times, data):
         else:
             reasons = lvs[1].split("; ")
             lvs = f"{reasons[0]} ({len(reasons)} differences)"
-        kt = sum(t.get(k, 0) for k in pex.KPEX_CORNERS)
+        kt = sum(v for k, v in t.items() if k not in pex.MAGIC_CORNERS)   # one kpex run, all corners
         mt = sum(t.get(k, 0) for k in pex.MAGIC_CORNERS)
         if lvs not in ("-", "match"):
             nomatch.append(d["cell"])

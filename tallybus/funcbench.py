@@ -4,9 +4,9 @@ compared with the spec's value (0, 1 or Z).
 Works on any netlist (hand CDL, klayout-pex, Magic): the instance line follows the netlist's own
 .subckt port order, and kit MOS `M` cards are turned into the `X` calls that the kit's ngspice
 models (subcircuits) need. One ngspice process per (netlist, corner): a .control script walks
-all vectors with `alter` + `op`, so a whole cell costs one start-up.
+all vectors with `alter` + a two-point `dc` sweep of the pull, so a whole cell costs one start-up.
 
-Settled output: a DC operating point per vector. Each output is pulled by a weak source (RPULL to
+Settled output: a DC point per vector. Each output is pulled by a weak source (RPULL to
 0 V, then to VDD); a driven output must stay at its rail in both runs (0: < 10 % VDD, 1: > 90 %
 VDD), a Z output must follow the pull both ways.
 
@@ -154,10 +154,17 @@ def _workdir(spec, netlist, corner, temp, vdd, tag):
     return d
 
 
-# First lines of every .control block: one thread per ngspice run (the default two OpenMP
-# threads spin against each other and against the other workers: a tb_mux4_2 bench took
-# 135 s instead of 3 s on a busy 2-core machine).
-CONTROL = [".control", "set noaskquit", "set num_threads=1"]
+# Sparse matrix solver of the benches: KLU factors an extracted netlist's matrix in a quarter
+# of Sparse 1.3's time (a tb_mux4_4 kpex bench: 11 s -> 6 s); the settled levels move by under
+# 1 nV (tests/test_bench_settings.py compares it with "sparse" on a sample).
+SOLVER = "klu"
+
+
+def control():
+    """First lines of every .control block: one thread per ngspice run (the default two OpenMP
+    threads spin against each other and against the other workers: a tb_mux4_2 bench took
+    135 s instead of 3 s on a busy 2-core machine), and the matrix solver."""
+    return [".control", "set noaskquit", "set num_threads=1", f"option {SOLVER}"]
 
 
 def ngspice(workdir, deck, name="bench"):
@@ -223,24 +230,8 @@ def run(spec, netlist_path, subckt=None, corner="tt", temp=None, vdd=None, tag=N
     if keeper:
         return _keeper(spec, res, head, keeper[0], wd, vdd)
     outs = list(spec.outputs)
-    lines = head[:]
-    for o in outs:
-        lines += [f"Rpull_{o.lower()} o_{o.lower()} p_{o.lower()} {RPULL:g}",
-                  f"Vpull_{o.lower()} p_{o.lower()} 0 0"]
-    ctl = CONTROL[:]
     vecs = list(spec.vectors())
-    for i, v in enumerate(vecs):
-        for pin, bit in v.items():
-            ctl.append(f"alter vi_{pin.lower()} dc = {bit * vdd:g}")
-        for side, pv in ((0, 0.0), (1, vdd)):
-            for o in outs:
-                ctl.append(f"alter vpull_{o.lower()} dc = {pv:g}")
-            ctl.append("op")
-            for o in outs:
-                ctl += [f"echo R {i} {o} {side}", f"print v(o_{o.lower()})"]
-            ctl.append("destroy all")
-    ctl += ["echo R done", "print 1", "quit", ".endc", ".end"]
-    log = ngspice(wd, "\n".join(lines + ctl) + "\n")
+    log = ngspice(wd, "\n".join(head + _pull_deck(outs, vecs, vdd)) + "\n")
     vals = _values(log)
     if "done" not in vals:
         res.error = f"ngspice did not finish: see {wd / 'bench.log'}"
@@ -265,6 +256,32 @@ def run(spec, netlist_path, subckt=None, corner="tt", temp=None, vdd=None, tag=N
     return res
 
 
+# Both pulls of a vector in one DC sweep of the pull source (0, then VDD): the pull-up point
+# starts from the pull-down solution instead of from scratch (a tb_mux4_4 bench: 5.1 s -> 2.7 s;
+# the levels move by under 1 uV, tests/test_bench_settings.py). False: one `op` per pull.
+PULL_SWEEP = True
+
+
+def _pull_deck(outs, vecs, vdd):
+    """Pull elements and the .control part of the logic bench: every vector with each output
+    pulled (RPULL) to 0 V, then to VDD; 'R <vector> <output> <side>' markers before each print."""
+    lines = ["Vpull pull 0 0"] + [f"Rpull_{o.lower()} o_{o.lower()} pull {RPULL:g}" for o in outs]
+    ctl = control()
+    for i, v in enumerate(vecs):
+        ctl += [f"alter vi_{pin.lower()} dc = {bit * vdd:g}" for pin, bit in v.items()]
+        if PULL_SWEEP:
+            ctl += [f"dc vpull 0 {vdd:g} {vdd:g}", *_prints(i, outs, 0, "[0]"), *_prints(i, outs, 1, "[1]"),
+                    "destroy all"]
+            continue
+        for side, pv in ((0, 0.0), (1, vdd)):
+            ctl += [f"alter vpull dc = {pv:g}", "op", *_prints(i, outs, side, ""), "destroy all"]
+    return lines + ctl + ["echo R done", "print 1", "quit", ".endc", ".end"]
+
+
+def _prints(i, outs, side, at):
+    return [x for o in outs for x in (f"echo R {i} {o} {side}", f"print v(o_{o.lower()}){at}")]
+
+
 def _keeper(spec, res, head, pin, wd, vdd, ihold=IHOLD, rdrive=RDRIVE):
     o = f"o_{pin.lower()}"
     for level in (1, 0):
@@ -273,7 +290,7 @@ def _keeper(spec, res, head, pin, wd, vdd, ihold=IHOLD, rdrive=RDRIVE):
         a, b = (o, "0") if level else ("vdd", o)
         lines += [f"Ileak {a} {b} dc 0", f"Rdrv {o} d 1e12", f"Vd d 0 {(1 - level) * vdd:g}",
                   f".nodeset v({o})={level * vdd:g}"]
-        ctl = CONTROL + [f"dc ileak 0 {ihold:g} {ihold / 20:g}",
+        ctl = control() + [f"dc ileak 0 {ihold:g} {ihold / 20:g}",
                "echo R hold_min", f"print vecmin(v({o}))",
                "echo R hold_max", f"print vecmax(v({o}))", "destroy all",
                "alter ileak dc = 0", f"alter rdrv = {rdrive:g}", "op",

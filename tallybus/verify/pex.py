@@ -434,17 +434,19 @@ def postlayout(cells, root=None, runs=POSTLAYOUT_RUNS, specs=None):
     processes; return one row per job. `specs` maps a cell to a spec YAML path (default:
     cells/<cell>.yaml)."""
     specs = specs or {}
-    work, keys = [], []
-    for cell in cells:
-        for corner, dev, temp in runs:
-            p = netlist(cell, corner, root)
-            if not p.is_file():
-                raise TallyError(p, f"no {corner} extraction of {cell}: run `tallybus pex extract` first")
-            work.append((str(specs.get(cell, cell)), str(p), cell, dev, temp))
-            keys.append((cell, corner, dev, temp, p))
+    return bench_rows([(cell, corner, dev, temp, netlist(cell, corner, root), specs.get(cell, cell))
+                       for cell in cells for corner, dev, temp in runs])
+
+
+def bench_rows(items):
+    """One row per (cell, netlist corner, device corner, temperature, netlist path, spec)."""
+    for cell, corner, _, _, p, _ in items:
+        if not p.is_file():
+            raise TallyError(p, f"no {corner} extraction of {cell}: run `tallybus pex extract` first")
     t0 = time.time()
+    work = [(str(spec), str(p), cell, dev, temp) for cell, _, dev, temp, p, spec in items]
     rows = []
-    for (cell, corner, dev, temp, p), (res, tr, secs) in zip(keys, run_pool(_bench_job, work, _bench_cost)):
+    for (cell, corner, dev, temp, p, _), (res, tr, secs) in zip(items, run_pool(_bench_job, work, _bench_cost)):
         fails = res.failures()
         dc_ok = bool(res.ok)
         rows.append({"cell": cell, "netlist": corner, "corner": dev, "temp": temp, "vdd": res.vdd,
@@ -549,8 +551,14 @@ def kit_lvs(cell, gds, cdl, run_dir):
     return ok, "; ".join(reasons) or "match"
 
 
+def _fault_extract(w):
+    cell, gds, froot = w
+    return extract_cell(cell, gds, paths.CELLS / f"{cell}.cdl", froot)
+
+
 def faults(names=None, runs=POSTLAYOUT_RUNS):
-    """Build, extract, simulate and LVS each planted fault. Every run must fail."""
+    """Build, extract, simulate and LVS each planted fault, each step one pool of `jobs()`
+    workers over all faults (own folders). Every run must fail."""
     from concurrent.futures import ThreadPoolExecutor
     from .. import spec as specmod
     names = list(names or FAULTS)
@@ -562,7 +570,7 @@ def faults(names=None, runs=POSTLAYOUT_RUNS):
                              "pending": pending, "caught": None}
             names.remove(name)
     built, errors = {}, []
-    with ThreadPoolExecutor(max_workers=len(names)) as ex:      # each build is a subprocess
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs(), len(names)))) as ex:  # subprocesses
         futs = {name: ex.submit(build_fault, name) for name in names}
         for name, f in futs.items():
             try:
@@ -581,27 +589,38 @@ def faults(names=None, runs=POSTLAYOUT_RUNS):
                          "lvs_match": None, "lvs_detail": "", "good_lvs_match": None,
                          "good_lvs_detail": "", "function_caught": False, "lvs_caught": False,
                          "caught": False}
-    def check(item):
-        name, (cell, spec, gds) = item
-        froot = root / name / "pex"
+    results.update(_check_faults(sorted(built.items()), root, runs))
+    return results
+
+
+def _check_faults(items, root, runs):
+    """{name: result} of the built faults [(name, (cell, spec, gds))]: extraction, benches, and
+    the kit's LVS of each fault and of its unfaulted cell (which must match, so that the LVS
+    verdict tells the fault apart)."""
+    from concurrent.futures import ThreadPoolExecutor
+    run_pool(_fault_extract, [(cell, gds, root / name / "pex") for name, (cell, _, gds) in items],
+             lambda w: Path(w[1]).stat().st_size)
+    rows = bench_rows([(cell, c, dev, temp, netlist(cell, c, root / name / "pex"), cell)
+                       for name, (cell, _, _) in items for c, dev, temp in runs])
+    lvs_work = []
+    for name, (cell, _, gds) in items:
         cdl = paths.CELLS / f"{cell}.cdl"
-        extract_cell(cell, gds, cdl, froot)
-        rows = postlayout([cell], froot, runs)
-        lvs_ok, lvs_detail = kit_lvs(cell, gds, cdl, root / name / "lvs")
-        # the LVS verdict only tells if the unfaulted layout matches: check it the same way
-        good_gds, _ = cell_inputs(cell)
-        good_ok, good_detail = kit_lvs(cell, good_gds, cdl, root / name / "lvs-good")
-        r = {"cell": cell, "fault": spec, "built": True, "gds": str(gds), "runs": rows,
+        lvs_work += [(cell, gds, cdl, root / name / "lvs"),
+                     (cell, cell_inputs(cell)[0], cdl, root / name / "lvs-good")]
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs(), len(lvs_work)))) as ex:  # subprocesses
+        lvs = list(ex.map(lambda w: kit_lvs(*w), lvs_work))
+    out = {}
+    for i, (name, (cell, spec, gds)) in enumerate(items):
+        mine = rows[i * len(runs):(i + 1) * len(runs)]
+        (lvs_ok, lvs_detail), (good_ok, good_detail) = lvs[2 * i], lvs[2 * i + 1]
+        r = {"cell": cell, "fault": spec, "built": True, "gds": str(gds), "runs": mine,
              "lvs_match": lvs_ok, "lvs_detail": lvs_detail,
              "good_lvs_match": good_ok, "good_lvs_detail": good_detail,
-             "function_caught": bool(rows) and all(not r["ok"] for r in rows),
+             "function_caught": bool(mine) and all(not x["ok"] for x in mine),
              "lvs_caught": good_ok and not lvs_ok}
         r["caught"] = r["function_caught"] and r["lvs_caught"]
-        return name, r
-    # the faults are independent (own folders; each step is a subprocess or a process pool)
-    with ThreadPoolExecutor(max_workers=max(1, len(built))) as ex:
-        results.update(ex.map(check, sorted(built.items())))
-    return results
+        out[name] = r
+    return out
 
 
 # ------------------------------------------------------------------ CLI

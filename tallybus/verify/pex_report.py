@@ -7,6 +7,7 @@ from pathlib import Path
 from .. import paths
 from ..errors import TallyError
 from . import corners as cornmod
+from .. import funcbench
 from . import pex, tranbench
 
 INTRO = """# Parasitic extraction and post-layout function
@@ -177,9 +178,10 @@ def _postlayout(rows):
            "netlists, instance line from the netlist's own `.subckt` port order. A DC point "
            "cannot see capacitance, so `tallybus/verify/tranbench.py` also runs a transient: "
            f"inputs walk all vectors in Gray-code order, each held {tranbench.PERIOD * 1e9:g} ns "
-           f"({tranbench.RISE * 1e12:g} ps edges), and every driven output must be at its rail "
+           f"({tranbench.RISE * 1e12:g} ps edges, time step at most {tranbench.TMAX * 1e12:g} ps), "
+           "and every driven output must be at its rail "
            "at the end of each period (Z vectors are left to the DC bench, the keeper to its DC "
-           "test). Device corners "
+           f"test). Both benches: one thread per ngspice run, matrix solver {funcbench.SOLVER}. Device corners "
            f"(`.lib cornerMOSlv.lib`): {volts}. A cell shows DC vectors passing / transient "
            "samples passing.", "",
            f"| cell | {head} |", "|---|" + "---|" * len(runs)]

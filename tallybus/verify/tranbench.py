@@ -18,7 +18,11 @@ from ..errors import TallyError
 
 PERIOD = 2e-9
 RISE = 50e-12
-STEP = 50e-12      # ngspice's tstep, which also caps the internal time step
+STEP = 50e-12      # ngspice's tstep (the output grid of the .meas interpolation)
+# Cap of the internal time step (was STEP). The edges are resolved by ngspice's truncation
+# error control, not by the cap; 100 ps moves the sampled levels by under 0.2 % of VDD (a
+# tb_mux4_4 run: 7 s -> 4 s; tests/test_bench_settings.py compares it with 50 ps on a sample).
+TMAX = 100e-12
 _MEAS = re.compile(r"^\s*(m_\d+_\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
@@ -63,7 +67,8 @@ def run(spec, netlist, subckt, corner="tt", temp=None, workdir=None):
                 lines.append(f".meas tran {name} find v(o_{o.lower()}) at={(k + 1) * PERIOD - RISE:.6g}")
     if not want:
         return {"ok": None, "checked": 0, "failing": 0, "detail": "no driven output to sample"}
-    lines += funcbench.CONTROL + [f"tran {STEP:g} {len(vecs) * PERIOD:.6g}", "quit", ".endc", ".end"]
+    lines += funcbench.control() + [f"tran {STEP:g} {len(vecs) * PERIOD:.6g} 0 {TMAX:g}", "quit",
+                                     ".endc", ".end"]
     wd = Path(workdir) if workdir else paths.BUILD / "pex" / "tran" / f"{spec.name}_{corner}_{temp:g}"
     wd.mkdir(parents=True, exist_ok=True)
     shutil.copy(paths.kit("libs.tech", "ngspice", ".spiceinit"), wd / ".spiceinit")
@@ -76,7 +81,8 @@ def run(spec, netlist, subckt, corner="tt", temp=None, workdir=None):
             bad.append(f"{v}: {o} not measured (see {wd / 'tran.log'})")
         elif (e == 1 and val <= funcbench.HI * vdd) or (e == 0 and val >= funcbench.LO * vdd):
             bad.append(f"{v}: {o} = {val:.3f} V after {PERIOD * 1e9:g} ns, expected {e}")
-    return {"ok": not bad, "checked": len(want), "failing": len(bad), "detail": "; ".join(bad[:3])[:600]}
+    return {"ok": not bad, "checked": len(want), "failing": len(bad), "detail": "; ".join(bad[:3])[:600],
+            "levels": {name: got.get(name) for name in want}}
 
 
 def job(args):

@@ -37,7 +37,7 @@ def extract(cell, gds, outdir, style="", ports=()):
     env = dict(os.environ, PDK="ihp-sg13g2", TB_GDS=str(gds), TB_CELL=cell, TB_DIR=str(work),
                TB_OUT=str(tmp), TB_STYLE=style, TB_PORTS=" ".join(ports))
     cmd = [exe, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(SCRIPT)]
-    r = subprocess.run(cmd, cwd=work, env=env, capture_output=True, text=True, timeout=600)
+    r = subprocess.run(cmd, cwd=work, env=env, capture_output=True, text=True)   # no wall-clock verdict
     (outdir / "magic.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0 or not tmp.is_file():
         raise TallyError(outdir / "magic.log", f"Magic extraction of {cell} failed (exit {r.returncode})")

@@ -49,6 +49,18 @@ def jobs():
     return int(os.environ.get("JOBS") or os.cpu_count() or 1)
 
 
+def run_pool(fn, work, cost=None):
+    """fn over work on jobs() processes, the costliest first (so that no long job starts
+    last); results in work order."""
+    order = sorted(range(len(work)), key=lambda i: -cost(work[i])) if cost else range(len(work))
+    out = [None] * len(work)
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs(), len(work)))) as ex:
+        futs = {ex.submit(fn, work[i]): i for i in order}
+        for f in as_completed(futs):
+            out[futs[f]] = f.result()
+    return out
+
+
 # ------------------------------------------------------------------ extraction
 def kpex_python():
     py = paths.REPO / ".venv-pex" / "bin" / "python"
@@ -121,6 +133,18 @@ def extract_cell(cell, gds=None, cdl=None, root=None, which=CORNERS):
     return times
 
 
+def _size(path):
+    try:
+        return Path(path).stat().st_size
+    except OSError:
+        return 0        # the job itself reports the missing file
+
+
+def _gds_cost(w):
+    """Relative cost of an extraction job: its layout's size."""
+    return _size(w[1] or paths.BUILD / "gds" / f"{w[0]}.gds")
+
+
 def _extract_job(args):
     cell, gds, cdl, root, which = args
     try:
@@ -136,12 +160,11 @@ def extract_many(cells, root=None, which=CORNERS, inputs=None):
     inputs = inputs or {}
     work = [(c, *inputs.get(c, (None, None)), root, which) for c in cells]
     done, errors = {}, []
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs(), len(work)))) as ex:
-        for cell, times, err in ex.map(_extract_job, work):
-            if err:
-                errors.append(err)
-            else:
-                done[cell] = times
+    for cell, times, err in run_pool(_extract_job, work, _gds_cost):
+        if err:
+            errors.append(err)
+        else:
+            done[cell] = times
     if errors:
         raise TallyError(Path(root or pex_root()), "extraction failed:\n  " + "\n  ".join(errors))
     return done
@@ -395,18 +418,6 @@ def tool_versions():
 
 
 # ------------------------------------------------------------------ post-layout function test
-def run_pool(fn, work, cost=None):
-    """fn over work on jobs() processes, the costliest first (so that no long job starts
-    last); results in work order."""
-    order = sorted(range(len(work)), key=lambda i: -cost(work[i])) if cost else range(len(work))
-    out = [None] * len(work)
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs(), len(work)))) as ex:
-        futs = {ex.submit(fn, work[i]): i for i in order}
-        for f in as_completed(futs):
-            out[futs[f]] = f.result()
-    return out
-
-
 def _bench_cost(w):
     """Relative cost of a bench: netlist size times the number of input vectors."""
     from .. import spec as specmod
@@ -521,7 +532,7 @@ def build_fault(name, force=False):
         gds.unlink()
     tb = paths.REPO / ".venv" / "bin" / "tallybus"
     cmd = [str(tb), "build", cell, "--fault", spec, "--out", str(gds)]
-    r = subprocess.run(cmd, capture_output=True, text=True, cwd=paths.REPO, timeout=1800)
+    r = subprocess.run(cmd, capture_output=True, text=True, cwd=paths.REPO)   # solvers bounded by work
     (out / "build.log").write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
     if r.returncode != 0 or not gds.is_file():
         last = ((r.stdout + r.stderr).strip().splitlines() or [""])[-1].replace(str(paths.REPO) + "/", "")
@@ -599,7 +610,7 @@ def _check_faults(items, root, runs):
     verdict tells the fault apart)."""
     from concurrent.futures import ThreadPoolExecutor
     run_pool(_fault_extract, [(cell, gds, root / name / "pex") for name, (cell, _, gds) in items],
-             lambda w: Path(w[1]).stat().st_size)
+             lambda w: _size(w[1]))
     rows = bench_rows([(cell, c, dev, temp, netlist(cell, c, root / name / "pex"), cell)
                        for name, (cell, _, _) in items for c, dev, temp in runs])
     lvs_work = []

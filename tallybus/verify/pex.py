@@ -562,6 +562,23 @@ def kit_lvs(cell, gds, cdl, run_dir):
     return ok, "; ".join(reasons) or "match"
 
 
+def good_lvs(cell, cdl, run_dir):
+    """kit_lvs of the unfaulted cell, or `make lvs-cells`' verdict on that same layout when it
+    is newer than the layout, the CDL and the kit's LVS deck (the same run_lvs.py and judge)."""
+    gds = cell_inputs(cell)[0]
+    done = paths.BUILD / "lvs" / f"{cell}.json"
+    deck = paths.kit("libs.tech", "klayout", "tech", "lvs")
+    inputs = [gds, Path(cdl), deck / "run_lvs.py", deck / "sg13g2.lvs"]
+    try:
+        r = json.loads(done.read_text())
+        fresh = all(done.stat().st_mtime > f.stat().st_mtime for f in inputs)
+        if fresh and Path(r["gds"]).resolve() == gds.resolve() and "error" not in r:
+            return bool(r["match"]), "; ".join(r["reasons"]) or "match"
+    except (OSError, ValueError, KeyError):
+        pass
+    return kit_lvs(cell, gds, cdl, run_dir)
+
+
 def _fault_extract(w):
     cell, gds, froot = w
     return extract_cell(cell, gds, paths.CELLS / f"{cell}.cdl", froot)
@@ -616,10 +633,10 @@ def _check_faults(items, root, runs):
     lvs_work = []
     for name, (cell, _, gds) in items:
         cdl = paths.CELLS / f"{cell}.cdl"
-        lvs_work += [(cell, gds, cdl, root / name / "lvs"),
-                     (cell, cell_inputs(cell)[0], cdl, root / name / "lvs-good")]
+        lvs_work += [(kit_lvs, (cell, gds, cdl, root / name / "lvs")),
+                     (good_lvs, (cell, cdl, root / name / "lvs-good"))]
     with ThreadPoolExecutor(max_workers=max(1, min(jobs(), len(lvs_work)))) as ex:  # subprocesses
-        lvs = list(ex.map(lambda w: kit_lvs(*w), lvs_work))
+        lvs = list(ex.map(lambda w: w[0](*w[1]), lvs_work))
     out = {}
     for i, (name, (cell, spec, gds)) in enumerate(items):
         mine = rows[i * len(runs):(i + 1) * len(runs)]

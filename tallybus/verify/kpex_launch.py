@@ -9,9 +9,10 @@ tallybus) and replaces the technology path after kpex has validated its argument
 
 TECH '-' keeps kpex's own technology. Each pair is one `kpex <arguments> --out-dir OUT_DIR`
 run; the first one's LVS database is reused by the others through `--cache-dir`. One process
-saves kpex's start-up per corner, and two pure repeats inside kpex are done once: the extraction
-summary (computed three times per run from the same results) and the verbatim CSV echo to the
-console (`--log-level info`; the CSV file is still written). The netlists are the same bytes.
+saves kpex's start-up per corner, and pure repeats inside kpex are done once: the extraction
+summary (computed three times per run from the same results), the tools' version queries, and
+the verbatim CSV echo to the console (`--log-level info`; the CSV file is still written). The
+netlists are the same bytes.
 Prints `kpex-run OUT_DIR EXIT` per pair; exits non-zero if any run failed.
 """
 import copy
@@ -19,10 +20,25 @@ import os
 import sys
 
 
+def _once(cls, name, key):
+    """cls.name memoized on key(args): a pure repeat inside one process."""
+    plain, memo = getattr(cls, name), {}
+
+    def method(*args):
+        k = key(args)
+        if k not in memo:
+            memo[k] = plain(*args)
+        return memo[k]
+    setattr(cls, name, method)
+
+
 def _patch(kpex_cli, extraction_results, tech):
-    """kpex's validate_args, then our technology file; summarize() once per result."""
+    """kpex's validate_args, then our technology file; summarize() once per result; the
+    tool versions asked once per process (`klayout -v` twice a run)."""
     cls = kpex_cli.KpexCLI
     if not hasattr(cls, "_tb_validate"):
+        from klayout_pex.tool_version_constraints import Tool
+        _once(Tool, "detect_version", lambda a: (str(a[0]), a[1]))
         cls._tb_validate = cls.validate_args
 
         def validate_args(args):

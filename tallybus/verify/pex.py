@@ -49,6 +49,18 @@ def jobs():
     return int(os.environ.get("JOBS") or os.cpu_count() or 1)
 
 
+def run_pool(fn, work, cost=None):
+    """fn over work on jobs() processes, the costliest first (so that no long job starts
+    last); results in work order."""
+    order = sorted(range(len(work)), key=lambda i: -cost(work[i])) if cost else range(len(work))
+    out = [None] * len(work)
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs(), len(work)))) as ex:
+        futs = {ex.submit(fn, work[i]): i for i in order}
+        for f in as_completed(futs):
+            out[futs[f]] = f.result()
+    return out
+
+
 # ------------------------------------------------------------------ extraction
 def kpex_python():
     py = paths.REPO / ".venv-pex" / "bin" / "python"
@@ -57,28 +69,34 @@ def kpex_python():
     return py
 
 
-def kpex_extract(cell, gds, cdl, corner, root=None):
-    """Run klayout-pex 2.5D RC on one cell at one corner; return the netlist path."""
-    out = netlist(cell, corner, root)
-    run = out.parent / "run"
-    if run.exists():
-        shutil.rmtree(run)
-    run.mkdir(parents=True)
-    tech = "-" if corner == "typ" else str(corners.tech_path(corner))
-    cache = out.parent.parent / "kpex_cache"       # the LVS part is shared by the three corners
-    cmd = [str(kpex_python()), str(LAUNCH), tech, "extract", "--pdk", "ihp-sg13g2",
+def kpex_extract(cell, gds, cdl, which=KPEX_CORNERS, root=None):
+    """Run klayout-pex 2.5D RC on one cell at the kpex corners in `which`, in one process (the
+    first corner's LVS is cached for the others); return {corner: netlist path}."""
+    outs, pairs = {}, []
+    for corner in which:
+        out = netlist(cell, corner, root)
+        run = out.parent / "run"
+        if run.exists():
+            shutil.rmtree(run)
+        run.mkdir(parents=True)
+        outs[corner] = out
+        pairs += ["-" if corner == "typ" else str(corners.tech_path(corner)), str(run)]
+    cache = netlist(cell, "typ", root).parent.parent / "kpex_cache"
+    cmd = [str(kpex_python()), str(LAUNCH), *pairs, "--", "extract", "--pdk", "ihp-sg13g2",
            "--gds", str(Path(gds).resolve()), "--schematic", str(Path(cdl).resolve()),
-           "--cell", cell, "--2.5D", "--mode", "RC", "--out-dir", str(run),
-           "--cache-dir", str(cache), "--threads", "1"]
+           "--cell", cell, "--2.5D", "--mode", "RC", "--cache-dir", str(cache), "--threads", "1"]
     env = dict(os.environ, PDK="ihp-sg13g2")
-    r = subprocess.run(cmd, env=env, capture_output=True, text=True, timeout=900)
-    (out.parent / "kpex.log").write_text(r.stdout + r.stderr)
-    hits = sorted(run.glob(f"*/{cell}_k25d_pex_netlist.spice"))
-    if r.returncode != 0 or not hits:
-        raise TallyError(out.parent / "kpex.log",
-                         f"klayout-pex ({corner}) on {cell} failed (exit {r.returncode})")
-    shutil.copyfile(hits[0], out)
-    return out
+    r = subprocess.run(cmd, env=env, capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    codes = dict(re.findall(r"^kpex-run (\S+) (-?\d+)$", log, re.M))
+    for corner, out in outs.items():
+        (out.parent / "kpex.log").write_text(log)
+        hits = sorted((out.parent / "run").glob(f"*/{cell}_k25d_pex_netlist.spice"))
+        code = codes.get(str(out.parent / "run"), f"none (launcher exit {r.returncode})")
+        if code != "0" or not hits:
+            raise TallyError(out.parent / "kpex.log", f"klayout-pex ({corner}) on {cell} failed (exit {code})")
+        shutil.copyfile(hits[0], out)
+    return outs
 
 
 def cell_inputs(cell):
@@ -102,15 +120,29 @@ def extract_cell(cell, gds=None, cdl=None, root=None, which=CORNERS):
         g, c = cell_inputs(cell)
         gds, cdl = gds or g, cdl or c
     times = {}
-    for corner in which:
+    kp = [c for c in KPEX_CORNERS if c in which]
+    if kp:
         t0 = time.time()
-        if corner in KPEX_CORNERS:
-            kpex_extract(cell, gds, cdl, corner, root)
-        else:
-            out = netlist(cell, corner, root)
-            magic.extract(cell, gds, out.parent, magic.STYLES[corner], cdl_ports(cdl, cell))
+        kpex_extract(cell, gds, cdl, kp, root)
+        times["+".join(kp)] = round(time.time() - t0, 2)
+    for corner in (c for c in which if c not in KPEX_CORNERS):
+        t0 = time.time()
+        out = netlist(cell, corner, root)
+        magic.extract(cell, gds, out.parent, magic.STYLES[corner], cdl_ports(cdl, cell))
         times[corner] = round(time.time() - t0, 2)
     return times
+
+
+def _size(path):
+    try:
+        return Path(path).stat().st_size
+    except OSError:
+        return 0        # the job itself reports the missing file
+
+
+def _gds_cost(w):
+    """Relative cost of an extraction job: its layout's size."""
+    return _size(w[1] or paths.BUILD / "gds" / f"{w[0]}.gds")
 
 
 def _extract_job(args):
@@ -128,12 +160,11 @@ def extract_many(cells, root=None, which=CORNERS, inputs=None):
     inputs = inputs or {}
     work = [(c, *inputs.get(c, (None, None)), root, which) for c in cells]
     done, errors = {}, []
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs(), len(work)))) as ex:
-        for cell, times, err in ex.map(_extract_job, work):
-            if err:
-                errors.append(err)
-            else:
-                done[cell] = times
+    for cell, times, err in run_pool(_extract_job, work, _gds_cost):
+        if err:
+            errors.append(err)
+        else:
+            done[cell] = times
     if errors:
         raise TallyError(Path(root or pex_root()), "extraction failed:\n  " + "\n  ".join(errors))
     return done
@@ -387,28 +418,46 @@ def tool_versions():
 
 
 # ------------------------------------------------------------------ post-layout function test
-def postlayout(cells, root=None, runs=POSTLAYOUT_RUNS, specs=None):
-    """Run the function bench (tallybus.funcbench, its own process pool) on every extracted
-    netlist; return one row per (cell, netlist corner, device corner, temperature).
-    `specs` maps a cell to a spec YAML path (default: cells/<cell>.yaml)."""
+def _bench_cost(w):
+    """Relative cost of a bench: netlist size times the number of input vectors."""
+    from .. import spec as specmod
+    try:
+        return Path(w[1]).stat().st_size * 2 ** len(specmod.load(w[0]).inputs)
+    except (OSError, TallyError):
+        return 0        # the bench itself reports the error
+
+
+def _bench_job(w):
+    """Both benches on one netlist at one corner: (funcbench Result, tranbench dict)."""
     from .. import funcbench
-    specs = specs or {}
-    work, keys = [], []
-    for cell in cells:
-        for corner, dev, temp in runs:
-            p = netlist(cell, corner, root)
-            if not p.is_file():
-                raise TallyError(p, f"no {corner} extraction of {cell}: run `tallybus pex extract` first")
-            work.append((str(specs.get(cell, cell)), str(p), cell, dev, temp))
-            keys.append((cell, corner, dev, temp, p))
-    t0 = time.time()
-    results = funcbench.run_many(work, processes=jobs())
     from . import tranbench
-    tjobs = [(w[0], w[1], w[2], w[3], w[4], Path(w[1]).parent / f"tran_{w[3]}_{w[4]:g}") for w in work]
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs(), len(tjobs)))) as ex:
-        trans = list(ex.map(tranbench.job, tjobs))
+    spec, path, cell, dev, temp = w
+    t0 = time.time()
+    res = funcbench._job((spec, path, cell, dev, temp, None, None))
+    t1 = time.time()
+    tr = tranbench.job((spec, path, cell, dev, temp, Path(path).parent / f"tran_{dev}_{temp:g}"))
+    return res, tr, (round(t1 - t0, 2), round(time.time() - t1, 2))
+
+
+def postlayout(cells, root=None, runs=POSTLAYOUT_RUNS, specs=None):
+    """Run the DC function bench (tallybus.funcbench) and the transient bench (tranbench) on
+    every extracted netlist, one job per (cell, netlist, corner, temperature) on `jobs()`
+    processes; return one row per job. `specs` maps a cell to a spec YAML path (default:
+    cells/<cell>.yaml)."""
+    specs = specs or {}
+    return bench_rows([(cell, corner, dev, temp, netlist(cell, corner, root), specs.get(cell, cell))
+                       for cell in cells for corner, dev, temp in runs])
+
+
+def bench_rows(items):
+    """One row per (cell, netlist corner, device corner, temperature, netlist path, spec)."""
+    for cell, corner, _, _, p, _ in items:
+        if not p.is_file():
+            raise TallyError(p, f"no {corner} extraction of {cell}: run `tallybus pex extract` first")
+    t0 = time.time()
+    work = [(str(spec), str(p), cell, dev, temp) for cell, _, dev, temp, p, spec in items]
     rows = []
-    for (cell, corner, dev, temp, p), res, tr in zip(keys, results, trans):
+    for (cell, corner, dev, temp, p, _), (res, tr, secs) in zip(items, run_pool(_bench_job, work, _bench_cost)):
         fails = res.failures()
         dc_ok = bool(res.ok)
         rows.append({"cell": cell, "netlist": corner, "corner": dev, "temp": temp, "vdd": res.vdd,
@@ -417,7 +466,7 @@ def postlayout(cells, root=None, runs=POSTLAYOUT_RUNS, specs=None):
                      "vectors": len(res.vectors), "checks": len(res.checks), "failing": len(fails),
                      "detail": "; ".join(fails[:3])[:600], "summary": res.summary(),
                      "tran_checked": tr["checked"], "tran_failing": tr["failing"],
-                     "tran_detail": tr["detail"]})
+                     "tran_detail": tr["detail"], "seconds": {"dc": secs[0], "tran": secs[1]}})
     for r in rows:
         r["seconds_total"] = round(time.time() - t0, 1)
     return rows
@@ -483,7 +532,7 @@ def build_fault(name, force=False):
         gds.unlink()
     tb = paths.REPO / ".venv" / "bin" / "tallybus"
     cmd = [str(tb), "build", cell, "--fault", spec, "--out", str(gds)]
-    r = subprocess.run(cmd, capture_output=True, text=True, cwd=paths.REPO, timeout=1800)
+    r = subprocess.run(cmd, capture_output=True, text=True, cwd=paths.REPO)   # solvers bounded by work
     (out / "build.log").write_text(" ".join(cmd) + "\n" + r.stdout + r.stderr)
     if r.returncode != 0 or not gds.is_file():
         last = ((r.stdout + r.stderr).strip().splitlines() or [""])[-1].replace(str(paths.REPO) + "/", "")
@@ -513,8 +562,31 @@ def kit_lvs(cell, gds, cdl, run_dir):
     return ok, "; ".join(reasons) or "match"
 
 
+def good_lvs(cell, cdl, run_dir):
+    """kit_lvs of the unfaulted cell, or `make lvs-cells`' verdict on that same layout when it
+    is newer than the layout, the CDL and the kit's LVS deck (the same run_lvs.py and judge)."""
+    gds = cell_inputs(cell)[0]
+    done = paths.BUILD / "lvs" / f"{cell}.json"
+    deck = paths.kit("libs.tech", "klayout", "tech", "lvs")
+    inputs = [gds, Path(cdl), deck / "run_lvs.py", deck / "sg13g2.lvs"]
+    try:
+        r = json.loads(done.read_text())
+        fresh = all(done.stat().st_mtime > f.stat().st_mtime for f in inputs)
+        if fresh and Path(r["gds"]).resolve() == gds.resolve() and "error" not in r:
+            return bool(r["match"]), "; ".join(r["reasons"]) or "match"
+    except (OSError, ValueError, KeyError):
+        pass
+    return kit_lvs(cell, gds, cdl, run_dir)
+
+
+def _fault_extract(w):
+    cell, gds, froot = w
+    return extract_cell(cell, gds, paths.CELLS / f"{cell}.cdl", froot)
+
+
 def faults(names=None, runs=POSTLAYOUT_RUNS):
-    """Build, extract, simulate and LVS each planted fault. Every run must fail."""
+    """Build, extract, simulate and LVS each planted fault, each step one pool of `jobs()`
+    workers over all faults (own folders). Every run must fail."""
     from concurrent.futures import ThreadPoolExecutor
     from .. import spec as specmod
     names = list(names or FAULTS)
@@ -526,7 +598,7 @@ def faults(names=None, runs=POSTLAYOUT_RUNS):
                              "pending": pending, "caught": None}
             names.remove(name)
     built, errors = {}, []
-    with ThreadPoolExecutor(max_workers=len(names)) as ex:      # each build is a subprocess
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs(), len(names)))) as ex:  # subprocesses
         futs = {name: ex.submit(build_fault, name) for name in names}
         for name, f in futs.items():
             try:
@@ -545,27 +617,38 @@ def faults(names=None, runs=POSTLAYOUT_RUNS):
                          "lvs_match": None, "lvs_detail": "", "good_lvs_match": None,
                          "good_lvs_detail": "", "function_caught": False, "lvs_caught": False,
                          "caught": False}
-    def check(item):
-        name, (cell, spec, gds) = item
-        froot = root / name / "pex"
+    results.update(_check_faults(sorted(built.items()), root, runs))
+    return results
+
+
+def _check_faults(items, root, runs):
+    """{name: result} of the built faults [(name, (cell, spec, gds))]: extraction, benches, and
+    the kit's LVS of each fault and of its unfaulted cell (which must match, so that the LVS
+    verdict tells the fault apart)."""
+    from concurrent.futures import ThreadPoolExecutor
+    run_pool(_fault_extract, [(cell, gds, root / name / "pex") for name, (cell, _, gds) in items],
+             lambda w: _size(w[1]))
+    rows = bench_rows([(cell, c, dev, temp, netlist(cell, c, root / name / "pex"), cell)
+                       for name, (cell, _, _) in items for c, dev, temp in runs])
+    lvs_work = []
+    for name, (cell, _, gds) in items:
         cdl = paths.CELLS / f"{cell}.cdl"
-        extract_cell(cell, gds, cdl, froot)
-        rows = postlayout([cell], froot, runs)
-        lvs_ok, lvs_detail = kit_lvs(cell, gds, cdl, root / name / "lvs")
-        # the LVS verdict only tells if the unfaulted layout matches: check it the same way
-        good_gds, _ = cell_inputs(cell)
-        good_ok, good_detail = kit_lvs(cell, good_gds, cdl, root / name / "lvs-good")
-        r = {"cell": cell, "fault": spec, "built": True, "gds": str(gds), "runs": rows,
+        lvs_work += [(kit_lvs, (cell, gds, cdl, root / name / "lvs")),
+                     (good_lvs, (cell, cdl, root / name / "lvs-good"))]
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs(), len(lvs_work)))) as ex:  # subprocesses
+        lvs = list(ex.map(lambda w: w[0](*w[1]), lvs_work))
+    out = {}
+    for i, (name, (cell, spec, gds)) in enumerate(items):
+        mine = rows[i * len(runs):(i + 1) * len(runs)]
+        (lvs_ok, lvs_detail), (good_ok, good_detail) = lvs[2 * i], lvs[2 * i + 1]
+        r = {"cell": cell, "fault": spec, "built": True, "gds": str(gds), "runs": mine,
              "lvs_match": lvs_ok, "lvs_detail": lvs_detail,
              "good_lvs_match": good_ok, "good_lvs_detail": good_detail,
-             "function_caught": bool(rows) and all(not r["ok"] for r in rows),
+             "function_caught": bool(mine) and all(not x["ok"] for x in mine),
              "lvs_caught": good_ok and not lvs_ok}
         r["caught"] = r["function_caught"] and r["lvs_caught"]
-        return name, r
-    # the faults are independent (own folders; each step is a subprocess or a process pool)
-    with ThreadPoolExecutor(max_workers=max(1, len(built))) as ex:
-        results.update(ex.map(check, sorted(built.items())))
-    return results
+        out[name] = r
+    return out
 
 
 # ------------------------------------------------------------------ CLI

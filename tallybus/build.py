@@ -247,7 +247,7 @@ def run(args):
         raise TallyError("--fault", "a damaged copy needs --out (the library is never damaged)")
     if args.out and len(cells) != 1:
         raise TallyError("--out", "--out takes one cell")
-    jobs = args.jobs or None
+    jobs = args.jobs or paths.cores()
     work = [(c, args.fault, args.out) for c in sorted(cells)]
     if len(work) == 1:
         res = [_one(work[0])]

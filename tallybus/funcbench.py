@@ -337,6 +337,6 @@ def run_many(jobs, processes=None):
     for j in jobs:
         j = tuple(j) + (None,) * (7 - len(j))
         norm.append(j)
-    n = min(processes or os.cpu_count() or 1, max(len(norm), 1))
+    n = min(processes or paths.cores(), max(len(norm), 1))
     with multiprocessing.Pool(n) as pool:
         return pool.map(_job, norm, chunksize=1)

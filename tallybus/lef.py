@@ -445,7 +445,7 @@ def openroad_read(lef_files, workdir):
     tcl = workdir / "read_lef.tcl"
     tcl.write_text("".join(f"read_lef {f}\n" for f in files))
     r = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], capture_output=True,
-                       text=True, timeout=300)
+                       text=True)    # reading LEF ends by itself; no wall-clock limit decides the check
     return r.returncode, r.stdout + r.stderr
 
 

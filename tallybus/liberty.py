@@ -224,7 +224,7 @@ def sta_check(path):
     with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as f:
         f.write(f"read_liberty {Path(path).resolve()}\nexit\n")
         tcl = f.name
-    p = subprocess.run([sta, "-no_init", "-no_splash", "-exit", tcl], capture_output=True, text=True, timeout=300)
+    p = subprocess.run([sta, "-no_init", "-no_splash", "-exit", tcl], capture_output=True, text=True)
     Path(tcl).unlink()
     out = (p.stdout + p.stderr).splitlines()
     bad = [l for l in out if re.search(r"warning|error", l, re.I)]

@@ -94,7 +94,7 @@ def main(args):
             deck = _batch_deck(b, arc, arc.vectors["both"], (arc.frm, 0.0, b.vdd, T0, r, H), idx2[j] * 1e-12, tstop, tmax)
             (wd / f"p{k}.sp").write_text(deck)
             p = subprocess.run(["ngspice", "-b", f"p{k}.sp"], cwd=wd, capture_output=True, text=True,
-                               env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"}, timeout=600)
+                               env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"})
             n_batch += 1
         m = dict(re.findall(r"^(d[12])\s*=\s*([-+0-9.eE]+)", p.stdout, re.M))
         if len(m) != 2:

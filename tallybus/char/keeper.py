@@ -50,7 +50,8 @@ def _ngspice(wd, deck):
     wd.mkdir(parents=True, exist_ok=True)
     shutil.copy(paths.kit("libs.tech", "ngspice", ".spiceinit"), wd / ".spiceinit")
     (wd / "deck.sp").write_text(deck)
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=wd, capture_output=True, text=True, timeout=900,
+    # no wall-clock limit: ngspice's own iteration and step counts bound every analysis
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=wd, capture_output=True, text=True,
                        env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"})
     out = p.stdout + p.stderr
     (wd / "deck.log").write_text(out)
@@ -107,7 +108,7 @@ def switching_point(model, temp, vdd, wd):
     L = b.header(f"VM of {RECEIVER}")
     L += ["vin bus 0 0", _inst("xr", RECEIVER, b.ports[RECEIVER], {"A": "bus", "Y": "rout", "VDD": "vdd", "VSS": "vss"},
                                b.kitspice),
-          ".control", f"dc vin 0 {vdd:g} 0.0005", "meas dc vm when v(rout)=v(bus)", ".endc", ".end"]
+          ".control", "set num_threads=1", f"dc vin 0 {vdd:g} 0.0005", "meas dc vm when v(rout)=v(bus)", ".endc", ".end"]
     vals, out = _ngspice(wd / "vm", "\n".join(L) + "\n")
     if "vm" not in vals:
         raise TallyError(wd / "vm" / "deck.log", "no switching point found")
@@ -121,7 +122,7 @@ def hold(level, a_level, model=None, temp=HOT, vdd=None, keeper=True, wd=None, c
     b = Bus(model, temp, vdd, keeper, copies)
     L = b.header(f"keeper hold {level}, drivers' A = {a_level}")
     L += b.bus_lines(a_level)
-    L += [f".nodeset v(bus)={vdd * level:g}", ".control", "op", "print v(bus) v(rout)", ".endc", ".end"]
+    L += [f".nodeset v(bus)={vdd * level:g}", ".control", "set num_threads=1", "op", "print v(bus) v(rout)", ".endc", ".end"]
     wd = wd or paths.BUILD / "keeper"
     vals, out = _ngspice(wd / f"hold{level}_a{a_level}{'' if keeper else '_nokeeper'}{'_copies' if copies else ''}", "\n".join(L) + "\n")
     if "v(bus)" not in vals:
@@ -154,7 +155,7 @@ def overpower(level):
     L += [f"vae ae 0 {vdd * (1 - level):g}",
           f"vene ene 0 pulse(0 {vdd:g} {T_EN:g}n 20p 20p {T_DIS - T_EN:g}n 1)",
           f".nodeset v(bus)={vdd * level:g}",
-          ".control", f"tran 1p {T_END:g}n 0 50p",  # a 5p cap moved tflip by 0.4 ps, at 8x the time
+          ".control", "set num_threads=1", f"tran 1p {T_END:g}n 0 50p",  # a 5p cap moved tflip by 0.4 ps, at 8x the time
           f"meas tran tflip trig v(ene) val={vdd / 2:g} rise=1 targ v(bus) val={vm:g} cross=1",
           f"meas tran vend find v(bus) at={T_END:g}n",
           f"meas tran vstart find v(bus) at={T_EN * 0.5:g}n", ".endc", ".end"]

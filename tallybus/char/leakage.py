@@ -56,7 +56,7 @@ def measure(cells=None, jobs=None):
     todo = [(c, k, str(default_netlist(c))) for c in cells for k in kitlib.CORNERS]
     d = runner.session_dir()
     ctx = multiprocessing.get_context("spawn")
-    with ctx.Pool(min(jobs or 8, len(todo)), initializer=runner._init, initargs=(d,)) as pool:
+    with ctx.Pool(min(jobs or paths.cores(), len(todo)), initializer=runner._init, initargs=(d,)) as pool:
         return pool.map(_job, todo, chunksize=1)
 
 

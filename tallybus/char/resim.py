@@ -82,7 +82,7 @@ def _simulate(spec, netlist, corner, frm, to, vec, slew_ns, load_pf, hold_ns, ta
     d.mkdir(parents=True, exist_ok=True)
     shutil.copy(paths.kit("libs.tech", "ngspice", ".spiceinit"), d / ".spiceinit")
     (d / "resim.sp").write_text(_deck(spec, netlist, info, frm, to, vec, slew_ns, load_pf, hold_ns))
-    p = subprocess.run([NGSPICE, "-b", "resim.sp"], cwd=d, capture_output=True, text=True, timeout=900,
+    p = subprocess.run([NGSPICE, "-b", "resim.sp"], cwd=d, capture_output=True, text=True,
                        env={**__import__("os").environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1", "OMP_WAIT_POLICY": "PASSIVE"})
     (d / "resim.log").write_text(p.stdout + p.stderr)
     vals = {}

@@ -53,7 +53,7 @@ def run(jobs, processes=None):
     """jobs: list of (spec path, netlist, subckt, corner, out json or None, points or None).
     Returns the results in job order; raises TallyError naming every failed job."""
     d = session_dir()
-    processes = min(processes or os.cpu_count() or 1, len(jobs)) or 1
+    processes = min(processes or paths.cores(), len(jobs)) or 1
     # the largest decks first so that the pool drains evenly
     order = sorted(range(len(jobs)), key=lambda k: -Path(jobs[k][1]).stat().st_size)
     ctx = multiprocessing.get_context("spawn")

@@ -110,7 +110,7 @@ def run(args):
     if len(work) == 1:
         res = [_one(work[0])]
     else:
-        with Pool(args.jobs or None) as pool:
+        with Pool(args.jobs or paths.cores()) as pool:
             res = pool.map(_one, work, chunksize=1)
     bad = 0
     for r in res:

@@ -46,7 +46,7 @@ def netlist(cell, corner="typ", root=None):
 
 
 def jobs():
-    return int(os.environ.get("JOBS") or os.cpu_count() or 1)
+    return int(os.environ.get("JOBS") or paths.cores())
 
 
 def run_pool(fn, work, cost=None):

@@ -204,15 +204,23 @@ def test_upper_layers_clear_of_row_edges(cell):
 
 
 def test_port_layers_follow_the_via1_landing():
-    """A pin with a free Via1 landing is written with its Metal1 alone (tb_ebuf_16 A: with its
-    Metal2 in the port drt found no access pattern, DRT-0085); a pin without one keeps its Via1 and
-    Metal2 (tb_mux3_1 S0 lies under its own Metal2: Metal1 alone gave DRT-0073)."""
+    """A pin with a free Via1 landing is written with its Metal1 alone (with its Metal2 in the port
+    drt found no access pattern for tb_ebuf_16 A, DRT-0085); a pin without one keeps its Via1 and
+    Metal2 (a pin under its own Metal2 written as Metal1 alone had no access point, DRT-0073).
+    Every signal pin of every cell is checked, and both kinds must occur."""
     from tallybus import rules
     R = rules.load()
-    for cell, pin, free in (("tb_ebuf_16", "A", True), ("tb_mux3_1", "S0", False)):
+    kinds = set()
+    for cell in CELLS:
         ly, c = lef.read_gds(_gds(cell), cell)
         L = lef.cell_layers(c, ly)
-        metal = lef.metal_flood(lef.pin_region(ly, c, pin, L), L)
-        assert lef.via1_landing(metal["Metal1"], L, R) is free, (cell, pin)
-        other = {ly_ for ly_, _ in lef.parse((LEFDIR / f"{cell}.lef").read_text())[cell]["pins"][pin].get("other", [])}
-        assert other == (set() if free else {"Via1", "Metal2"}), (cell, pin, other)
+        pins = lef.parse((LEFDIR / f"{cell}.lef").read_text())[cell]["pins"]
+        for pin, d in spec.load(cell).pins.items():
+            if d in ("power", "ground"):
+                continue
+            metal = lef.metal_flood(lef.pin_region(ly, c, pin, L), L)
+            free = lef.via1_landing(metal["Metal1"], L, R)
+            other = {ly_ for ly_, _ in pins[pin].get("other", [])}
+            assert other == (set() if free else {"Via1", "Metal2"}), (cell, pin, free, other)
+            kinds.add(free)
+    assert kinds == {True, False}

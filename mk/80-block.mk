@@ -50,7 +50,7 @@ $(BLOCK)/%/sta.json: $(BLOCK)/%/flow.done
 $(BLOCK)/%/sim.json: $(BLOCK)/%/flow.done flow/arbiter/arbiter_test.v | $(BLOCK_STAGES)
 	$(BLOCKPY) sim $*
 $(BLOCK)/%/drc.json: $(BLOCK)/%/flow.done
-	$(BLOCKPY) drc $* --mp=$(JOBS)
+	$(BLOCKPY) drc $* --threads=$(JOBS)
 $(BLOCK)/%/lvs.json: $(BLOCK)/%/flow.done
 	$(BLOCKPY) lvs $*
 

@@ -329,7 +329,11 @@ def drc(args):
     nick = args.variant
     gds = need(fdir("results", nick) / "6_final.gds", "final merged GDS")
     run = odir(nick) / "drc"
-    rc, secs = run_kit(run, "drc", [f"--path={gds}", "--no_density", f"--mp={args.mp}"])
+    # One KLayout process (--mp=1: main deck, then the extra deck) with `threads` threads, so
+    # the stage uses nproc cores; --mp splits the deck into tables, each a process that
+    # reloads the GDS, and run_drc.py's --density_thr (KLayout's threads for every deck)
+    # defaults to os.cpu_count(). The same 862 rule categories run either way.
+    rc, secs = run_kit(run, "drc", [f"--path={gds}", "--no_density", "--mp=1", f"--density_thr={args.threads}"])
     dbs = sorted(run.glob("*.lyrdb"))
     # run_drc.py exits 1 when it finds violations; the markers are the verdict
     if rc not in (0, 1) or not dbs:
@@ -500,7 +504,8 @@ def sim(args):
     if r.returncode:
         raise TallyError(files[1], "iverilog: " + "\n".join(errs[-10:]))
     t0 = time.time()
-    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=600)
+    # no clock limit: arbiter_test.v stops itself after a fixed number of cycles
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
     (odir(nick) / "gl_sim.log").write_text(r.stdout + r.stderr)
     m = re.search(r"^PASS (\d+) cycles, (\d+) grants", r.stdout, re.M)
     fails = [ln for ln in r.stdout.splitlines() if ln.startswith("FAIL")]
@@ -620,7 +625,7 @@ def report(args):
          f"Clock period {fmt(period, 2)} ns (flow/arbiter/constraint.sdc), inputs/outputs at 20 % of it.", "",
          "## Checks (tally-bus variant)", "",
          "| check | result |", "|---|---|",
-         f"| kit DRC `run_drc.py --no_density --mp` (extra rules on) on 6_final.gds | {d['items']} items ({d['seconds']} s) |",
+         f"| kit DRC `run_drc.py --no_density --mp=1 --density_thr=nproc` (extra rules on) on 6_final.gds | {d['items']} items ({d['seconds']} s) |",
          f"| kit LVS `run_lvs.py --run_mode=deep`, read from the .lvsdb | {'match' if l['match'] else 'MISMATCH'}, {l['circuits']} circuits, {l['n_problems']} problems ({l['seconds']} s) |",
          f"| Yosys check (relaxed `check -mapped`) | {sc['bus_nets']} multi-driver bus nets, {len(sc['other'])} other problems |",
          f"| gate-level Icarus test of 6_final.v | {'pass' if g['pass'] else 'FAIL'}, {g['cycles']} cycles, {g['grants']} grants |",
@@ -683,7 +688,8 @@ def main(argv=None):
     ap.add_argument("step", choices=sorted(STEPS))
     ap.add_argument("variant", nargs="?", default="arbiter", choices=sorted(VARIANTS))
     ap.add_argument("files", nargs="*", help="views-stamp: the view files")
-    ap.add_argument("--mp", type=int, default=os.cpu_count() or 8)
+    ap.add_argument("--threads", type=int, default=len(os.sched_getaffinity(0)),
+                    help="drc: KLayout threads (default: the CPUs this process may use)")
     ap.add_argument("--partial", action="store_true", help="report: kit-only variant and what blocks the rest")
     args = ap.parse_args(argv)
     try:

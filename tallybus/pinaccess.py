@@ -35,6 +35,12 @@ def routing_layers(platform):
     return out
 
 
+def jobs():
+    """The stage's worker count: make's JOBS, else the CPUs this process may run on
+    (os.cpu_count() counts the whole machine, also under taskset)."""
+    return int(os.environ.get("JOBS") or len(os.sched_getaffinity(0)))
+
+
 def run_pa(lef_files, out, cells=None, phases=None, threads=None):
     """Run the reproducer; returns (status line, {(inst, master, orient, pin): n}, log text)."""
     out = Path(out)
@@ -46,7 +52,7 @@ def run_pa(lef_files, out, cells=None, phases=None, threads=None):
         env["TB_CELLS"] = " ".join(cells)
     if phases:
         env["TB_PHASES"] = str(phases)
-    threads = threads or os.cpu_count() or 1
+    threads = threads or jobs()
     r = subprocess.run(["openroad", "-exit", "-no_splash", "-threads", str(threads), str(TCL)],
                        capture_output=True, text=True, cwd=out, env=env)
     log = r.stdout + r.stderr

@@ -26,5 +26,8 @@ export SYNTH_SCRIPT = $(FLOWGEN)/synth.tcl
 export PRE_FLOORPLAN_TCL  = $(ARB_DIR)/pre_floorplan.tcl
 export POST_FLOORPLAN_TCL = $(ARB_DIR)/post_floorplan.tcl
 
+# Detailed routing takes the access points global routing computed (pre_detail_route.tcl).
+export PRE_DETAIL_ROUTE_TCL = $(ARB_DIR)/pre_detail_route.tcl
+
 # write_cdl needs every master; LVS runs against this concatenation plus 6_final.cdl.
 export CDL_FILE = $(FLOWGEN)/$(DESIGN_NICKNAME)_cells.cdl

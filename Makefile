@@ -24,6 +24,12 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 venv: $(VENV)/.done
 
+# jemalloc for OpenROAD (LD_PRELOAD): drt's pin access allocates many small objects from
+# every thread, and glibc's malloc makes it 1.6x slower on 2 cores (same results).
+.PHONY: jemalloc
+jemalloc:
+	@ldconfig -p | grep -q 'libjemalloc\.so\.2 ' || (apt-get update && apt-get install -y libjemalloc2)
+
 # klayout-pex needs Python 3.12; it lives in a venv of its own.
 $(PEXVENV)/.done:
 	rm -rf $(PEXVENV)

@@ -29,7 +29,7 @@ CHECKS += lef-check abut
 # A few minutes, so it is a check of its own.
 .PHONY: pin-access
 # (`tallybus pin-access` runs the same reproducer and writes build/pin_access/summary.json.)
-pin-access: venv layout
-	$(PY) -m pytest -q -m pinaccess tests/test_pin_access.py
+pin-access: venv layout jemalloc
+	JOBS=$(JOBS) $(PY) -m pytest -q -m pinaccess tests/test_pin_access.py
 
 CHECKS += pin-access

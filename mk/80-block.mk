@@ -14,7 +14,7 @@ BLOCK_STAGES := $(if $(wildcard mk/30-layout.mk),layout) $(if $(wildcard mk/50-l
                 $(if $(wildcard mk/60-char.mk),liberty) $(if $(wildcard mk/20-cells.mk),verilog)
 BLOCKPY := $(PY) -m tallybus.block
 # ORFS with its own make environment; FLOW_HOME is only read.
-ORFS = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp PDK=ihp-sg13g2 FLOW_HOME=$(FLOW_HOME) \
+ORFS = env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL TMPDIR=/tmp PDK=ihp-sg13g2 FLOW_HOME=$(FLOW_HOME) LD_PRELOAD=libjemalloc.so.2 \
        $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile WORK_HOME=$(CURDIR)/build/flow \
        TB_BUILD=$(CURDIR)/build DESIGN_CONFIG=$(CURDIR)/flow/arbiter/$(if $(filter arbiter_kit,$(1)),config_kit.mk,config.mk)
 
@@ -35,7 +35,7 @@ $(BLOCK)/arbiter_kit/views.sha: FORCE | venv
 	$(BLOCKPY) views-stamp arbiter_kit
 
 # Flow to final GDS and CDL; a clean ORFS run whenever the RTL, config or our views change.
-$(BLOCK)/%/flow.done: $(ARB_SRC) $(FLOWGEN)/synth.tcl $(FLOWGEN)/%_cells.cdl $(BLOCK)/%/views.sha
+$(BLOCK)/%/flow.done: $(ARB_SRC) $(FLOWGEN)/synth.tcl $(FLOWGEN)/%_cells.cdl $(BLOCK)/%/views.sha | jemalloc
 	rm -rf $(foreach d,results logs reports objects,build/flow/$(d)/ihp-sg13g2/$*)
 	mkdir -p $(@D)
 	$(call ORFS,$*) finish

@@ -4,6 +4,7 @@ plus ours, the platform's make_tracks.tcl and routing layers, every cell at each
 offsets against the 0.42 um Metal2 tracks, in all four orientations, between kit cells
 (tests/cases/pin_access/pin_access.tcl). Fails on DRT-0073 or any signal pin without an
 access point. Writes build/pin_access/{log,pa.def,summary.json}."""
+import ctypes.util
 import json
 import os
 import re
@@ -48,6 +49,8 @@ def run_pa(lef_files, out, cells=None, phases=None, threads=None):
     plat = flow_platform()
     env = dict(os.environ, TB_LEFS=" ".join(str(f) for f in lef_files), TB_OUT=str(out),
                PLATFORM_DIR=str(plat), STDCELL_LEF_DIR=str(paths.stdcell("lef")), **routing_layers(plat))
+    if ctypes.util.find_library("jemalloc"):  # `make jemalloc`; same results, 1.6x faster
+        env["LD_PRELOAD"] = "libjemalloc.so.2"
     if cells:
         env["TB_CELLS"] = " ".join(cells)
     if phases:

@@ -3,7 +3,9 @@ tests re-read them (netlists, lyrdb, lvsdb, OpenSTA and Icarus logs) rather than
 the JSON summaries alone, and check the parsers on planted inputs."""
 import json
 import re
+import subprocess
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -110,6 +112,34 @@ def test_check_views_catches_stale_lef(tmp_path):
     assert not [b for b in block.check_views(lef, gds) if b.startswith("tb_x_1")]
     lef.write_text("MACRO tb_x_1\n  SIZE 5.28 BY 3.78 ;\nEND tb_x_1\n")
     assert [b for b in block.check_views(lef, gds) if b.startswith("tb_x_1")]
+
+
+def test_detail_route_hook_skips_pin_access_on_first_call_only(tmp_path):
+    """flow/arbiter/pre_detail_route.tcl: the first detailed_route takes the access points
+    global routing stored; a later one (after antenna repair adds diodes) computes its own."""
+    tcl = tmp_path / "t.tcl"
+    tcl.write_text("proc detailed_route { args } { return $args }\n"
+                   f"source {block.ARB / 'pre_detail_route.tcl'}\n"
+                   "puts \"FIRST [detailed_route -verbose 1]\"\n"
+                   "puts \"SECOND [detailed_route -verbose 1]\"\n")
+    r = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(tcl)], capture_output=True, text=True)
+    lines = {ln.split(" ", 1)[0]: ln.split(" ", 1)[1] for ln in r.stdout.splitlines() if ln.startswith(("FIRST", "SECOND"))}
+    assert lines == {"FIRST": "-verbose 1 -no_pin_access", "SECOND": "-verbose 1"}, r.stdout + r.stderr
+
+
+def test_drc_runs_one_klayout_process_with_the_given_threads(tmp_path, monkeypatch):
+    """run_drc.py starts --mp processes of --density_thr threads each (default
+    os.cpu_count()): the block asks for one process of `threads` threads."""
+    seen = []
+    gds = tmp_path / "results" / "6_final.gds"
+    gds.parent.mkdir()
+    gds.write_text("x")
+    monkeypatch.setattr(block, "fdir", lambda kind, nick: gds.parent)
+    monkeypatch.setattr(block, "odir", lambda nick: tmp_path)
+    monkeypatch.setattr(block, "run_kit", lambda run, kind, opts: seen.append(opts) or (2, 0.0))
+    with pytest.raises(TallyError):  # no report written by the stub
+        block.drc(SimpleNamespace(variant=TB, threads=3))
+    assert "--mp=1" in seen[0] and "--density_thr=3" in seen[0]
 
 
 @pytest.mark.block

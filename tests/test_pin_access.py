@@ -53,3 +53,12 @@ def test_buried_pin_is_reported(tmp_path):
     status, aps, log = pinaccess.run_pa([f], tmp_path / "run", [cell], phases=1)
     probs = pinaccess.problems(status, aps, log, [cell])
     assert any(f"/{pin} ({cell})" in p for p in probs if "DRT-0073" in p), probs
+
+
+def test_threads_follow_jobs_or_the_cpus_this_process_may_use(monkeypatch):
+    """Under `taskset -c 0,1` os.cpu_count() still counts the whole machine."""
+    monkeypatch.setenv("JOBS", "3")
+    assert pinaccess.jobs() == 3
+    monkeypatch.delenv("JOBS")
+    import os
+    assert pinaccess.jobs() == len(os.sched_getaffinity(0))

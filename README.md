@@ -125,6 +125,14 @@ each stack is a stage; `reports/width.md` lists the stages of every staged cell.
   7 x phases against the 0.42 um Metal2 tracks and all 8 y phases against the 0.48 um Metal1/Metal3
   tracks, in all four orientations. The generator's pin landings assume the template's 0.48 um
   grid, so drt uses off-track access points on some placements.
+- Run time on 2 cores (`taskset -c 6,7`, `nproc` 2): detailed routing takes the access points
+  that global routing's `pin_access` stored in the odb (`flow/arbiter/pre_detail_route.tcl`;
+  routed DEF byte-identical), the block's DRC is one KLayout process of nproc threads, and
+  OpenROAD runs with jemalloc (`make jemalloc`; same results). `make pin-access` does not get
+  much below 13 min: drt counts each of its 56 placements per cell as a unique instance (none is
+  redundant), and the time is drt checking candidate access points (about 1,900 s of one core,
+  63 % of it on tb_mux4_4, tb_ebuf_8, tb_mux2i_4, tb_ebuf_4 and tb_ebuf_16, whose long pins give
+  the most candidates).
 - The Liberty files are characterised from the hand CDL (`CHAR_SOURCE=cdl`), not yet from the
   kpex netlists: measured here, the kpex typical netlist makes a cell's characterisation about
   3x slower (tb_mux2_4 at typ: 135 s against 44 s; tb_mux4i_1 over 20 min against 8 min), which

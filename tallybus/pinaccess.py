@@ -4,6 +4,7 @@ plus ours, the platform's make_tracks.tcl and routing layers, every cell at each
 offsets against the 0.42 um Metal2 tracks, in all four orientations, between kit cells
 (tests/cases/pin_access/pin_access.tcl). Fails on DRT-0073 or any signal pin without an
 access point. Writes build/pin_access/{log,pa.def,summary.json}."""
+import ctypes.util
 import json
 import os
 import re
@@ -35,6 +36,12 @@ def routing_layers(platform):
     return out
 
 
+def jobs():
+    """The stage's worker count: make's JOBS, else the CPUs this process may run on
+    (os.cpu_count() counts the whole machine, also under taskset)."""
+    return int(os.environ.get("JOBS") or len(os.sched_getaffinity(0)))
+
+
 def run_pa(lef_files, out, cells=None, phases=None, threads=None):
     """Run the reproducer; returns (status line, {(inst, master, orient, pin): n}, log text)."""
     out = Path(out)
@@ -42,11 +49,13 @@ def run_pa(lef_files, out, cells=None, phases=None, threads=None):
     plat = flow_platform()
     env = dict(os.environ, TB_LEFS=" ".join(str(f) for f in lef_files), TB_OUT=str(out),
                PLATFORM_DIR=str(plat), STDCELL_LEF_DIR=str(paths.stdcell("lef")), **routing_layers(plat))
+    if ctypes.util.find_library("jemalloc"):  # `make jemalloc`; same results, 1.6x faster
+        env["LD_PRELOAD"] = "libjemalloc.so.2"
     if cells:
         env["TB_CELLS"] = " ".join(cells)
     if phases:
         env["TB_PHASES"] = str(phases)
-    threads = threads or os.cpu_count() or 1
+    threads = threads or jobs()
     r = subprocess.run(["openroad", "-exit", "-no_splash", "-threads", str(threads), str(TCL)],
                        capture_output=True, text=True, cwd=out, env=env)
     log = r.stdout + r.stderr

@@ -333,11 +333,20 @@ def drc(args):
     # the stage uses nproc cores; --mp splits the deck into tables, each a process that
     # reloads the GDS, and run_drc.py's --density_thr (KLayout's threads for every deck)
     # defaults to os.cpu_count(). The same 862 rule categories run either way.
+    from .verify.drc import incomplete
     rc, secs = run_kit(run, "drc", [f"--path={gds}", "--no_density", "--mp=1", f"--density_thr={args.threads}"])
+    log = run.with_suffix(".log")
+    why = incomplete(run, log.read_text() if log.is_file() else "")
+    if why and args.threads > 1:
+        # a deck that crashed is no verdict: the whole run again on one thread
+        print(f"drc {nick}: {why}; again with one thread")
+        rc, s2 = run_kit(run, "drc", [f"--path={gds}", "--no_density", "--mp=1", "--density_thr=1"])
+        secs += s2
+        why = incomplete(run, log.read_text() if log.is_file() else "")
     dbs = sorted(run.glob("*.lyrdb"))
     # run_drc.py exits 1 when it finds violations; the markers are the verdict
-    if rc not in (0, 1) or not dbs:
-        raise TallyError(gds, f"run_drc.py failed (exit {rc}, {len(dbs)} lyrdb files); see {odir(nick) / 'drc.log'}")
+    if rc not in (0, 1) or why:
+        raise TallyError(gds, f"run_drc.py failed (exit {rc}, {why or 'no report'}); see {odir(nick) / 'drc.log'}")
     if not any("maximal" in p.name for p in run.glob("*.log")):
         raise TallyError(run, "the extra (maximal) rule deck did not run")
     per_rule = lyrdb_items(dbs)

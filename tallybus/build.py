@@ -4,7 +4,6 @@ Writes build/gds/<cell>.gds (top cell = cell name), build/layout/<cell>.json (pl
 routing, times) and the library build/gds/tally_bus.gds. With --fault/--out it writes a
 damaged copy only (never the library).
 """
-import functools
 import json
 import time
 from multiprocessing import Pool
@@ -26,9 +25,6 @@ PLACE_TIME = ROUTE_TIME = 20.0      # solver budgets (deterministic units, see p
 # Metal2 attempts' placements keep place.PHASE2_SHARE): most cells need Metal2, so these
 # placements are mostly thrown away, and they were half the layout time.
 METAL1_PHASE2_SHARE = 0.125
-# Share of the routing budget for shortening the wire once a routing is found (route.OPT_SHARE is
-# the full one); a staged cell whose stages then leave no Metal3 join is routed again with the full.
-ROUTE_OPT_SHARE = 0.125
 
 
 def gds_dir():
@@ -85,20 +81,19 @@ def _key(net, budget, escape):
     return h.hexdigest()[:20]
 
 
-def solve_cached(net, R, T, place_time=None, route_time=None, escape=None, opt_share=None):
+def solve_cached(net, R, T, place_time=None, route_time=None, escape=None):
     """solve(), its answer kept in build/layout/solve/ under a key of all its inputs, so that
     stages solve in parallel before their cell is drawn, and the damaged copies of a cell built
     in the same run redraw the library's placement and routing. A changed input changes the key."""
     import pickle
     place_time = PLACE_TIME if place_time is None else place_time
     route_time = ROUTE_TIME if route_time is None else route_time
-    opt_share = ROUTE_OPT_SHARE if opt_share is None else opt_share
-    p = json_dir() / "solve" / f"{net.name}-{_key(net, (place_time, route_time, opt_share), escape)}.pkl"
+    p = json_dir() / "solve" / f"{net.name}-{_key(net, (place_time, route_time), escape)}.pkl"
     try:
         return pickle.loads(p.read_bytes())
     except (OSError, EOFError, pickle.UnpicklingError):
         pass
-    r = solve(net, R, T, place_time, route_time, escape=escape, opt_share=opt_share)
+    r = solve(net, R, T, place_time, route_time, escape=escape)
     p.parent.mkdir(parents=True, exist_ok=True)
     tmp = p.with_name(p.name + f".{__import__('os').getpid()}.tmp")
     tmp.write_bytes(pickle.dumps(r))
@@ -131,12 +126,7 @@ def _solve_task(a):
 def _build_staged(cell, sp, net, R, T, fault, out, t0, t1, place_time, route_time):
     """A cell of abutted stages (spec `stages`), joined over Metal2/Metal3 (compose.py)."""
     from . import compose
-    try:
-        ly, cinfo = compose.build(net, sp, R, T, solve_cached, fault, place_time, route_time)
-    except compose.JoinError:
-        full = functools.partial(solve_cached, opt_share=route.OPT_SHARE)
-        ly, cinfo = compose.build(net, sp, R, T, full, fault, place_time, route_time)
-        cinfo["join"]["stages_rerouted"] = f"with the full clean-up share {route.OPT_SHARE}"
+    ly, cinfo = compose.build(net, sp, R, T, solve_cached, fault, place_time, route_time)
     t4 = time.time()
     st = cinfo["stages"]
     troute = sum(a["seconds"] for s_ in st for a in s_["route_attempts"]) + cinfo["join"]["seconds"]
@@ -166,7 +156,7 @@ def _write(cell, ly, info, out):
     return info
 
 
-def solve(net, R, T, place_time=20.0, route_time=30.0, escape=None, opt_share=None):
+def solve(net, R, T, place_time=20.0, route_time=30.0, escape=None):
     """Placement then routing; on a routing failure, spare columns, then Metal2 trunks."""
     plan = layout.Plan(R, T)
     cache = {}
@@ -195,7 +185,7 @@ def solve(net, R, T, place_time=20.0, route_time=30.0, escape=None, opt_share=No
             pl = base
         tr0 = time.time()
         rt = route.route(pl, plan, net, time_limit=route_time * (3 if flex else 1), metal2=m2, flex=flex,
-                         escape=escape, opt_share=route.OPT_SHARE if opt_share is None else opt_share)
+                         escape=escape)
         troute += time.time() - tr0
         tries.append({"spare_cols": extra, "metal2": m2, "doglegs_all": flex, "routed": rt is not None,
                       "z3": route.LAST["status"], "seconds": round(time.time() - tr0, 3)})

@@ -16,11 +16,6 @@ from . import draw, route
 from . import lef as lefmod
 from .errors import TallyError
 
-
-class JoinError(TallyError):
-    """The stages' routes leave no Metal3 join (the caller may route the stages again)."""
-
-
 RAILS = ("VDD", "VSS")
 
 
@@ -233,7 +228,7 @@ def join(plan, stage_results, offsets, shared, ports, time_limit=30.0, _skip=())
                     continue
                 cs.append((x, y, v1, Yv, st))
         if not cs:
-            raise JoinError(n, f"stage {i}: no point of {n}'s trunks reaches Metal3 clear of the stage's Metal2 and Via1")
+            raise TallyError(n, f"stage {i}: no point of {n}'s trunks reaches Metal3 clear of the stage's Metal2 and Via1")
         cands.append(cs)
         s.add(C[k] >= 0, C[k] < len(cs))
         for j, (x, y, v1, Yv, st) in enumerate(cs):
@@ -277,7 +272,7 @@ def join(plan, stage_results, offsets, shared, ports, time_limit=30.0, _skip=())
     cost = z3.Sum([hi[n] - lo[n] for n in shared] + ylen)
     r = s.check()
     if r != z3.sat:
-        raise JoinError(", ".join(shared), f"joining the stages: z3 says {r}")
+        raise TallyError(", ".join(shared), f"joining the stages: z3 says {r}")
     M = s.model()
     best = M.eval(cost, model_completion=True).as_long()
     # shorter wires while the budget lasts

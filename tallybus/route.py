@@ -13,8 +13,6 @@ from .errors import TallyError
 
 RAILS = ("VSS", "VDD")
 LAST = {"status": None}      # z3's verdict of the last route() call: sat, unsat or unknown
-# after the first routing (whose verdict decides the attempt), shorter wire gets this share of the budget
-OPT_SHARE = 0.5
 
 
 @dataclass
@@ -77,7 +75,7 @@ def _rcount(s):
 
 
 def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, K=2, metal2=False, flex=False,
-          escape=None, _skip=(), opt_share=OPT_SHARE):
+          escape=None, _skip=()):
     """Each signal net has up to K trunks (trunk 0 carries the pin); trunk k>0 joins trunk 0
     by a vertical jog at a column both span (a dogleg). With metal2, a trunk that is not a
     pin may run on Metal2 (Via1 at each branch end), at a cost, for cells that Metal1 alone
@@ -283,7 +281,7 @@ def route(pl, plan, cdl, last_col=None, time_limit=30.0, distinct_landing=True, 
         return None
     best = s.model()
     bestv = best.eval(wire, model_completion=True).as_long()
-    budget, start = int(time_limit * opt_share * RLIMIT_PER_S), _rcount(s)
+    budget, start = int(time_limit * 0.5 * RLIMIT_PER_S), _rcount(s)
     while budget - (_rcount(s) - start) > RLIMIT_PER_S:
         s.push()
         s.add(wire < bestv)

@@ -87,3 +87,14 @@ def test_lyrdb_unreadable(tmp_path):
     with pytest.raises(Exception) as e:
         drc.count_lyrdb(p)
     assert "x.lyrdb" in str(e.value)
+
+
+def test_a_crashed_deck_is_no_verdict(tmp_path):
+    """run_drc.py exits as if it found violations when a deck crashed: only the main deck's
+    report is left, unmerged. Such a run must be refused, not read as clean."""
+    (tmp_path / "x_main.lyrdb").write_text("<report-database><items/></report-database>")
+    log = "subprocess.CalledProcessError: Command 'klayout ...' returned non-zero exit status 11."
+    assert "did not complete" in drc.incomplete(tmp_path, log)
+    assert "did not complete" in drc.incomplete(tmp_path, "")       # main report alone
+    (tmp_path / "x_main.lyrdb").rename(tmp_path / "x_full.lyrdb")
+    assert drc.incomplete(tmp_path, "all decks ran") is None

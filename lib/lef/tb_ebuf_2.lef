@@ -16,8 +16,8 @@ MACRO tb_ebuf_2
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.92 2.415 6.49 2.625 ;
-        RECT 6.33 1.55 6.49 2.625 ;
+        RECT 6.33 0.735 6.49 1.81 ;
+        RECT 6.33 0.735 6.9 0.945 ;
     END
   END A
   PIN EN

@@ -162,8 +162,8 @@ MACRO tb_ebuf_4
     LAYER Metal2 ;
       RECT 0.115 2 7.375 2.2 ;
       RECT 1.755 0.74 10.245 0.94 ;
-      RECT 2.575 1.58 7.785 1.78 ;
       RECT 2.985 1.16 9.835 1.36 ;
+      RECT 3.395 1.58 7.785 1.78 ;
       RECT 3.805 2.42 11.475 2.62 ;
       RECT 4.215 2.84 11.065 3.04 ;
   END

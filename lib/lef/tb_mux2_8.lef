@@ -16,13 +16,10 @@ MACRO tb_mux2_8
       ANTENNAGATEAREA 0.4836 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
+        RECT 4.28 1.575 4.85 1.785 ;
         RECT 4.69 0.735 4.85 1.81 ;
         RECT 4.69 0.735 5.67 0.945 ;
         RECT 5.51 0.735 5.67 1.81 ;
-      LAYER Via1 ;
-        RECT 5.085 0.745 5.275 0.935 ;
-      LAYER Metal2 ;
-        RECT 5.035 0.74 6.145 0.94 ;
     END
   END A0
   PIN A1
@@ -44,15 +41,13 @@ MACRO tb_mux2_8
       ANTENNAGATEAREA 0.7254 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 0.735 0.75 0.945 ;
-        RECT 0.525 1.155 0.815 1.365 ;
-        RECT 0.59 0.735 0.75 1.365 ;
         RECT 2.165 1.155 2.455 1.365 ;
         RECT 2.23 1.155 2.39 1.81 ;
         RECT 2.985 1.155 3.275 1.365 ;
         RECT 3.05 1.155 3.21 1.81 ;
+        RECT 14.12 1.995 14.69 2.205 ;
         RECT 14.465 1.155 14.755 1.365 ;
-        RECT 14.53 1.155 14.69 1.81 ;
+        RECT 14.53 1.155 14.69 2.205 ;
     END
   END S
   PIN X
@@ -61,15 +56,21 @@ MACRO tb_mux2_8
     ANTENNADIFFAREA 5.1336 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 8.315 1.575 8.605 1.785 ;
-        RECT 8.38 1.13 8.54 3.07 ;
-        RECT 9.955 1.575 10.245 1.785 ;
-        RECT 10.02 1.13 10.18 2.65 ;
-        RECT 11.595 1.575 11.885 1.785 ;
-        RECT 11.66 1.13 11.82 2.65 ;
-        RECT 12.89 2.835 13.87 3.045 ;
-        RECT 13.235 1.575 13.525 1.785 ;
-        RECT 13.3 1.13 13.46 3.045 ;
+        RECT 7.905 0.735 8.95 0.945 ;
+        RECT 8.38 0.735 8.54 3.07 ;
+        RECT 9.955 0.735 10.245 0.945 ;
+        RECT 10.02 0.735 10.18 2.65 ;
+        RECT 11.595 0.735 11.885 0.945 ;
+        RECT 11.66 0.735 11.82 2.65 ;
+        RECT 13.235 0.735 13.525 0.945 ;
+        RECT 13.3 0.735 13.46 3.07 ;
+      LAYER Via1 ;
+        RECT 7.955 0.745 8.145 0.935 ;
+        RECT 10.005 0.745 10.195 0.935 ;
+        RECT 11.645 0.745 11.835 0.935 ;
+        RECT 13.285 0.745 13.475 0.935 ;
+      LAYER Metal2 ;
+        RECT 7.905 0.74 13.935 0.94 ;
     END
   END X
   PIN VDD
@@ -83,7 +84,7 @@ MACRO tb_mux2_8
         RECT 5.92 2.81 6.08 4 ;
         RECT 7.56 2.81 7.72 4 ;
         RECT 9.2 2.81 9.36 4 ;
-        RECT 10.84 2.39 11 4 ;
+        RECT 10.84 2.81 11 4 ;
         RECT 12.48 2.81 12.64 4 ;
         RECT 14.12 2.81 14.28 4 ;
     END
@@ -108,37 +109,38 @@ MACRO tb_mux2_8
     LAYER Metal1 ;
       RECT 0.115 1.995 0.405 2.205 ;
       RECT 0.18 1.13 0.34 3.07 ;
-      RECT 0.525 2.415 0.815 2.625 ;
-      RECT 0.59 1.55 0.75 2.625 ;
-      RECT 0.59 2.835 2.455 3.045 ;
+      RECT 0.525 2.835 0.815 3.045 ;
+      RECT 0.59 1.55 0.75 3.045 ;
       RECT 0.935 1.575 1.225 1.785 ;
-      RECT 0.935 1.995 1.225 2.205 ;
       RECT 1 0.735 1.16 1.39 ;
       RECT 1 0.735 4.03 0.945 ;
-      RECT 1 1.575 1.16 2.205 ;
-      RECT 1 2.39 1.16 3.045 ;
-      RECT 1.345 2.415 1.635 2.625 ;
-      RECT 1.41 1.55 1.57 2.625 ;
+      RECT 1 1.575 1.16 2.65 ;
+      RECT 1.345 2.835 1.635 3.045 ;
+      RECT 1.41 1.55 1.57 3.045 ;
       RECT 1.755 1.995 2.045 2.205 ;
       RECT 1.82 1.13 1.98 2.65 ;
-      RECT 2.575 1.575 2.865 1.785 ;
-      RECT 2.64 1.13 2.8 1.785 ;
-      RECT 2.64 2.39 2.8 3.045 ;
+      RECT 2.575 2.415 2.865 2.625 ;
+      RECT 2.64 1.13 2.8 2.625 ;
+      RECT 2.64 2.81 2.8 3.07 ;
       RECT 2.64 2.835 4.03 3.045 ;
-      RECT 3.395 1.995 3.685 2.205 ;
+      RECT 2.985 1.995 3.685 2.205 ;
+      RECT 3.05 1.995 3.21 2.625 ;
+      RECT 3.05 2.415 3.62 2.625 ;
       RECT 3.46 1.13 3.62 2.65 ;
       RECT 3.87 0.735 4.03 2.205 ;
       RECT 3.87 1.995 5.26 2.205 ;
       RECT 3.87 2.415 4.03 3.045 ;
       RECT 3.87 2.415 5.26 2.625 ;
       RECT 5.1 1.13 5.26 2.205 ;
-      RECT 5.1 2.415 5.26 3.07 ;
-      RECT 5.51 1.995 7.72 2.205 ;
-      RECT 5.855 1.575 6.145 1.785 ;
-      RECT 5.92 1.575 6.08 2.205 ;
-      RECT 6.675 2.835 6.965 3.045 ;
+      RECT 5.1 2.39 5.26 2.65 ;
+      RECT 5.445 2.415 5.735 2.625 ;
+      RECT 5.51 1.995 5.67 2.625 ;
+      RECT 5.51 1.995 7.31 2.205 ;
       RECT 6.74 1.13 6.9 2.205 ;
-      RECT 6.74 2.39 6.9 3.045 ;
+      RECT 6.74 2.415 6.9 3.07 ;
+      RECT 6.74 2.415 7.72 2.625 ;
+      RECT 7.495 1.575 7.785 1.785 ;
+      RECT 7.56 1.575 7.72 2.625 ;
       RECT 7.905 1.995 8.195 2.205 ;
       RECT 7.97 1.55 8.13 2.205 ;
       RECT 8.725 1.995 9.015 2.205 ;
@@ -154,46 +156,38 @@ MACRO tb_mux2_8
       RECT 12.825 1.995 13.115 2.205 ;
       RECT 12.89 1.55 13.05 2.205 ;
       RECT 13.645 1.995 13.935 2.205 ;
-      RECT 13.645 2.415 15.1 2.625 ;
       RECT 13.71 1.55 13.87 2.205 ;
-      RECT 14.94 1.13 15.1 2.65 ;
+      RECT 14.465 2.835 15.1 3.045 ;
+      RECT 14.94 1.13 15.1 3.045 ;
     LAYER Via1 ;
       RECT 0.165 2.005 0.355 2.195 ;
-      RECT 0.575 1.165 0.765 1.355 ;
-      RECT 0.575 2.425 0.765 2.615 ;
+      RECT 0.575 2.845 0.765 3.035 ;
       RECT 0.985 1.585 1.175 1.775 ;
-      RECT 0.985 2.005 1.175 2.195 ;
-      RECT 1.395 2.425 1.585 2.615 ;
+      RECT 1.395 2.845 1.585 3.035 ;
       RECT 1.805 2.005 1.995 2.195 ;
       RECT 2.215 1.165 2.405 1.355 ;
-      RECT 2.215 2.845 2.405 3.035 ;
-      RECT 2.625 1.585 2.815 1.775 ;
+      RECT 2.625 2.425 2.815 2.615 ;
       RECT 3.035 1.165 3.225 1.355 ;
+      RECT 3.035 2.005 3.225 2.195 ;
       RECT 3.445 2.005 3.635 2.195 ;
-      RECT 5.905 1.585 6.095 1.775 ;
-      RECT 6.725 2.845 6.915 3.035 ;
+      RECT 5.495 2.425 5.685 2.615 ;
+      RECT 7.545 1.585 7.735 1.775 ;
       RECT 7.955 2.005 8.145 2.195 ;
-      RECT 8.365 1.585 8.555 1.775 ;
       RECT 8.775 2.005 8.965 2.195 ;
       RECT 9.595 2.005 9.785 2.195 ;
-      RECT 10.005 1.585 10.195 1.775 ;
       RECT 10.415 2.005 10.605 2.195 ;
       RECT 11.235 2.005 11.425 2.195 ;
-      RECT 11.645 1.585 11.835 1.775 ;
       RECT 12.055 2.005 12.245 2.195 ;
       RECT 12.875 2.005 13.065 2.195 ;
-      RECT 13.285 1.585 13.475 1.775 ;
       RECT 13.695 2.005 13.885 2.195 ;
-      RECT 13.695 2.425 13.885 2.615 ;
       RECT 14.515 1.165 14.705 1.355 ;
+      RECT 14.515 2.845 14.705 3.035 ;
     LAYER Metal2 ;
-      RECT 0.115 1.58 1.225 1.78 ;
-      RECT 0.115 2 14.755 2.2 ;
-      RECT 0.115 2.42 14.755 2.62 ;
-      RECT 0.525 1.16 15.165 1.36 ;
-      RECT 1.345 2.84 7.375 3.04 ;
-      RECT 1.755 1.58 6.555 1.78 ;
-      RECT 7.905 1.58 13.525 1.78 ;
+      RECT 0.115 1.58 7.785 1.78 ;
+      RECT 0.115 2 13.935 2.2 ;
+      RECT 0.115 2.42 15.165 2.62 ;
+      RECT 0.115 2.84 14.755 3.04 ;
+      RECT 2.165 1.16 15.165 1.36 ;
   END
 END tb_mux2_8
 

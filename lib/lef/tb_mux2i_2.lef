@@ -52,11 +52,13 @@ MACRO tb_mux2i_2
       LAYER Metal1 ;
         RECT 0.525 1.155 0.815 1.365 ;
         RECT 0.59 1.155 0.75 1.81 ;
+        RECT 6.265 1.155 6.555 1.365 ;
+        RECT 6.33 0.735 6.49 1.365 ;
+        RECT 6.33 0.735 6.9 0.945 ;
         RECT 7.085 1.155 7.375 1.365 ;
         RECT 7.15 1.155 7.31 1.81 ;
         RECT 7.905 1.155 8.195 1.365 ;
-        RECT 7.97 1.155 8.13 3.045 ;
-        RECT 7.97 2.835 8.54 3.045 ;
+        RECT 7.97 1.155 8.13 1.81 ;
     END
   END S
   PIN Y
@@ -65,11 +67,11 @@ MACRO tb_mux2i_2
     ANTENNADIFFAREA 3.1248 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.1 1.13 5.26 3.045 ;
+        RECT 5.1 1.13 5.26 3.07 ;
         RECT 5.1 2.835 6.9 3.045 ;
-        RECT 6.74 0.735 6.9 3.045 ;
-        RECT 6.74 0.735 8.54 0.945 ;
-        RECT 8.38 0.735 8.54 2.65 ;
+        RECT 6.74 1.13 6.9 3.07 ;
+        RECT 6.74 1.995 8.54 2.205 ;
+        RECT 8.38 1.13 8.54 2.65 ;
     END
   END Y
   PIN VDD
@@ -80,7 +82,7 @@ MACRO tb_mux2i_2
       LAYER Metal1 ;
         RECT 0 3.56 9.12 4 ;
         RECT 1 2.81 1.16 4 ;
-        RECT 2.64 2.39 2.8 4 ;
+        RECT 2.64 2.81 2.8 4 ;
         RECT 4.28 2.81 4.44 4 ;
     END
   END VDD
@@ -130,6 +132,7 @@ MACRO tb_mux2i_2
       RECT 5.495 2.425 5.685 2.615 ;
       RECT 5.905 0.745 6.095 0.935 ;
       RECT 5.905 2.005 6.095 2.195 ;
+      RECT 6.315 1.165 6.505 1.355 ;
       RECT 6.315 2.425 6.505 2.615 ;
       RECT 7.135 1.165 7.325 1.355 ;
       RECT 7.545 1.585 7.735 1.775 ;

@@ -63,17 +63,25 @@ MACRO tb_mux3_2
       ANTENNAGATEAREA 0.7254 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.94 0.735 6.44 0.945 ;
-        RECT 6.28 0.735 6.44 1.81 ;
+        RECT 6.28 1.55 6.44 1.81 ;
         RECT 6.28 1.575 7.12 1.785 ;
         RECT 6.96 1.55 7.12 1.81 ;
-        RECT 12.18 0.735 12.75 0.945 ;
-        RECT 12.525 1.155 12.815 1.365 ;
-        RECT 12.59 0.735 12.75 1.81 ;
-        RECT 14.985 1.155 15.275 1.365 ;
-        RECT 15.05 1.155 15.21 1.81 ;
-        RECT 15.805 1.155 16.095 1.365 ;
-        RECT 15.87 1.155 16.03 1.81 ;
+        RECT 12.18 1.995 13.16 2.205 ;
+        RECT 12.59 1.55 12.75 2.205 ;
+        RECT 14.985 1.995 15.275 2.205 ;
+        RECT 15.05 1.55 15.21 2.205 ;
+        RECT 15.805 1.995 16.095 2.205 ;
+        RECT 15.87 1.55 16.03 2.205 ;
+      LAYER Via1 ;
+        RECT 6.625 1.585 6.815 1.775 ;
+        RECT 12.575 2.005 12.765 2.195 ;
+        RECT 15.035 2.005 15.225 2.195 ;
+        RECT 15.855 2.005 16.045 2.195 ;
+      LAYER Metal2 ;
+        RECT 6.575 1.58 6.865 1.78 ;
+        RECT 6.575 2 6.865 2.2 ;
+        RECT 6.62 1.58 6.82 2.22 ;
+        RECT 12.525 2 16.095 2.2 ;
     END
   END S1
   PIN X
@@ -82,13 +90,12 @@ MACRO tb_mux3_2
     ANTENNADIFFAREA 2.5284 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.94 1.13 6.1 2.625 ;
-        RECT 5.94 2.415 8.14 2.625 ;
-        RECT 7.3 1.13 7.46 2.625 ;
-        RECT 7.98 2.39 8.14 2.65 ;
+        RECT 5.94 1.13 6.1 2.205 ;
+        RECT 5.94 1.995 8.14 2.205 ;
+        RECT 7.3 1.13 7.46 2.205 ;
+        RECT 7.98 1.995 8.14 2.65 ;
         RECT 13.82 1.13 13.98 3.045 ;
-        RECT 13.82 2.415 14.39 2.625 ;
-        RECT 13.82 2.835 15.62 3.045 ;
+        RECT 13.82 2.835 16.03 3.045 ;
         RECT 15.46 2.81 15.62 3.07 ;
     END
   END X
@@ -140,12 +147,12 @@ MACRO tb_mux3_2
       RECT 3.46 1.13 3.62 1.39 ;
       RECT 5.1 1.13 5.26 2.65 ;
       RECT 6.62 0.735 6.78 1.39 ;
-      RECT 6.62 0.735 9.16 0.945 ;
+      RECT 6.62 0.735 8.82 0.945 ;
       RECT 7.3 2.81 7.46 3.07 ;
-      RECT 7.3 2.835 8.82 3.045 ;
-      RECT 7.64 1.55 7.8 2.205 ;
-      RECT 7.64 1.995 8.48 2.205 ;
-      RECT 8.32 1.55 8.48 2.205 ;
+      RECT 7.3 2.835 8.48 3.045 ;
+      RECT 7.64 1.55 7.8 1.81 ;
+      RECT 7.64 1.575 8.48 1.785 ;
+      RECT 8.32 1.55 8.48 1.81 ;
       RECT 8.32 2.415 8.48 3.045 ;
       RECT 8.32 2.415 8.82 2.65 ;
       RECT 8.32 2.415 10.18 2.625 ;
@@ -159,77 +166,66 @@ MACRO tb_mux3_2
       RECT 10.36 0.735 10.52 2.205 ;
       RECT 10.36 1.995 11.54 2.205 ;
       RECT 11.38 1.13 11.54 2.65 ;
-      RECT 12.935 1.995 13.225 2.205 ;
-      RECT 13 1.13 13.16 2.205 ;
+      RECT 12.935 1.575 13.225 1.785 ;
+      RECT 13 1.13 13.16 1.785 ;
       RECT 13 2.39 13.16 2.65 ;
       RECT 13 2.415 13.57 2.625 ;
       RECT 13.41 0.735 13.57 2.625 ;
       RECT 13.41 0.735 15.62 0.945 ;
       RECT 14.23 0.735 14.39 1.81 ;
-      RECT 14.575 1.995 14.865 2.205 ;
-      RECT 14.64 1.13 14.8 2.205 ;
+      RECT 14.575 1.575 14.865 1.785 ;
+      RECT 14.64 1.13 14.8 1.785 ;
       RECT 14.64 2.39 14.8 2.65 ;
       RECT 14.64 2.415 18.08 2.625 ;
       RECT 15.46 0.735 15.62 1.39 ;
       RECT 16.28 2.39 16.44 2.65 ;
       RECT 16.69 0.735 16.85 1.81 ;
       RECT 16.69 0.735 17.67 0.945 ;
-      RECT 17.035 1.995 17.325 2.205 ;
-      RECT 17.1 1.13 17.26 2.205 ;
-      RECT 17.51 0.735 17.67 2.205 ;
-      RECT 17.51 1.995 18.08 2.205 ;
+      RECT 17.035 1.575 17.325 1.785 ;
+      RECT 17.1 1.13 17.26 1.785 ;
+      RECT 17.51 0.735 17.67 1.81 ;
       RECT 17.92 2.39 18.08 2.65 ;
     LAYER Via1 ;
-      RECT 1.825 2.425 2.015 2.615 ;
+      RECT 1.345 1.165 1.535 1.355 ;
       RECT 2.215 1.165 2.405 1.355 ;
       RECT 4.675 1.165 4.865 1.355 ;
-      RECT 6.625 1.585 6.815 1.775 ;
-      RECT 7.585 2.425 7.775 2.615 ;
-      RECT 8.065 2.005 8.255 2.195 ;
-      RECT 12.385 0.745 12.575 0.935 ;
-      RECT 12.575 1.165 12.765 1.355 ;
-      RECT 12.985 2.005 13.175 2.195 ;
+      RECT 7.585 2.005 7.775 2.195 ;
+      RECT 8.065 1.585 8.255 1.775 ;
+      RECT 12.985 1.585 13.175 1.775 ;
       RECT 13.825 0.745 14.015 0.935 ;
       RECT 14.305 2.845 14.495 3.035 ;
-      RECT 14.625 2.005 14.815 2.195 ;
-      RECT 15.035 1.165 15.225 1.355 ;
-      RECT 15.855 1.165 16.045 1.355 ;
-      RECT 17.085 2.005 17.275 2.195 ;
-      RECT 17.665 2.005 17.855 2.195 ;
+      RECT 14.625 1.585 14.815 1.775 ;
+      RECT 17.085 1.585 17.275 1.775 ;
+      RECT 17.185 0.745 17.375 0.935 ;
     LAYER Metal2 ;
-      RECT 1.775 2.42 2.065 2.92 ;
+      RECT 1.295 0.515 1.585 0.715 ;
+      RECT 1.295 1.16 1.585 1.36 ;
+      RECT 1.34 0.515 1.54 1.36 ;
       RECT 2.165 1.16 4.915 1.36 ;
-      RECT 6.575 1.28 6.865 1.78 ;
-      RECT 7.535 2.42 7.825 2.62 ;
-      RECT 7.535 3.065 7.825 3.265 ;
-      RECT 7.58 2.42 7.78 3.265 ;
-      RECT 8.015 0.515 8.305 0.715 ;
-      RECT 8.015 2 8.305 2.2 ;
-      RECT 8.06 0.515 8.26 2.2 ;
-      RECT 12.335 0.74 12.625 0.94 ;
-      RECT 12.335 1.335 12.625 1.535 ;
-      RECT 12.38 0.74 12.58 1.535 ;
-      RECT 12.38 1.16 16.095 1.36 ;
-      RECT 12.935 2 17.325 2.2 ;
-      RECT 13.775 0.44 14.065 0.94 ;
-      RECT 14.255 2.84 14.545 3.34 ;
-      RECT 17.615 2 17.905 2.2 ;
-      RECT 17.615 2.655 17.905 2.855 ;
-      RECT 17.66 2 17.86 2.855 ;
+      RECT 7.535 2 7.825 2.2 ;
+      RECT 7.535 2.565 7.825 2.765 ;
+      RECT 7.58 2 7.78 2.765 ;
+      RECT 8.015 1.015 8.305 1.215 ;
+      RECT 8.015 1.58 8.305 1.78 ;
+      RECT 8.06 1.015 8.26 1.78 ;
+      RECT 12.935 1.58 17.325 1.78 ;
+      RECT 13.775 0.74 14.065 1.24 ;
+      RECT 14.255 2.54 14.545 3.04 ;
+      RECT 17.135 0.44 17.425 0.94 ;
     LAYER Via2 ;
-      RECT 1.825 2.66 2.015 2.85 ;
-      RECT 6.625 1.34 6.815 1.53 ;
-      RECT 7.585 3.07 7.775 3.26 ;
-      RECT 8.065 0.52 8.255 0.71 ;
-      RECT 12.385 1.34 12.575 1.53 ;
-      RECT 13.825 0.52 14.015 0.71 ;
-      RECT 14.305 3.07 14.495 3.26 ;
-      RECT 17.665 2.66 17.855 2.85 ;
+      RECT 1.345 0.52 1.535 0.71 ;
+      RECT 6.625 2.005 6.815 2.195 ;
+      RECT 7.585 2.57 7.775 2.76 ;
+      RECT 8.065 1.02 8.255 1.21 ;
+      RECT 13.345 2.005 13.535 2.195 ;
+      RECT 13.825 1.02 14.015 1.21 ;
+      RECT 14.305 2.57 14.495 2.76 ;
+      RECT 17.185 0.52 17.375 0.71 ;
     LAYER Metal3 ;
-      RECT 1.775 2.655 17.905 2.855 ;
-      RECT 6.575 1.335 12.625 1.535 ;
-      RECT 7.535 3.065 14.545 3.265 ;
-      RECT 8.015 0.515 14.065 0.715 ;
+      RECT 1.295 0.515 17.425 0.715 ;
+      RECT 6.575 2 13.585 2.2 ;
+      RECT 7.535 2.565 14.545 2.765 ;
+      RECT 8.015 1.015 14.065 1.215 ;
   END
 END tb_mux3_2
 

@@ -16,8 +16,8 @@ MACRO tb_mux4_2
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 2.415 0.75 2.625 ;
-        RECT 0.59 1.55 0.75 2.625 ;
+        RECT 0.18 1.575 0.75 1.785 ;
+        RECT 0.59 1.55 0.75 1.81 ;
     END
   END A0
   PIN A1
@@ -38,8 +38,8 @@ MACRO tb_mux4_2
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.22 1.155 9.79 1.365 ;
-        RECT 9.63 1.155 9.79 1.81 ;
+        RECT 9.22 1.575 9.79 1.785 ;
+        RECT 9.63 1.55 9.79 1.81 ;
     END
   END A2
   PIN A3
@@ -60,13 +60,10 @@ MACRO tb_mux4_2
       ANTENNAGATEAREA 0.7254 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.23 0.735 2.39 1.81 ;
-        RECT 2.23 0.735 4.03 0.945 ;
-        RECT 3.805 1.155 4.095 1.365 ;
-        RECT 3.87 0.735 4.03 1.365 ;
-        RECT 4.625 1.155 4.915 1.365 ;
-        RECT 4.69 1.155 4.85 1.81 ;
-        RECT 6.76 0.735 8.15 0.945 ;
+        RECT 2.23 1.55 2.39 2.205 ;
+        RECT 2.23 1.995 4.85 2.205 ;
+        RECT 4.69 1.55 4.85 2.205 ;
+        RECT 6.35 0.735 8.15 0.945 ;
         RECT 7.99 0.735 8.15 1.81 ;
     END
   END S0
@@ -81,8 +78,9 @@ MACRO tb_mux4_2
         RECT 11.15 1.155 11.31 1.81 ;
         RECT 16.825 1.155 17.115 1.365 ;
         RECT 16.89 0.735 17.05 1.365 ;
-        RECT 16.89 0.735 18.28 0.945 ;
-        RECT 17.71 0.735 17.87 1.81 ;
+        RECT 16.89 0.735 17.46 0.945 ;
+        RECT 17.645 1.155 17.935 1.365 ;
+        RECT 17.71 1.155 17.87 1.81 ;
         RECT 18.465 1.155 18.755 1.365 ;
         RECT 18.53 1.155 18.69 1.81 ;
     END
@@ -93,9 +91,9 @@ MACRO tb_mux4_2
     ANTENNADIFFAREA 3.1248 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 15.66 1.13 15.82 3.045 ;
+        RECT 15.66 1.13 15.82 3.07 ;
         RECT 15.66 2.835 17.46 3.045 ;
-        RECT 17.3 1.13 17.46 3.045 ;
+        RECT 17.3 1.13 17.46 3.07 ;
         RECT 17.3 1.995 19.1 2.205 ;
         RECT 18.94 1.13 19.1 2.65 ;
     END
@@ -134,38 +132,36 @@ MACRO tb_mux4_2
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.59 0.735 1.98 0.945 ;
-      RECT 1 0.735 1.16 2.625 ;
-      RECT 1 2.415 4.85 2.625 ;
       RECT 1 2.81 1.16 3.07 ;
       RECT 1 2.835 1.98 3.045 ;
-      RECT 1.41 1.55 1.57 2.205 ;
-      RECT 1.41 1.995 5.26 2.205 ;
-      RECT 1.82 0.735 1.98 1.39 ;
+      RECT 1.345 1.155 1.635 1.365 ;
+      RECT 1.41 1.155 1.57 1.81 ;
+      RECT 1.82 1.13 1.98 2.625 ;
+      RECT 1.82 2.415 2.8 2.625 ;
       RECT 1.82 2.81 1.98 3.07 ;
-      RECT 2.64 1.13 2.8 1.39 ;
-      RECT 2.64 1.155 3.62 1.365 ;
-      RECT 2.64 2.415 2.8 3.07 ;
-      RECT 3.05 1.55 3.21 2.205 ;
-      RECT 3.46 1.13 3.62 1.39 ;
-      RECT 4.69 0.735 5.26 0.945 ;
-      RECT 5.1 0.735 5.26 2.65 ;
+      RECT 2.64 0.735 2.8 1.39 ;
+      RECT 2.64 0.735 3.62 0.945 ;
+      RECT 2.64 2.39 2.8 2.65 ;
+      RECT 2.985 1.155 3.275 1.365 ;
+      RECT 3.05 1.155 3.21 1.81 ;
+      RECT 3.46 0.735 3.62 1.39 ;
+      RECT 4.28 2.415 5.26 2.625 ;
+      RECT 5.035 1.155 5.325 1.365 ;
+      RECT 5.1 1.13 5.26 2.65 ;
       RECT 6.76 1.13 6.92 1.39 ;
       RECT 6.76 1.155 7.74 1.365 ;
-      RECT 7.17 1.55 7.33 3.045 ;
-      RECT 7.17 2.835 8.15 3.045 ;
-      RECT 7.515 1.575 7.805 1.785 ;
+      RECT 7.105 1.995 7.395 2.205 ;
+      RECT 7.17 1.55 7.33 2.205 ;
       RECT 7.58 1.13 7.74 1.39 ;
-      RECT 7.58 1.575 7.74 2.65 ;
-      RECT 7.99 1.995 8.15 3.045 ;
-      RECT 7.99 1.995 9.38 2.205 ;
-      RECT 8.335 1.575 8.625 1.785 ;
-      RECT 8.4 1.13 8.56 1.785 ;
+      RECT 7.58 1.995 7.74 2.65 ;
+      RECT 7.58 1.995 8.56 2.205 ;
+      RECT 8.4 1.13 8.56 2.205 ;
       RECT 8.4 1.155 8.97 1.365 ;
       RECT 8.4 2.39 8.56 2.65 ;
       RECT 8.4 2.415 10.2 2.625 ;
+      RECT 8.745 1.995 9.38 2.205 ;
       RECT 8.81 1.55 8.97 2.205 ;
-      RECT 10.04 2.415 10.2 3.07 ;
+      RECT 10.04 2.39 10.2 2.65 ;
       RECT 10.675 2.415 10.965 2.625 ;
       RECT 10.74 0.735 11.375 0.945 ;
       RECT 10.74 1.13 10.9 3.07 ;
@@ -199,15 +195,16 @@ MACRO tb_mux4_2
       RECT 18.12 1.13 18.28 1.785 ;
       RECT 18.12 2.39 18.28 3.045 ;
     LAYER Via1 ;
-      RECT 3.265 2.425 3.455 2.615 ;
-      RECT 3.855 1.165 4.045 1.355 ;
-      RECT 4.675 1.165 4.865 1.355 ;
-      RECT 4.705 2.005 4.895 2.195 ;
-      RECT 7.105 0.745 7.295 0.935 ;
-      RECT 7.565 1.585 7.755 1.775 ;
-      RECT 7.585 2.845 7.775 3.035 ;
-      RECT 8.385 1.585 8.575 1.775 ;
+      RECT 1.395 1.165 1.585 1.355 ;
+      RECT 2.305 2.425 2.495 2.615 ;
+      RECT 3.035 1.165 3.225 1.355 ;
+      RECT 3.265 2.005 3.455 2.195 ;
+      RECT 4.705 2.425 4.895 2.615 ;
+      RECT 5.085 1.165 5.275 1.355 ;
+      RECT 6.625 0.745 6.815 0.935 ;
+      RECT 7.155 2.005 7.345 2.195 ;
       RECT 8.545 1.165 8.735 1.355 ;
+      RECT 8.795 2.005 8.985 2.195 ;
       RECT 10.725 2.425 10.915 2.615 ;
       RECT 11.135 0.745 11.325 0.935 ;
       RECT 11.135 1.165 11.325 1.355 ;
@@ -223,21 +220,22 @@ MACRO tb_mux4_2
       RECT 16.465 2.005 16.655 2.195 ;
       RECT 16.875 1.165 17.065 1.355 ;
       RECT 16.875 2.425 17.065 2.615 ;
+      RECT 17.695 1.165 17.885 1.355 ;
       RECT 18.105 1.585 18.295 1.775 ;
       RECT 18.105 2.845 18.295 3.035 ;
       RECT 18.515 1.165 18.705 1.355 ;
     LAYER Metal2 ;
-      RECT 2.575 1.16 4.915 1.36 ;
-      RECT 3.215 2.42 3.505 2.62 ;
-      RECT 3.215 3.065 3.505 3.265 ;
-      RECT 3.26 2.42 3.46 3.265 ;
-      RECT 4.175 1.015 4.465 1.36 ;
-      RECT 4.655 2 4.945 2.2 ;
-      RECT 4.655 2.565 4.945 2.765 ;
-      RECT 4.7 2 4.9 2.765 ;
-      RECT 7.055 0.74 7.345 1.24 ;
-      RECT 7.515 1.58 8.625 1.78 ;
-      RECT 7.535 2.54 7.825 3.04 ;
+      RECT 1.345 1.16 5.325 1.36 ;
+      RECT 2.255 2.42 2.545 2.62 ;
+      RECT 2.255 3.065 2.545 3.265 ;
+      RECT 2.3 2.42 2.5 3.265 ;
+      RECT 3.215 1.7 3.505 2.2 ;
+      RECT 4.655 2.12 4.945 2.62 ;
+      RECT 6.575 0.74 6.865 0.94 ;
+      RECT 6.575 1.745 6.865 1.945 ;
+      RECT 6.62 0.74 6.82 1.945 ;
+      RECT 7.105 2 9.035 2.2 ;
+      RECT 7.535 2 7.825 2.355 ;
       RECT 8.495 0.74 8.785 0.94 ;
       RECT 8.495 1.16 8.785 1.36 ;
       RECT 8.54 0.72 8.74 1.36 ;
@@ -250,18 +248,18 @@ MACRO tb_mux4_2
       RECT 13.955 0.74 16.705 0.94 ;
       RECT 13.955 2.84 18.345 3.04 ;
     LAYER Via2 ;
-      RECT 3.265 3.07 3.455 3.26 ;
-      RECT 4.225 1.02 4.415 1.21 ;
-      RECT 4.705 2.57 4.895 2.76 ;
-      RECT 7.105 1.02 7.295 1.21 ;
-      RECT 7.585 2.57 7.775 2.76 ;
+      RECT 2.305 3.07 2.495 3.26 ;
+      RECT 3.265 1.75 3.455 1.94 ;
+      RECT 4.705 2.16 4.895 2.35 ;
+      RECT 6.625 1.75 6.815 1.94 ;
+      RECT 7.585 2.16 7.775 2.35 ;
       RECT 8.545 0.745 8.735 0.935 ;
       RECT 11.425 0.745 11.615 0.935 ;
       RECT 12.385 3.07 12.575 3.26 ;
     LAYER Metal3 ;
-      RECT 3.215 3.065 12.625 3.265 ;
-      RECT 4.175 1.015 7.345 1.215 ;
-      RECT 4.655 2.565 7.825 2.765 ;
+      RECT 2.255 3.065 12.625 3.265 ;
+      RECT 3.215 1.745 6.865 1.945 ;
+      RECT 4.655 2.155 7.825 2.355 ;
       RECT 8.495 0.74 11.665 0.94 ;
   END
 END tb_mux4_2

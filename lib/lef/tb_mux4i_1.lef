@@ -16,8 +16,8 @@ MACRO tb_mux4i_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.18 2.415 0.75 2.625 ;
-        RECT 0.59 1.55 0.75 2.625 ;
+        RECT 0.18 1.575 0.75 1.785 ;
+        RECT 0.59 1.55 0.75 1.81 ;
     END
   END A0
   PIN A1
@@ -38,8 +38,8 @@ MACRO tb_mux4i_1
       ANTENNAGATEAREA 0.2418 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 9.22 1.155 9.79 1.365 ;
-        RECT 9.63 1.155 9.79 1.81 ;
+        RECT 9.22 1.575 9.79 1.785 ;
+        RECT 9.63 1.55 9.79 1.81 ;
     END
   END A2
   PIN A3
@@ -60,13 +60,10 @@ MACRO tb_mux4i_1
       ANTENNAGATEAREA 0.7254 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.23 0.735 2.39 1.81 ;
-        RECT 2.23 0.735 4.03 0.945 ;
-        RECT 3.805 1.155 4.095 1.365 ;
-        RECT 3.87 0.735 4.03 1.365 ;
-        RECT 4.625 1.155 4.915 1.365 ;
-        RECT 4.69 1.155 4.85 1.81 ;
-        RECT 6.76 0.735 8.15 0.945 ;
+        RECT 2.23 1.55 2.39 2.205 ;
+        RECT 2.23 1.995 4.85 2.205 ;
+        RECT 4.69 1.55 4.85 2.205 ;
+        RECT 6.35 0.735 8.15 0.945 ;
         RECT 7.99 0.735 8.15 1.81 ;
     END
   END S0
@@ -128,38 +125,36 @@ MACRO tb_mux4i_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.59 0.735 1.98 0.945 ;
-      RECT 1 0.735 1.16 2.625 ;
-      RECT 1 2.415 4.85 2.625 ;
       RECT 1 2.81 1.16 3.07 ;
       RECT 1 2.835 1.98 3.045 ;
-      RECT 1.41 1.55 1.57 2.205 ;
-      RECT 1.41 1.995 5.26 2.205 ;
-      RECT 1.82 0.735 1.98 1.39 ;
+      RECT 1.345 1.155 1.635 1.365 ;
+      RECT 1.41 1.155 1.57 1.81 ;
+      RECT 1.82 1.13 1.98 2.625 ;
+      RECT 1.82 2.415 2.8 2.625 ;
       RECT 1.82 2.81 1.98 3.07 ;
-      RECT 2.64 1.13 2.8 1.39 ;
-      RECT 2.64 1.155 3.62 1.365 ;
-      RECT 2.64 2.415 2.8 3.07 ;
-      RECT 3.05 1.55 3.21 2.205 ;
-      RECT 3.46 1.13 3.62 1.39 ;
-      RECT 4.69 0.735 5.26 0.945 ;
-      RECT 5.1 0.735 5.26 2.65 ;
+      RECT 2.64 0.735 2.8 1.39 ;
+      RECT 2.64 0.735 3.62 0.945 ;
+      RECT 2.64 2.39 2.8 2.65 ;
+      RECT 2.985 1.155 3.275 1.365 ;
+      RECT 3.05 1.155 3.21 1.81 ;
+      RECT 3.46 0.735 3.62 1.39 ;
+      RECT 4.28 2.415 5.26 2.625 ;
+      RECT 5.035 1.155 5.325 1.365 ;
+      RECT 5.1 1.13 5.26 2.65 ;
       RECT 6.76 1.13 6.92 1.39 ;
       RECT 6.76 1.155 7.74 1.365 ;
-      RECT 7.17 1.55 7.33 3.045 ;
-      RECT 7.17 2.835 8.15 3.045 ;
-      RECT 7.515 1.575 7.805 1.785 ;
+      RECT 7.105 1.995 7.395 2.205 ;
+      RECT 7.17 1.55 7.33 2.205 ;
       RECT 7.58 1.13 7.74 1.39 ;
-      RECT 7.58 1.575 7.74 2.65 ;
-      RECT 7.99 1.995 8.15 3.045 ;
-      RECT 7.99 1.995 9.38 2.205 ;
-      RECT 8.335 1.575 8.625 1.785 ;
-      RECT 8.4 1.13 8.56 1.785 ;
+      RECT 7.58 1.995 7.74 2.65 ;
+      RECT 7.58 1.995 8.56 2.205 ;
+      RECT 8.4 1.13 8.56 2.205 ;
       RECT 8.4 1.155 8.97 1.365 ;
       RECT 8.4 2.39 8.56 2.65 ;
       RECT 8.4 2.415 10.2 2.625 ;
+      RECT 8.745 1.995 9.38 2.205 ;
       RECT 8.81 1.55 8.97 2.205 ;
-      RECT 10.04 2.415 10.2 3.07 ;
+      RECT 10.04 2.39 10.2 2.65 ;
       RECT 11.15 1.55 11.31 2.625 ;
       RECT 11.15 2.415 14.18 2.625 ;
       RECT 11.56 1.575 12.54 1.785 ;
@@ -179,15 +174,15 @@ MACRO tb_mux4i_1
       RECT 16.415 1.995 16.705 2.205 ;
       RECT 16.48 1.13 16.64 2.65 ;
     LAYER Via1 ;
-      RECT 3.265 2.425 3.455 2.615 ;
-      RECT 3.855 1.165 4.045 1.355 ;
-      RECT 4.675 1.165 4.865 1.355 ;
-      RECT 4.705 2.005 4.895 2.195 ;
-      RECT 7.105 0.745 7.295 0.935 ;
-      RECT 7.565 1.585 7.755 1.775 ;
-      RECT 7.585 2.845 7.775 3.035 ;
-      RECT 8.385 1.585 8.575 1.775 ;
+      RECT 1.395 1.165 1.585 1.355 ;
+      RECT 2.305 2.425 2.495 2.615 ;
+      RECT 3.035 1.165 3.225 1.355 ;
+      RECT 3.265 2.005 3.455 2.195 ;
+      RECT 5.085 1.165 5.275 1.355 ;
+      RECT 6.625 0.745 6.815 0.935 ;
+      RECT 7.155 2.005 7.345 2.195 ;
       RECT 8.545 1.165 8.735 1.355 ;
+      RECT 8.795 2.005 8.985 2.195 ;
       RECT 11.905 1.585 12.095 1.775 ;
       RECT 12.775 1.165 12.965 1.355 ;
       RECT 13.595 2.005 13.785 2.195 ;
@@ -196,15 +191,15 @@ MACRO tb_mux4i_1
       RECT 16.055 1.165 16.245 1.355 ;
       RECT 16.465 2.005 16.655 2.195 ;
     LAYER Metal2 ;
-      RECT 2.575 1.16 4.915 1.36 ;
-      RECT 3.215 2.12 3.505 2.62 ;
-      RECT 4.175 1.015 4.465 1.36 ;
-      RECT 4.655 2 4.945 2.2 ;
-      RECT 4.655 2.565 4.945 2.765 ;
-      RECT 4.7 2 4.9 2.765 ;
-      RECT 7.055 0.74 7.345 1.24 ;
-      RECT 7.515 1.58 8.625 1.78 ;
-      RECT 7.535 2.54 7.825 3.04 ;
+      RECT 1.345 1.16 5.325 1.36 ;
+      RECT 2.255 2.12 2.545 2.62 ;
+      RECT 3.215 1.7 3.505 2.2 ;
+      RECT 6.575 0.74 6.865 0.94 ;
+      RECT 6.575 1.745 6.865 1.945 ;
+      RECT 6.62 0.74 6.82 1.945 ;
+      RECT 7.105 2 9.035 2.2 ;
+      RECT 7.535 1.16 7.825 1.36 ;
+      RECT 7.58 1.16 7.78 2.2 ;
       RECT 8.495 0.515 8.785 0.715 ;
       RECT 8.495 1.16 8.785 1.36 ;
       RECT 8.54 0.515 8.74 1.36 ;
@@ -215,18 +210,18 @@ MACRO tb_mux4i_1
       RECT 13.545 2 16.705 2.2 ;
       RECT 14.735 0.44 15.025 0.94 ;
     LAYER Via2 ;
-      RECT 3.265 2.16 3.455 2.35 ;
-      RECT 4.225 1.02 4.415 1.21 ;
-      RECT 4.705 2.57 4.895 2.76 ;
-      RECT 7.105 1.02 7.295 1.21 ;
-      RECT 7.585 2.57 7.775 2.76 ;
+      RECT 2.305 2.16 2.495 2.35 ;
+      RECT 3.265 1.75 3.455 1.94 ;
+      RECT 4.705 1.165 4.895 1.355 ;
+      RECT 6.625 1.75 6.815 1.94 ;
+      RECT 7.585 1.165 7.775 1.355 ;
       RECT 8.545 0.52 8.735 0.71 ;
       RECT 11.905 2.16 12.095 2.35 ;
       RECT 14.785 0.52 14.975 0.71 ;
     LAYER Metal3 ;
-      RECT 3.215 2.155 12.145 2.355 ;
-      RECT 4.175 1.015 7.345 1.215 ;
-      RECT 4.655 2.565 7.825 2.765 ;
+      RECT 2.255 2.155 12.145 2.355 ;
+      RECT 3.215 1.745 6.865 1.945 ;
+      RECT 4.655 1.16 7.825 1.36 ;
       RECT 8.495 0.515 15.025 0.715 ;
   END
 END tb_mux4i_1

@@ -36,6 +36,19 @@ def count_lyrdb(path):
     return out
 
 
+def incomplete(run_dir, log):
+    """Why a run_drc.py run did not check everything, or None. Every deck (main tables, extra
+    rules) must have run: run_drc.py merges their reports into one *_full.lyrdb, and logs a deck
+    that crashed (KLayout 0.30.8 has crashed in deep mode with several threads) while exiting as
+    if it had only found violations."""
+    dbs = sorted(Path(run_dir).glob("*.lyrdb"))
+    crashed = [ln for ln in log.splitlines() if "non-zero exit status" in ln or "generated an exception" in ln]
+    if crashed or [d.name.endswith("_full.lyrdb") for d in dbs] != [True]:
+        return (f"run_drc.py did not complete every deck (reports {[d.name for d in dbs]}"
+                f"{'; ' + crashed[0][:200] if crashed else ''})")
+    return None
+
+
 def run_drc(gds, top, run_dir, mp=1, threads=None):
     """Run the kit deck; returns {category: count}. Raises if no report was written.
     `threads` per KLayout process (run_drc.py's default is every core of the machine)."""
@@ -52,14 +65,9 @@ def run_drc(gds, top, run_dir, mp=1, threads=None):
     log = p.stdout + p.stderr
     (run_dir / "run_drc.log").write_text(log)
     dbs = sorted(run_dir.glob("*.lyrdb"))
-    # every deck (main tables, extra rules) must have run: run_drc.py merges their reports into one
-    # *_full.lyrdb, and logs a deck that crashed (KLayout 0.30.8 can crash in deep mode with
-    # several threads) but still exits as if only violations were found
-    crashed = [ln for ln in log.splitlines() if "non-zero exit status" in ln or "generated an exception" in ln]
-    if crashed or [d.name.endswith("_full.lyrdb") for d in dbs] != [True]:
-        raise TallyError(gds, f"run_drc.py did not complete every deck (exit {p.returncode}, reports "
-                         f"{[d.name for d in dbs]}{'; ' + crashed[0][:200] if crashed else ''}); "
-                         f"see {run_dir / 'run_drc.log'}")
+    why = incomplete(run_dir, log)
+    if why:
+        raise TallyError(gds, f"{why} (exit {p.returncode}); see {run_dir / 'run_drc.log'}")
     total = {}
     for db in dbs:
         for k, n in count_lyrdb(db).items():

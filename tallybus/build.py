@@ -21,10 +21,6 @@ ATTEMPTS = [(0, False, False), (2, False, False), (0, True, False), (0, True, Tr
 
 
 PLACE_TIME = ROUTE_TIME = 20.0      # solver budgets (deterministic units, see place.py/route.py)
-# Phase 2 of the placements made for the Metal1-only attempts gets this share of the budget (the
-# Metal2 attempts' placements keep place.PHASE2_SHARE): most cells need Metal2, so these
-# placements are mostly thrown away, and they were half the layout time.
-METAL1_PHASE2_SHARE = 0.125
 
 
 def gds_dir():
@@ -77,7 +73,7 @@ def _key(net, budget, escape):
     for f in [paths.BUILD / "rules.json", paths.BUILD / "template.json"] + [Path(__file__).parent / m for m in SOLVER_SRC]:
         h.update(Path(f).read_bytes())
     import inspect
-    h.update((inspect.getsource(solve) + repr((ATTEMPTS, METAL1_PHASE2_SHARE))).encode())      # this module's part
+    h.update((inspect.getsource(solve) + repr(ATTEMPTS)).encode())      # this module's part
     return h.hexdigest()[:20]
 
 
@@ -162,7 +158,7 @@ def solve(net, R, T, place_time=20.0, route_time=30.0, escape=None):
     cache = {}
     # the narrowest placement first; if z3 finds no routing, re-place with two more
     # columns (a diffusion break the router can use) and try again
-    pl = place.place(net, plan, time_limit=place_time, cache=cache, phase2_share=METAL1_PHASE2_SHARE)
+    pl = place.place(net, plan, time_limit=place_time, cache=cache)
     rt, tries, troute = None, [], 0.0
     min_last = pl.objective
     base = pl
@@ -174,8 +170,7 @@ def solve(net, R, T, place_time=20.0, route_time=30.0, escape=None):
             min_last = base.objective
         if extra:
             try:
-                pl = place.place(net, plan, time_limit=place_time, extra_cols=extra, cache=cache,
-                                 phase2_share=place.PHASE2_SHARE if m2 else METAL1_PHASE2_SHARE)
+                pl = place.place(net, plan, time_limit=place_time, extra_cols=extra, cache=cache)
             except TallyError as e:
                 tries.append({"spare_cols": extra, "metal2": m2, "doglegs_all": flex, "routed": False, "seconds": 0.0,
                               "placement": str(e)})

@@ -105,12 +105,8 @@ def units_of(F):
     return units
 
 
-# phase 2 (short nets) gets this share of the placement budget; phase 1 (width) the whole budget
-PHASE2_SHARE = 0.5
-
-
 def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, max_cols=None, cache=None,
-          _units=False, phase2_share=PHASE2_SHARE):
+          _units=False):
     """CP-SAT orders the gate columns and flips each finger: every column in every allowed
     orientation is a node of a circuit (AddMultipleCircuit picks one orientation per column);
     an arc costs a diffusion break (two half-pitch columns) when a row's facing nets differ.
@@ -215,8 +211,7 @@ def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, ma
     if cache is not None and ("units",) + ckey[:3] in cache:
         # the full pairing model timed out before: go straight to the paired model
         if rich:
-            return place(cdl, plan, time_limit, workers, extra_cols, min_last, max_cols, cache, _units=True,
-                         phase2_share=phase2_share)
+            return place(cdl, plan, time_limit, workers, extra_cols, min_last, max_cols, cache, _units=True)
     def greedy_hints():
         # a greedy start (columns in CDL order, each flipped to share with its left
         # neighbour when it can) so that CP-SAT always has a solution to improve
@@ -263,8 +258,7 @@ def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, ma
             # the full pairing choice found nothing in time: pair in CDL order instead
             if cache is not None:
                 cache[("units",) + ckey[:3]] = True
-            return place(cdl, plan, time_limit, workers, extra_cols, min_last, max_cols, cache, _units=True,
-                         phase2_share=phase2_share)
+            return place(cdl, plan, time_limit, workers, extra_cols, min_last, max_cols, cache, _units=True)
         if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             raise TallyError(cdl.path, f"placement of {cdl.name} is {status}: no column order fits the "
                              f"{sum(f.typ == 'n' for f in F)} NMOS and {sum(f.typ == 'p' for f in F)} PMOS fingers"
@@ -303,7 +297,7 @@ def place(cdl, plan, time_limit=20.0, workers=1, extra_cols=0, min_last=None, ma
             mdl.Add(sum(cross) <= dens)
         # phase 2: short nets (easier routing); spare width as breaks rather than a tail
         mdl.Minimize(1000 * dens + 4 * sum(span_terms) + tail)
-        solver.parameters.max_deterministic_time = time_limit * phase2_share
+        solver.parameters.max_deterministic_time = time_limit / 2
         st = solver.Solve(mdl)
         if st in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             value = solver.Value

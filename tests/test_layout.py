@@ -118,6 +118,6 @@ def test_shared_phase1_gives_the_same_placement(R, T):
     via, narrow = layout.Plan(R, T, via_grid=True), layout.Plan(R, T)
     fresh = place.place(net, via, time_limit=10.0, cache={})
     cache = {}
-    place.place(net, narrow, time_limit=10.0, cache=cache, phase2_share=build.METAL1_PHASE2_SHARE)
+    place.place(net, narrow, time_limit=10.0, cache=cache)
     shared = place.place(net, via, time_limit=10.0, cache=cache)
     assert shared.slots == fresh.slots and shared.last_col == fresh.last_col

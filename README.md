@@ -81,17 +81,17 @@ its own Python 3.12 venv.
   margin) and the same numbers as text in `docs/datasheets/<cell>.md` (committed, all 18 cells).
 - **Solvers are bounded by work, not by the clock**: CP-SAT by deterministic time on one worker, z3 by
   its resource count, so a cell places and routes the same way on a loaded or an idle machine.
-  Budgets (tallybus/build.py): phase 1 of the placement (minimum width) gets the whole budget and is
-  solved once per cell (the Via1 grid reuses the narrow grid's answer: the model is built from the
-  fingers alone, and the Via1 grid's first placement gets the model it would have got after its own
-  phase 1, so its answer is the same; `tests/test_layout.py` checks it); phase 2 (short nets) gets
-  half of it for the placements the Metal2 attempts route, and an eighth for the Metal1-only
-  attempts' placements (15 of 18 cells need Metal2, so those placements are mostly thrown away; the
-  three Metal1 cells still get the same placement). Every layout is the same as with the former
-  budgets (compared on all 32 solver jobs); `test_budgets_cost_no_width` compares every cell's width
-  with theirs (tests/cases/layout/widths_full_budget.json). Shortening the wire with an eighth of the
-  routing budget (it has half) was tried: 5-25 % longer wire, and tb_mux3_1's new pins left drt with
-  no valid access pattern at some x phases (DRT-0085/0087), so it was not kept.
+  Phase 1 of the placement (minimum width) is solved once per cell: the Via1 grid reuses the
+  narrow grid's answer (the model is built from the fingers alone, and the Via1 grid's first
+  placement gets the model it would have got after its own phase 1, so its answer is the same;
+  `tests/test_layout.py` checks it). Every layout is the former one, bit for bit. Two budget cuts
+  were measured and not kept: an eighth (not half) of the routing budget for shortening wire made
+  5-25 % longer wire and moved tb_mux3_1's pins so that drt found no valid access pattern at some
+  x phases (DRT-0085/0087); an eighth of the phase-2 budget for the Metal1-only attempts'
+  placements (thrown away for 15 of 18 cells) changed no placement that is kept, but z3 carries
+  state from one routing to the next in a process, so the Metal2 routings after those attempts
+  changed (15 of 32 jobs). `test_budgets_cost_no_width` compares every cell's width with the
+  former budgets' (tests/cases/layout/widths_full_budget.json).
 - **Parasitic corners**: klayout-pex's typical stack, and min/max corners made by scaling every
   extracted R and C by the Min/Target and Max/Target ratios that `pdftotext` reads from the kit's
   process specification; exactly how is written in `reports/pex.md`. Magic (`lrlc`, `hrhc`) is the

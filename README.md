@@ -148,6 +148,19 @@ each stack is a stage; `reports/width.md` lists the stages of every staged cell.
   7 x phases against the 0.42 um Metal2 tracks and all 8 y phases against the 0.48 um Metal1/Metal3
   tracks, in all four orientations. The generator's pin landings assume the template's 0.48 um
   grid, so drt uses off-track access points on some placements.
+- **CI does not fit 60 minutes on 2 cores yet** (`reports/ci-time.md`, from the runs' own stage
+  tables: 4,296 s on 2 cores, 1,809 s on 6). The long stages on 2 cores are the layout (the
+  solvers' budgets, 23 min), the characterisation (21 min), the pin-access reproducer (11 min)
+  and the block (6.5 min). What is left to cut, measured: the characterisation's
+  results move by up to 2 % in delay (and far more in the largest-load internal power) when the
+  step limit moves by 1 %, so no step, window or tolerance change can pass the 1 % old-against-new
+  test; a step limit that is fine only around each edge (libngspice's per-step callback) ran 1.55x
+  faster and kept delays within 1 %, but not the first load column's transitions or the power. The
+  layout solvers' kept answers change with any budget change of the attempts before them, because
+  z3 carries state from one routing to the next in a process; routing each attempt in a fresh z3
+  context would make a routing depend on its own inputs only (a one-time change of every layout).
+  Pin access spends its time in drt's checks of each candidate on the wide cells' pins (issues
+  16-18 shrink them).
 - Run time on 2 cores (`taskset -c 6,7`, `nproc` 2): detailed routing takes the access points
   that global routing's `pin_access` stored in the odb (`flow/arbiter/pre_detail_route.tcl`;
   routed DEF byte-identical), the block's DRC is one KLayout process of nproc threads, and

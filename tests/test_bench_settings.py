@@ -22,7 +22,7 @@ LIMIT = 0.01    # of VDD
 @pytest.fixture(scope="module")
 def sample():
     if not (HAVE_KPEX and HAVE_PDF and shutil.which("magic")):
-        pytest.skip("needs .venv-pex, pdftotext and magic")
+        pytest.fail("needs .venv-pex, pdftotext and magic (make pexvenv pdftotext)")
     tmp = paths.BUILD / "pex" / "test-settings"
     if tmp.exists():
         shutil.rmtree(tmp)

@@ -58,7 +58,7 @@ def test_stages_field_is_checked(tmp_path):
 @pytest.fixture(scope="module")
 def geo():
     if not (paths.BUILD / "rules.json").is_file() or not (paths.BUILD / "template.json").is_file():
-        pytest.skip("make rules/template first")
+        pytest.fail("no build/rules.json or build/template.json: make rules template")
     return compose.Geo(layout.Plan(rules.load(), template.load()))
 
 

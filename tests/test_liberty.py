@@ -46,7 +46,7 @@ def test_opensta_check_can_fail(tmp_path):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_parse_back_and_regeneration(corner, tmp_path):
     if not _have_results(corner):
-        pytest.skip("no characterisation results in build/char (run `make liberty`)")
+        pytest.fail("no characterisation results in build/char (run `make liberty`)")
     lib, cells, flat = liberty.model(corner, no_area="missing")
     committed = liberty.lib_path(corner)
     assert liberty.parse_back(committed, flat) == []
@@ -106,7 +106,7 @@ def _same(spec, a, b):
 def test_arcs_equal_verilog_specify(corner):
     from liberty.parser import parse_liberty
     if not VERILOG.is_file():
-        pytest.skip("lib/verilog/tally_bus.v not written yet")
+        pytest.fail("lib/verilog/tally_bus.v missing (make verilog)")
     spec_paths = _specify_paths()
     L = parse_liberty(liberty.lib_path(corner).read_text())
     for cell in L.get_groups("cell"):

@@ -76,8 +76,9 @@ def test_parse_spec_missing_and_disordered():
     assert e.value.path == "spec.txt" and e.value.line is not None
 
 
-@pytest.mark.skipif(not (HAVE_PDF and HAVE_KPEX), reason="needs pdftotext and .venv-pex")
 def test_corner_techs_scale_from_the_kit_spec():
+    if not (HAVE_PDF and HAVE_KPEX):
+        pytest.fail("needs pdftotext and .venv-pex (make pexvenv pdftotext)")
     s = corners.build_techs()
     spec, rat = s["spec"], s["ratios"]
     for p in corners.PARAMS:
@@ -136,7 +137,7 @@ def test_netlist_paths_and_bad_corner():
 
 def test_select_inverter_output_from_the_cdl():
     if not (paths.CELLS / "tb_mux4_2.cdl").is_file():
-        pytest.skip("tb_mux4_2.cdl not written yet")
+        pytest.fail("cells/tb_mux4_2.cdl missing")
     net = pex.select_inverter_output("tb_mux4_2")
     from tallybus import cdl
     c = cdl.parse(paths.CELLS / "tb_mux4_2.cdl")
@@ -148,7 +149,7 @@ def test_select_inverter_output_from_the_cdl():
 @pytest.fixture(scope="module")
 def kit_extraction(tmp_path_factory):
     if not (HAVE_KPEX and HAVE_PDF and shutil.which("magic")):
-        pytest.skip("needs .venv-pex, pdftotext and magic")
+        pytest.fail("needs .venv-pex, pdftotext and magic (make pexvenv pdftotext)")
     tmp = paths.BUILD / "pex" / "test-kit"      # build products stay under build/
     if tmp.exists():
         shutil.rmtree(tmp)

@@ -75,7 +75,7 @@ def _err(fn):
 
 def test_unknown_device():
     e = _err(lambda: cdl.parse(CASES / "unknown_device.cdl"))
-    assert e.path.endswith("unknown_device.cdl") and e.line == 7 and "nfet_01v8" in e.cause
+    assert e.path.endswith("unknown_device.cdl") and e.line == 7 and "nokit_nmos" in e.cause
 
 
 def test_missing_supply():

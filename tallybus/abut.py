@@ -165,8 +165,7 @@ def check(sources, out, run_root, jobs, chunks=None):
     chunks = chunks or max(1, jobs)
     tops, walk, where = build(sources, out, chunks)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        threads = 1     # the runs share the cores (and KLayout 0.30.8 has crashed in deep mode with threads)
-        res = list(ex.map(lambda t: (t, run_drc(out, t, Path(run_root) / t, threads=threads)), tops))
+        res = list(ex.map(lambda t: (t, run_drc(out, t, Path(run_root) / t)), tops))   # one thread each
     blamed = {}
     for t, counts in res:
         if counts:

@@ -49,9 +49,10 @@ def incomplete(run_dir, log):
     return None
 
 
-def run_drc(gds, top, run_dir, mp=1, threads=None):
-    """Run the kit deck; returns {category: count}. Raises if no report was written.
-    `threads` per KLayout process (run_drc.py's default is every core of the machine)."""
+def run_drc(gds, top, run_dir, mp=1, threads=1):
+    """Run the kit deck; returns {category: count}. Raises unless every deck wrote its report.
+    `threads` per KLayout process: one by default (run_drc.py's default is every core, and
+    KLayout 0.30.8 has crashed in deep mode with several)."""
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
@@ -60,7 +61,7 @@ def run_drc(gds, top, run_dir, mp=1, threads=None):
     env = dict(os.environ, PDK="ihp-sg13g2")
     cmd = [kit_python(), str(script), f"--path={Path(gds).resolve()}", f"--topcell={top}",
            f"--run_dir={run_dir.resolve()}", "--no_density", f"--mp={mp}",
-           f"--density_thr={threads or max(1, paths.cores() // mp)}"]
+           f"--density_thr={threads}"]
     p = subprocess.run(cmd, cwd=run_dir, env=env, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (run_dir / "run_drc.log").write_text(log)
